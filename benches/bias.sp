@@ -1,0 +1,142 @@
+bias: beta-multiplier start-up from a supply ramp and from an enable step
+.include ../cells/bias.spice
+
+.param tramp=10u
+.param tramp_start=2u
+.param ten_rise=5u
+.param ten_fall=140u
+.csparam vsupply={vdd}
+
+* gear integration, because trap rings on the ammeter currents after each breakpoint
+.options method=gear
+
+* supply ramp with en tied high
+Vramp vdd_ramp 0 pwl(0 0 {tramp_start} 0 {tramp_start+tramp} {vdd})
+Vramp_blk vdd_ramp vdd_ramp_blk 0
+Ren_ramp vdd_ramp en_ramp 1k
+Xramp vdd_ramp_blk 0 en_ramp vbp_ramp ready_ramp bias
+
+* enable step
+Venable vdd_en 0 {vdd}
+Venable_blk vdd_en vdd_en_blk 0
+Ven en_src 0 pwl(0 0 {ten_rise} 0 {ten_rise+4n} {vdd} {ten_fall} {vdd} {ten_fall+4n} 0)
+Ren en_src en_step 2k
+Xenable vdd_en_blk 0 en_step vbp_en ready_en bias
+
+* comparator load, twelve units per instance, drains held at half supply
+XLR1 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR2 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR3 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR4 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR5 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR6 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR7 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR8 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR9 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR10 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR11 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR12 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vload_ramp load_ramp half_ramp 0
+Ehalf_ramp half_ramp 0 vdd_ramp 0 0.5
+
+XLE1 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE2 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE3 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE4 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE5 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE6 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE7 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE8 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE9 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE10 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE11 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE12 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vload_en load_en half_en 0
+Vhalf_en half_en 0 {vdd/2}
+
+* ready loads, one inverter input each (about 10 fF)
+XRDYP1 rdy_b_ramp ready_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDYN1 rdy_b_ramp ready_ramp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDYP2 rdy_b_en ready_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDYN2 rdy_b_en ready_en 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Open-loop copy of the core for the loop gain. The loop is cut at the gate of
+* XMP2, which is driven from Vcut, and the gain is d v(loop_vbp) / d v(loop_cut)
+* at the point where the two are equal. Sizes must follow cells/bias.spice.
+Vcut loop_cut 0 {vdd-0.9}
+XCN1 loop_vbn loop_vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCN2 loop_vbp loop_vbn loop_res0 0 sky130_fd_pr__nfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XCP1 loop_vbp loop_vbp vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCP2 loop_vbn loop_cut vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCR1 loop_res0 loop_res1 0 sky130_fd_pr__res_high_po w=0.35 l=850
+XCR2 loop_res1 loop_res2 0 sky130_fd_pr__res_high_po w=0.35 l=850
+XCR3 loop_res2 loop_res3 0 sky130_fd_pr__res_high_po w=0.35 l=850
+XCR4 loop_res3 loop_res4 0 sky130_fd_pr__res_high_po w=0.35 l=850
+XCR5 loop_res4 loop_res5 0 sky130_fd_pr__res_high_po w=0.35 l=850
+XCR6 loop_res5 loop_res6 0 sky130_fd_pr__res_high_po w=0.35 l=850
+XCR7 loop_res6 loop_res7 0 sky130_fd_pr__res_high_po w=0.35 l=850
+XCR8 loop_res7 0 0 sky130_fd_pr__res_high_po w=0.35 l=850
+
+.control
+save v(vdd_ramp) v(en_step) v(ready_ramp) v(ready_en) i(Vload_ramp) i(Vload_en) i(Venable_blk) v(loop_vbp) v(loop_cut)
+tran 50n 150u
+
+* load currents, positive out of the units
+let iload_ramp = i(Vload_ramp)
+let iload_en = i(Vload_en)
+let isupply_en = i(Venable_blk)
+let vhalf = vsupply/2
+
+* settled values
+meas tran final_ramp avg iload_ramp from=140u to=149u > /dev/null
+meas tran final_en avg iload_en from=125u to=138u > /dev/null
+meas tran supply_avg avg isupply_en from=125u to=138u > /dev/null
+let err_ramp = abs(iload_ramp/final_ramp - 1)
+let err_en = abs(iload_en/final_en - 1)
+
+* ramp start-up
+meas tran t_ramp95 when v(vdd_ramp)=$&vsupply*0.95 rise=1 > /dev/null
+meas tran t_ramp_in when err_ramp=0.05 cross=last > /dev/null
+meas tran t_ramp_ready when v(ready_ramp)=vhalf rise=1 > /dev/null
+let ramp_startup_us = (t_ramp_in - t_ramp95)*1e6
+let ready_ramp_us = (t_ramp_ready - t_ramp95)*1e6
+
+* enable start-up
+meas tran t_en_rise when v(en_step)=vhalf rise=1 > /dev/null
+meas tran t_en_in when err_en=0.05 cross=last from=1u to=139u > /dev/null
+meas tran t_en_ready when v(ready_en)=vhalf rise=1 > /dev/null
+meas tran t_en_fall when v(en_step)=vhalf fall=1 > /dev/null
+meas tran t_ready_fall when v(ready_en)=vhalf fall=1 > /dev/null
+let enable_startup_us = (t_en_in - t_en_rise)*1e6
+let ready_enable_us = (t_en_ready - t_en_rise)*1e6
+let ready_fall_ns = (t_ready_fall - t_en_fall)*1e9
+
+let startup_us = max(ramp_startup_us, enable_startup_us)
+let current_na = final_en/12*1e9
+let supply_na = supply_avg*1e9
+
+* loop gain, coarse sweep to find the fixed point, then a fine one around it
+dc Vcut 0.2 1.6 10m
+let loop_diff = v(loop_vbp) - v(loop_cut)
+meas dc v_coarse when loop_diff=0 fall=1 > /dev/null
+let fine_start = v_coarse - 10m
+let fine_stop = v_coarse + 10m
+dc Vcut $&fine_start $&fine_stop 0.2m
+let loop_diff = v(loop_vbp) - v(loop_cut)
+let loop_slope = deriv(v(loop_vbp))
+meas dc v_fixed when loop_diff=0 fall=1 > /dev/null
+meas dc loop_gain find loop_slope at=v_fixed > /dev/null
+set loop_gain_text = "$&loop_gain"
+setplot tran1
+
+echo "startup_us = $&startup_us"
+echo "ramp_startup_us = $&ramp_startup_us"
+echo "enable_startup_us = $&enable_startup_us"
+echo "ready_ramp_us = $&ready_ramp_us"
+echo "ready_enable_us = $&ready_enable_us"
+echo "ready_fall_ns = $&ready_fall_ns"
+echo "current_na = $&current_na"
+echo "supply_na = $&supply_na"
+echo "loop_gain = $loop_gain_text"
+.endc
+.end

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Drift bench: period at five temperatures with the code held at the corner's one-step estimate."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import measure  # noqa: E402
+import oscsim  # noqa: E402
+import trim_map  # noqa: E402
+from trim import SHEET_OHMS, rd_replica  # noqa: E402
+
+TEMPERATURES = [-40.0, -10.0, 27.0, 55.0, 85.0]
+
+
+def main():
+    env = oscsim.environment()
+    table = trim_map.read_spice()
+    start = 32
+    code = oscsim.estimate_code(table, start, oscsim.period(env, table[start]))
+    sheet = SHEET_OHMS.get(env["res"], 2000.0)
+
+    raw, kit = [], []
+    for temperature in TEMPERATURES:
+        period = oscsim.period(env, table[code], temperature=temperature)
+        rd_total, xhigh_body = rd_replica(dict(env, temp=str(temperature)))
+        raw.append(1 / period)
+        kit.append(1 / measure.kit_period(period, rd_total, xhigh_body, temperature, sheet))
+        print(f"{temperature:+.0f} C: {period * 1e6:.4f} us, Rd {rd_total / 1e6:.4f} Mohm, "
+              f"xhigh body {xhigh_body / 1e6:.4f} Mohm", file=sys.stderr)
+
+    print(f"code = {code}")
+    print(f"ppm_per_c = {measure.box_drift_ppm(TEMPERATURES, raw):.2f}")
+    print(f"kit_ppm_per_c = {measure.box_drift_ppm(TEMPERATURES, kit):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(oscsim.main_guard(main))

@@ -1,0 +1,57 @@
+slow-ebb jitter bench: comparator and Cd node noise at the threshold, an estimate from .noise
+
+.include ../cells/slow_ebb_osc.spice
+.options sparse
+
+.csparam vdd_set={vdd}
+.param slope={vdd*0.6931/100u}
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias vdd 0 en vbp ready bias
+
+* delay: the input ramps through the threshold at the trimmed slope, falling then rising
+Vramp ramp 0 pwl(0 {vdd/2+slope*10u} 40u {vdd/2+slope*10u} 60u {vdd/2-slope*10u}
++ 90u {vdd/2-slope*10u} 110u {vdd/2+slope*10u})
+Rramp ramp inp_delay 50k
+Vthreshold threshold 0 {vdd/2}
+Rthreshold threshold inn_delay 50k
+Xdelay vdd 0 inp_delay inn_delay vbp ready cmp_delay comparator
+Xdelay_load vdd 0 cmp_delay ready clk_delay pf_delay pfb_delay pr_delay prb_delay schmitt_nol
+
+* noise: inn follows the output at DC only, so the comparator sits at its trip point
+Vinp_noise inp_noise 0 dc {vdd/2} ac 1
+Xnoise vdd 0 inp_noise inn_noise vbp ready cmp_noise comparator
+Xnoise_load vdd 0 cmp_noise ready clk_noise pf_noise pfb_noise pr_noise prb_noise schmitt_nol
+Lhold cmp_noise inn_noise 1e6
+Chold inn_noise 0 1
+
+* Cd node of the falling branch, seen through its comparator input switch
+Vpf pf 0 {vdd}
+Vpfb pfb 0 0
+Vpr pr 0 0
+Vprb prb 0 {vdd}
+* code 30, bank 193
+Xcore vdd 0 pf pfb pr prb core_inp core_inn vdd 0 0 0 0 0 vdd vdd 0 core
+Cinput core_inp 0 20f
+
+.control
+save v(cmp_delay)
+tran 20n 120u 0 50n
+let vhalf = vdd_set / 2
+meas tran delay_fall when v(cmp_delay)=$&vhalf fall=1 from=45u
+meas tran delay_rise when v(cmp_delay)=$&vhalf rise=1 from=95u
+let delay = (delay_fall - 50u + delay_rise - 100u) / 2
+echo "$&delay" > jitter_delay.txt
+destroy
+
+noise v(cmp_noise) vinp_noise dec 20 1 20meg
+setplot noise1
+wrdata jitter_comparator.txt inoise_spectrum
+destroy all
+
+noise v(core_inp) vpf dec 20 1 20meg
+setplot noise1
+wrdata jitter_cd.txt onoise_spectrum
+.endc
+
+.end

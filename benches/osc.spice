@@ -1,0 +1,41 @@
+* slow-ebb oscillator with its bench drive: enable, bank bits through 1 kohm, 20 fF clock load
+
+.csparam vdd_set={vdd}
+Vdd vdd 0 pwl(0 {vdd} 1 {vdd})
+
+* en and the bank bits follow vdd, so a supply sweep keeps full logic levels
+Ven_step en_step 0 pwl(0 0 1u 0 1.005u 1)
+Ben en_drive 0 V = V(vdd) * V(en_step)
+Ren en_drive en 1k
+Vbit0 bit0 0 0
+Vbit1 bit1 0 0
+Vbit2 bit2 0 0
+Vbit3 bit3 0 0
+Vbit4 bit4 0 0
+Vbit5 bit5 0 0
+Vbit6 bit6 0 0
+Vbit7 bit7 0 0
+Vbit8 bit8 0 0
+Bb0 bank_drive0 0 V = V(vdd) * V(bit0)
+Bb1 bank_drive1 0 V = V(vdd) * V(bit1)
+Bb2 bank_drive2 0 V = V(vdd) * V(bit2)
+Bb3 bank_drive3 0 V = V(vdd) * V(bit3)
+Bb4 bank_drive4 0 V = V(vdd) * V(bit4)
+Bb5 bank_drive5 0 V = V(vdd) * V(bit5)
+Bb6 bank_drive6 0 V = V(vdd) * V(bit6)
+Bb7 bank_drive7 0 V = V(vdd) * V(bit7)
+Bb8 bank_drive8 0 V = V(vdd) * V(bit8)
+Rb0 bank_drive0 b0 1k
+Rb1 bank_drive1 b1 1k
+Rb2 bank_drive2 b2 1k
+Rb3 bank_drive3 b3 1k
+Rb4 bank_drive4 b4 1k
+Rb5 bank_drive5 b5 1k
+Rb6 bank_drive6 b6 1k
+Rb7 bank_drive7 b7 1k
+Rb8 bank_drive8 b8 1k
+
+Xosc vdd 0 en b0 b1 b2 b3 b4 b5 b6 b7 b8 clk_out ready slow_ebb_osc
+Cload clk_out 0 20f
+
+.include trim_map.spice

@@ -1,0 +1,34 @@
+* slow-ebb oscillator trimmed at the corner by a one-step estimate from the period at code 32
+
+.include osc.spice
+
+.control
+let trim_code = 32
+let trim_bank = trim_map[trim_code]
+foreach bit 0 1 2 3 4 5 6 7 8
+  let level = floor(trim_bank / 2^$bit) - 2 * floor(trim_bank / 2^($bit + 1))
+  alter vbit$bit dc = $&level
+end
+save v(clk_out)
+tran 50n 450u 0 200n
+let vhalf = vdd_set / 2
+meas tran trim_rise3 when v(clk_out)=$&vhalf rise=3
+meas tran trim_rise4 when v(clk_out)=$&vhalf rise=4
+
+* Cd is 640 units plus the bank value, so the period scales with that sum
+let wanted = (640 + trim_bank) * 100e-6 / (trim_rise4 - trim_rise3) - 640
+let trim_code = 0
+let k = 1
+while k < 64
+  if abs(trim_map[k] - wanted) < abs(trim_map[trim_code] - wanted)
+    let trim_code = k
+  end
+  let k = k + 1
+end
+let trim_bank = trim_map[trim_code]
+foreach bit 0 1 2 3 4 5 6 7 8
+  let level = floor(trim_bank / 2^$bit) - 2 * floor(trim_bank / 2^($bit + 1))
+  alter vbit$bit dc = $&level
+end
+echo "trim estimate: code $&trim_code, bank $&trim_bank"
+.endc

@@ -1,0 +1,10 @@
+* slow-ebb core: both branches with their trim banks, the drawn part of the oscillator
+
+.include branches.spice
+.include trim_bank.spice
+
+.subckt core vdd vss pf pfb pr prb inp inn b0 b1 b2 b3 b4 b5 b6 b7 b8
+Xbranches vdd vss pf pfb pr prb nf nr inp inn branches
+Xbank_fall vdd vss nf b0 b1 b2 b3 b4 b5 b6 b7 b8 trim_bank_fall
+Xbank_rise vdd vss nr b0 b1 b2 b3 b4 b5 b6 b7 b8 trim_bank_rise
+.ends core

@@ -1,0 +1,117 @@
+"""Whole-oscillator transient runs for the command benches, through the sign-off header and netlist."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+import trim_map
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "slow_ebb_osc.spice"
+TARGET_PERIOD = 100e-6
+BANK_BITS = 9
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_CORNER", "SIGNOFF_RES", "SIGNOFF_CAP"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise SimError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {n[len("SIGNOFF_"):].lower(): os.environ[n] for n in names}
+
+
+def top_subcircuit():
+    # The listed cells come in through the sign-off netlist, so the top's own includes are dropped.
+    lines = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\n"
+
+
+def bank_levels(bank, vdd):
+    if not 0 <= bank < 1 << BANK_BITS:
+        raise SimError(f"bank value {bank} out of range")
+    return [vdd if bank >> bit & 1 else 0.0 for bit in range(BANK_BITS)]
+
+
+def oscillator_deck(env, bank, vdd, temperature, stop, wave):
+    levels = bank_levels(bank, vdd)
+    sources = "\n".join(
+        f"Vb{bit} bank_drive{bit} 0 {level}\nRb{bit} bank_drive{bit} b{bit} 1k"
+        for bit, level in enumerate(levels))
+    bits = " ".join(f"b{bit}" for bit in range(BANK_BITS))
+    return f"""slow-ebb oscillator at bank {bank}
+.include {env['header']}
+.include {env['netlist']}
+{top_subcircuit()}
+.temp {temperature}
+Vdd vdd 0 {vdd}
+Ven en_drive 0 pwl(0 0 1u 0 1.005u {vdd})
+Ren en_drive en 1k
+{sources}
+Xosc vdd 0 en {bits} clk_out ready slow_ebb_osc
+Cload clk_out 0 20f
+.control
+save v(clk_out)
+tran 50n {stop} 0 200n
+wrdata {wave} v(clk_out)
+.endc
+.end
+"""
+
+
+def run_deck(text, name, workdir):
+    workdir = Path(workdir)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.match(r"\s*error", line, re.IGNORECASE):
+            raise SimError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
+    return log
+
+
+def period(env, bank, vdd=None, temperature=None, periods=2, stop=None):
+    """Settled period of the whole oscillator at one bank value, in seconds."""
+    vdd = float(env["vdd"]) if vdd is None else vdd
+    temperature = float(env["temp"]) if temperature is None else temperature
+    stop = stop or 6.5 * TARGET_PERIOD
+    tag = f"osc_b{bank}_v{vdd:g}_t{temperature:g}".replace("-", "m").replace(".", "p")
+    wave = f"{tag}.txt"
+    run_deck(oscillator_deck(env, bank, vdd, temperature, stop, wave), tag, env["dir"])
+    times, values = measure.read_wrdata(Path(env["dir"]) / wave)
+    value, _ = measure.clock(times, values, vdd, periods=periods)
+    return value
+
+
+def estimate_code(table, code, measured, target=TARGET_PERIOD, cap="nom"):
+    """One-step trim estimate: the code whose Cd scales the measured period closest to target."""
+    wanted = trim_map.cd_ff(table[code], cap) * target / measured
+    return min(range(len(table)), key=lambda k: abs(trim_map.cd_ff(table[k], cap) - wanted))
+
+
+def main_guard(function):
+    try:
+        return function()
+    except (SimError, measure.MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1

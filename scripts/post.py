@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Figures of the oscillator decks, from the waveforms they write into the run folder."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import trim_map  # noqa: E402
+
+TARGET_PERIOD = 100e-6
+SETTLED_TOLERANCE = 0.01
+BOLTZMANN = 1.380649e-23
+
+# Cc1 plus Cc2 of one branch, in 16-unit plates as in cells/branches.spice
+THRESHOLD_PLATES = 10
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is unset")
+    return Path(folder)
+
+
+def corner_vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise measure.MeasureError("SIGNOFF_VDD is unset")
+    return float(value)
+
+
+def cap_corner():
+    return {"high": "high", "low": "low"}.get(os.environ.get("SIGNOFF_CAP", ""), "nom")
+
+
+def supply(folder):
+    frequencies = {}
+    for level in ("1.62", "1.8", "1.98"):
+        times, values = measure.read_wrdata(folder / f"supply_{level}.txt")
+        period, _ = measure.clock(times, values, float(level), periods=2)
+        frequencies[level] = 1 / period
+        print(f"period_{level.replace('.', 'v')}_us = {period * 1e6:.4f}")
+    print(f"change_pct = {measure.change_pct(list(frequencies.values())):.4f}")
+
+
+def period(folder):
+    times, values = measure.read_wrdata(folder / "period_clock.txt")
+    value, duty = measure.clock(times, values, corner_vdd(), periods=2)
+    print(f"period_us = {value * 1e6:.4f}")
+    print(f"duty_pct = {duty * 100:.3f}")
+
+
+def power(folder):
+    vdd = corner_vdd()
+    times, values = measure.read_wrdata(folder / "power_clock.txt")
+    rising, _ = measure.edges(times, values, 0.3 * vdd, 0.7 * vdd)
+    if len(rising) < 3:
+        raise measure.MeasureError(f"{len(rising)} rising clock edges, 3 are needed")
+    start, end = rising[-3], rising[-1]
+    current_times, currents = measure.read_wrdata(folder / "power_current.txt")
+    charge = 0.0
+    for i in range(1, len(current_times)):
+        t0, t1 = current_times[i - 1], current_times[i]
+        if t1 <= start or t0 >= end:
+            continue
+        a, b = max(t0, start), min(t1, end)
+        slope = (currents[i] - currents[i - 1]) / (t1 - t0)
+        ia = currents[i - 1] + slope * (a - t0)
+        ib = currents[i - 1] + slope * (b - t0)
+        charge += (ia + ib) / 2 * (b - a)
+    average = abs(charge / (end - start))
+    print(f"current_na = {average * 1e9:.3f}")
+    print(f"uw = {average * vdd * 1e6:.4f}")
+
+
+def startup_periods(path, vdd, event):
+    times, values = measure.read_wrdata(path)
+    halves = measure.half_periods(times, values, vdd)
+    rising, _ = measure.edges(times, values, 0.3 * vdd, 0.7 * vdd)
+    span = (times[-1] - event) / TARGET_PERIOD
+    if len(halves) < 2:
+        # no settled reference: the clock never ran cleanly, so the whole run is the figure
+        print(f"{path.name}: {len(halves)} whole cycles, no clean oscillation", file=sys.stderr)
+        return span
+    high_settled, low_settled = halves[-1]
+    first_clean = len(halves) - 1
+    for index in reversed(range(len(halves))):
+        high, low = halves[index]
+        if (abs(high / high_settled - 1) <= SETTLED_TOLERANCE
+                and abs(low / low_settled - 1) <= SETTLED_TOLERANCE):
+            first_clean = index
+        else:
+            break
+    settled_period = high_settled + low_settled
+    return (rising[first_clean] - event) / settled_period
+
+
+def startup(folder):
+    vdd = corner_vdd()
+    enable = startup_periods(folder / "startup_enable.txt", vdd, 1.005e-6)
+    ramp = startup_periods(folder / "startup_ramp.txt", vdd, 10e-6)
+    print(f"periods = {enable:.3f}")
+    print(f"ramp_periods = {ramp:.3f}")
+
+
+def jitter(folder):
+    vdd = corner_vdd()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isfinite(temperature):
+        raise measure.MeasureError("SIGNOFF_TEMP is unset")
+    delay = float((folder / "jitter_delay.txt").read_text().split()[0])
+    if not 0 < delay < 10e-6:
+        raise measure.MeasureError(f"comparator delay {delay} s is out of range")
+    upper = 1 / (2 * delay)
+    frequencies, density = measure.read_wrdata(folder / "jitter_comparator.txt")
+    comparator = measure.integrate(frequencies, [d * d for d in density], upper)
+    frequencies, density = measure.read_wrdata(folder / "jitter_cd.txt")
+    node = measure.integrate(frequencies, [d * d for d in density], upper)
+    threshold_cap = THRESHOLD_PLATES * trim_map.plate_ff(trim_map.SIXTEEN_SIDE, cap_corner()) * 1e-15
+    sampled = BOLTZMANN * (temperature + 273.15) / threshold_cap
+    total = math.sqrt(comparator + node + sampled)
+    slope = vdd * math.log(2) / TARGET_PERIOD
+    print(f"delay_us = {delay * 1e6:.4f}")
+    print(f"comparator_uv = {math.sqrt(comparator) * 1e6:.2f}")
+    print(f"cd_node_uv = {math.sqrt(node) * 1e6:.2f}")
+    print(f"threshold_uv = {math.sqrt(sampled) * 1e6:.2f}")
+    print(f"total_uv = {total * 1e6:.2f}")
+    print(f"ppm = {measure.jitter_ppm(total, slope, TARGET_PERIOD):.1f}")
+
+
+BENCHES = {"supply": supply, "period": period, "power": power, "startup": startup, "jitter": jitter}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](run_dir())
+    except (measure.MeasureError, OSError, ValueError, IndexError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,173 @@
+import math
+
+import pytest
+
+import measure
+
+
+def square(period, duty, cycles, vdd=1.8, step=None, start=0.0, rise=1e-9):
+    """Sampled clock starting low, first rising edge at start + period / 4."""
+    step = step or period / 400
+    times, values = [], []
+    t = 0.0
+    first = start + period / 4
+    while t < first + cycles * period:
+        phase = (t - first) % period if t >= first else period
+        if phase < rise:
+            v = vdd * phase / rise
+        elif phase < duty * period:
+            v = vdd
+        elif phase < duty * period + rise:
+            v = vdd * (1 - (phase - duty * period) / rise)
+        else:
+            v = 0.0
+        times.append(t)
+        values.append(v)
+        t += step
+    return times, values
+
+
+def test_clock_period_and_duty():
+    times, values = square(100e-6, 0.3, 6)
+    period, duty = measure.clock(times, values, 1.8, periods=3)
+    assert period == pytest.approx(100e-6, rel=1e-4)
+    assert duty == pytest.approx(0.3, abs=2e-3)
+
+
+def test_clock_duty_is_high_time_not_low_time():
+    times, values = square(100e-6, 0.7, 6)
+    _, duty = measure.clock(times, values, 1.8)
+    assert duty == pytest.approx(0.7, abs=2e-3)
+
+
+def test_half_periods_are_high_then_low():
+    times, values = square(100e-6, 0.25, 4)
+    halves = measure.half_periods(times, values, 1.8)
+    assert len(halves) >= 3
+    high, low = halves[0]
+    assert high == pytest.approx(25e-6, rel=1e-2)
+    assert low == pytest.approx(75e-6, rel=1e-2)
+
+
+def test_hysteresis_ignores_glitch_at_mid_level():
+    times = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10]
+    values = [0, 0, 1.8, 1.8, 0.95, 1.0, 1.8, 0, 0, 1.8, 1.8]
+    rising, falling = measure.edges(times, values, 0.54, 1.26)
+    assert len(rising) == 2
+    assert len(falling) == 1
+
+
+def test_clock_needs_enough_periods():
+    times, values = square(100e-6, 0.5, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.clock(times, values, 1.8, periods=5)
+
+
+def test_flat_signal_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.clock([0, 1, 2, 3], [0, 0, 0, 0], 1.8)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_change_in_both_orders(order):
+    frequencies = [10000.0, 10030.0, 10010.0][::order]
+    assert measure.change_pct(frequencies) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_box_drift_in_both_orders(order):
+    temperatures = [-40, 27, 85][::order]
+    frequencies = [10000.0, 10010.0, 9990.0][::order]
+    mean = sum(frequencies) / 3
+    assert measure.box_drift_ppm(temperatures, frequencies) == pytest.approx(20 / mean / 125 * 1e6)
+
+
+def test_box_drift_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.box_drift_ppm([27], [10000.0])
+    with pytest.raises(measure.MeasureError):
+        measure.box_drift_ppm([27, 27], [1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.box_drift_ppm([-40, 85], [1.0])
+
+
+def test_jitter_from_crossing_noise():
+    ppm = measure.jitter_ppm(144e-6, 12.6e-3 / 1e-6, 100e-6)
+    assert ppm == pytest.approx(228.57, rel=1e-3)
+
+
+def test_jitter_rejects_negative_slope():
+    with pytest.raises(measure.MeasureError):
+        measure.jitter_ppm(1e-4, -1.0, 100e-6)
+
+
+def test_kit_period_sign_follows_xhigh_coefficient():
+    cold = measure.kit_period(100e-6, 7e6, 1.2e6, -40, 2000)
+    hot = measure.kit_period(100e-6, 7e6, 1.2e6, 85, 2000)
+    assert cold > 100e-6 > hot
+    # tc1 -2.47e-3 at 2000 ohm/sq, tc2 2.7e-6, 65 C below tnom
+    factor = 1 + 2.47e-3 * 65 + 2.7e-6 * 65 ** 2
+    assert cold == pytest.approx(100e-6 * (5.8e6 + 1.2e6 * factor) / 7e6)
+
+
+def test_xhigh_tc1_depends_on_sheet():
+    assert measure.xhigh_body_factor(85, 2300) < measure.xhigh_body_factor(85, 1700)
+    assert measure.xhigh_body_factor(25, 2000) == 1
+
+
+def test_integrate_flat_density():
+    frequencies = [1, 10, 100, 1000, 1e4, 1e5, 1e6]
+    total = measure.integrate(frequencies, [4e-14] * 7, 5e5)
+    assert total == pytest.approx(4e-14 * (5e5 - 1))
+
+
+def test_integrate_stops_at_upper_limit():
+    frequencies = [0.0, 1.0, 2.0]
+    density = [0.0, 2.0, 4.0]
+    assert measure.integrate(frequencies, density, 1.5) == pytest.approx(1.0 + 0.5 * (2 + 3) / 2)
+
+
+def test_integrate_rejects_limit_beyond_spectrum():
+    with pytest.raises(measure.MeasureError):
+        measure.integrate([1, 10], [1, 1], 100)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0e+00  1.0e-03\n 1.0e-06  2.0e-03\n")
+    assert measure.read_wrdata(path) == ([0.0, 1e-6], [1e-3, 2e-3])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " 0.0 1.0\n",
+    " 0.0 1.0\n 1.0e-6 abc\n",
+    " 0.0 1.0\n 1.0e-6\n",
+    " 0.0 1.0\n 2.0 1.0\n 1.0 1.0\n",
+    " 0.0 1.0\n 1.0 nan\n",
+])
+def test_read_wrdata_rejects_truncated_or_garbled(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_truncated_clock_fails(tmp_path):
+    times, values = square(100e-6, 0.5, 4)
+    cut = len(times) // 5
+    path = tmp_path / "wave.txt"
+    path.write_text("".join(f"{t:.9e} {v:.6e}\n" for t, v in zip(times[:cut], values[:cut])))
+    t, v = measure.read_wrdata(path)
+    with pytest.raises(measure.MeasureError):
+        measure.clock(t, v, 1.8, periods=2)
+
+
+def test_square_helper_is_sane():
+    times, values = square(1.0, 0.5, 1)
+    assert math.isclose(max(values), 1.8)

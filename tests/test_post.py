@@ -1,0 +1,60 @@
+import pytest
+
+import measure
+import post
+from test_measure import square
+
+
+def write(path, times, values):
+    path.write_text("".join(f"{t:.12e} {v:.6e}\n" for t, v in zip(times, values)))
+
+
+def test_startup_clean_from_first_edge(tmp_path):
+    times, values = square(100e-6, 0.5, 4, start=20e-6)
+    write(tmp_path / "clock.txt", times, values)
+    periods = post.startup_periods(tmp_path / "clock.txt", 1.8, 0.0)
+    # first rising edge at 20 us plus a quarter period
+    assert periods == pytest.approx(0.45, abs=0.01)
+
+
+def test_startup_counts_a_long_first_cycle(tmp_path):
+    times, values = square(100e-6, 0.5, 5)
+    # stretch the first high time by 5%
+    first_fall = 25e-6 + 50e-6
+    stretched = [t if t < 25e-6 else (t + 5e-6 if t >= first_fall else 25e-6 + (t - 25e-6) * 1.1)
+                 for t in times]
+    write(tmp_path / "clock.txt", stretched, values)
+    periods = post.startup_periods(tmp_path / "clock.txt", 1.8, 0.0)
+    # clean from the second rising edge, at 25 + 55 + 50 us
+    assert periods == pytest.approx(1.30, abs=0.01)
+
+
+def test_startup_without_oscillation_is_the_whole_run(tmp_path):
+    write(tmp_path / "clock.txt", [0, 100e-6, 400e-6], [0, 0, 0])
+    assert post.startup_periods(tmp_path / "clock.txt", 1.8, 0.0) == pytest.approx(4.0)
+
+
+def test_post_fails_without_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["period"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_post_fails_on_missing_waveform(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["period"]) == 1
+
+
+def test_period_figures(monkeypatch, tmp_path, capsys):
+    times, values = square(99e-6, 0.5, 5)
+    write(tmp_path / "period_clock.txt", times, values)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["period"]) == 0
+    out = capsys.readouterr().out
+    assert "period_us = 99.0" in out
+
+
+def test_unknown_bench(capsys):
+    assert post.main(["nothing"]) == 2
