@@ -87,11 +87,11 @@ let iload_en = i(Vload_en)
 let isupply_en = i(Venable_blk)
 let vhalf = vsupply/2
 
-* settled values
-meas tran final_ramp avg iload_ramp from=140u to=149u > /dev/null
+* Settled values. Both instances are judged against the enable instance, so a ramp
+* that stays at zero current never enters the band and its figure fails.
 meas tran final_en avg iload_en from=125u to=138u > /dev/null
 meas tran supply_avg avg isupply_en from=125u to=138u > /dev/null
-let err_ramp = abs(iload_ramp/final_ramp - 1)
+let err_ramp = abs(iload_ramp/final_en - 1)
 let err_en = abs(iload_en/final_en - 1)
 
 * ramp start-up

@@ -34,7 +34,8 @@ def rd_replica(env):
         raise oscsim.SimError("no falling Rd string (XRF...) in the netlist")
 
     def copy(rows, prefix):
-        return "\n".join(" ".join([prefix + f[0], prefix + f[1], prefix + f[2], "0"] + f[4:]) for f in rows)
+        return "\n".join(" ".join(["X" + prefix + f[0][1:], prefix + f[1], prefix + f[2], "0"] + f[4:])
+                         for f in rows)
 
     deck = f"""Rd replica
 .include {env['header']}
