@@ -67,8 +67,9 @@ XCF38 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCF39 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 
 * Rd, xhigh body 1.205 Mohm against high_po body 5.78 Mohm (1 to 4.8, kit tc1 -2.47e-3 against +5.14e-4)
-XRFX0 nf fx1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=191
-XRFX1 fx1 fh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=191
+* The xhigh part is one piece. Between two xhigh pieces the behavioural body let the
+* operating point settle with the middle node at 6 kV, which froze the branch.
+XRFX nf fh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=382
 XRFH0 fh0 fh1 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
 XRFH1 fh1 fh2 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
 XRFH2 fh2 fh3 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
@@ -162,8 +163,7 @@ XCR38 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCR39 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 
 * Rd, same string as the falling branch
-XRRX0 nr rx1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=191
-XRRX1 rx1 rh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=191
+XRRX nr rh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=382
 XRRH0 rh0 rh1 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
 XRRH1 rh1 rh2 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
 XRRH2 rh2 rh3 vss sky130_fd_pr__res_high_po w=0.35 l=289.95

@@ -40,7 +40,7 @@ def cap_corner():
 def supply(folder):
     frequencies = {}
     for level in ("1.62", "1.8", "1.98"):
-        times, values = measure.read_wrdata(folder / f"supply_{level}.txt")
+        times, values = measure.read_wrdata(folder / f"supply_{level}")
         period, _ = measure.clock(times, values, float(level), periods=2)
         frequencies[level] = 1 / period
         print(f"period_{level.replace('.', 'v')}_us = {period * 1e6:.4f}")
