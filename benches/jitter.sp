@@ -26,7 +26,7 @@ Lhold cmp_noise inn_noise 1e6
 Chold inn_noise 0 1
 
 * Cd node of the falling branch, seen through its comparator input switch
-Vpf pf 0 {vdd}
+Vpf pf 0 dc {vdd} ac 1
 Vpfb pfb 0 0
 Vpr pr 0 0
 Vprb prb 0 {vdd}
@@ -42,7 +42,8 @@ meas tran delay_fall when v(cmp_delay)=$&vhalf fall=1 from=45u
 meas tran delay_rise when v(cmp_delay)=$&vhalf rise=1 from=95u
 let delay = (delay_fall - 50u + delay_rise - 100u) / 2
 echo "$&delay" > jitter_delay.txt
-destroy
+destroy all
+delete all
 
 noise v(cmp_noise) vinp_noise dec 20 1 20meg
 setplot noise1
