@@ -45,6 +45,8 @@ Rb8 bank_drive8 b8 1k
 
 Xdut vdd 0 pf pfb pr prb inp inn b0 b1 b2 b3 b4 b5 b6 b7 b8 core
 
+* Every operating point is checked on the Rd strings, because the behavioural xhigh body
+* turns negative above about 2 kV and admits a false solution.
 .control
 let cd_fall = vector(64)
 let cd_rise = vector(64)
@@ -60,6 +62,12 @@ while k < 64
   alter vpfb dc = 0
   alter vpr dc = 0
   alter vprb dc = $&vdd_set
+  op
+  if v(xdut.xbranches.fh0) > vdd_set + 0.2 | v(xdut.xbranches.fh0) < -0.2
+    echo "error: false operating point on the falling Rd string"
+    quit 2
+  end
+  destroy
   ac lin 1 1k 1k
   let cd_fall[k] = imag(-i(vprobe_fall)) / (2 * pi * 1k)
   destroy
@@ -68,6 +76,12 @@ while k < 64
   alter vpfb dc = $&vdd_set
   alter vpr dc = $&vdd_set
   alter vprb dc = 0
+  op
+  if v(xdut.xbranches.rh0) > vdd_set + 0.2 | v(xdut.xbranches.rh0) < -0.2
+    echo "error: false operating point on the rising Rd string"
+    quit 2
+  end
+  destroy
   ac lin 1 1k 1k
   let cd_rise[k] = imag(-i(vprobe_rise)) / (2 * pi * 1k)
   destroy

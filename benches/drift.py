@@ -2,6 +2,7 @@
 """Drift bench: period at five temperatures with the code held at the corner's one-step estimate."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
@@ -21,9 +22,12 @@ def main():
     code = oscsim.estimate_code(table, start, oscsim.period(env, table[start]))
     sheet = SHEET_OHMS.get(env["res"], 2000.0)
 
+    # the five temperatures are independent runs, three at a time
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        periods = list(pool.map(lambda t: oscsim.period(env, table[code], temperature=t), TEMPERATURES))
+
     raw, kit = [], []
-    for temperature in TEMPERATURES:
-        period = oscsim.period(env, table[code], temperature=temperature)
+    for temperature, period in zip(TEMPERATURES, periods):
         rd_total, xhigh_body = rd_replica(dict(env, temp=str(temperature)))
         raw.append(1 / period)
         kit.append(1 / measure.kit_period(period, rd_total, xhigh_body, temperature, sheet))

@@ -36,7 +36,7 @@ Cinput core_inp 0 20f
 
 .control
 save v(cmp_delay)
-tran 20n 120u 0 50n
+tran 20n 120u 0 50n uic
 let vhalf = vdd_set / 2
 meas tran delay_fall when v(cmp_delay)=$&vhalf fall=1 from=45u
 meas tran delay_rise when v(cmp_delay)=$&vhalf rise=1 from=95u
@@ -44,6 +44,16 @@ let delay = (delay_fall - 50u + delay_rise - 100u) / 2
 echo "$&delay" > jitter_delay.txt
 destroy all
 delete all
+
+* The xhigh body turns negative above about 2 kV, which admits a false operating point.
+op
+let string_high = max(max(v(xcore.xbranches.fh0), v(xcore.xbranches.rh0)), max(v(xcore.nf), v(xcore.nr)))
+let string_low = min(min(v(xcore.xbranches.fh0), v(xcore.xbranches.rh0)), min(v(xcore.nf), v(xcore.nr)))
+if string_high > vdd_set + 0.2 | string_low < -0.2
+  echo "error: false operating point on the Rd strings"
+  quit 2
+end
+destroy all
 
 noise v(cmp_noise) vinp_noise dec 20 1 20meg
 setplot noise1

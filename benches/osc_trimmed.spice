@@ -9,8 +9,10 @@ foreach bit 0 1 2 3 4 5 6 7 8
   let level = floor(trim_bank / 2^$bit) - 2 * floor(trim_bank / 2^($bit + 1))
   alter vbit$bit dc = $&level
 end
+* Every oscillator transient starts from uic. The behavioural body of res_xhigh_po turns
+* negative above about 2 kV, so an operating point can settle with kilovolts across Rd.
 save v(clk_out)
-tran 50n 450u 0 200n
+tran 50n 450u 0 200n uic
 let vhalf = vdd_set / 2
 meas tran trim_rise3 when v(clk_out)=$&vhalf rise=3
 meas tran trim_rise4 when v(clk_out)=$&vhalf rise=4

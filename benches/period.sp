@@ -10,7 +10,7 @@ foreach bit 0 1 2 3 4 5 6 7 8
   alter vbit$bit dc = $&level
 end
 save v(clk_out)
-tran 50n 560u 0 200n
+tran 50n 560u 0 200n uic
 wrdata period_clock.txt v(clk_out)
 .endc
 

@@ -5,7 +5,7 @@ slow-ebb power bench: supply power over whole periods, oscillating, reference st
 
 .control
 save v(clk_out) i(vdd)
-tran 50n 520u 0 200n
+tran 50n 520u 0 200n uic
 wrdata power_clock.txt v(clk_out)
 wrdata power_current.txt i(vdd)
 .endc

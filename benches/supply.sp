@@ -6,7 +6,7 @@ slow-ebb supply bench: period at 1.62, 1.8 and 1.98 V, code held at the corner's
 .control
 foreach supply 1.62 1.8 1.98
   alter @vdd[pwl] = [ 0 $supply 1 $supply ]
-  tran 50n 520u 0 200n
+  tran 50n 520u 0 200n uic
   wrdata supply_$supply v(clk_out)
 end
 .endc

@@ -58,7 +58,11 @@ echo "replica $&rd_ohm $&xhigh_ohm"
     for line in log.read_text().splitlines():
         if line.startswith("replica "):
             fields = line.split()
-            return float(fields[1]), float(fields[2])
+            rd_total, xhigh = float(fields[1]), float(fields[2])
+            # a false operating point of the xhigh body shows as an absurd resistance
+            if not (1e6 < rd_total < 3e7 and 1e5 < xhigh < rd_total):
+                raise oscsim.SimError(f"replica gave Rd {rd_total:g} and xhigh {xhigh:g} ohm")
+            return rd_total, xhigh
     raise oscsim.SimError(f"no replica figures in {log}")
 
 

@@ -94,6 +94,9 @@ XRFH19 fh19 fend vss sky130_fd_pr__res_high_po w=0.35 l=289.95
 * Rd switch at the ground end, a few kohm against 7 Mohm
 XMFRD fend pf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Rd end held at vdd while precharging, so no node of the string floats
+XMFHOLD fend pf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * Cd precharge to vdd, long L keeps leakage into nf low at ff hot
 XMFPRE nf pf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -187,6 +190,9 @@ XRRH19 rh19 rtop vss sky130_fd_pr__res_high_po w=0.35 l=289.95
 
 * Rd switch at the vdd end
 XMRRD rtop prb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Rd end held at vss while precharging
+XMRHOLD rtop prb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Cd precharge to vss
 XMRPRE nr prb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -67,7 +67,7 @@ Xosc vdd 0 en {bits} clk_out ready slow_ebb_osc
 Cload clk_out 0 20f
 .control
 save v(clk_out)
-tran 50n {stop} 0 200n
+tran 50n {stop} 0 200n uic
 wrdata {wave} v(clk_out)
 .endc
 .end
