@@ -10,7 +10,8 @@ Vpfb pfb 0 {vdd}
 Vpr pr 0 0
 Vprb prb 0 {vdd}
 
-* Cd is read at the branch node itself, held at mid-rail like at the crossing
+* Cd is read at the branch node itself, held at mid-rail like at the crossing. At 100 kHz
+* an off bank switch at ff and 85 C no longer shunts an unselected unit plate.
 Vprobe_fall xdut.nf 0 dc {vdd/2} ac 1
 Vprobe_rise xdut.nr 0 dc {vdd/2} ac 1
 Vthreshold inn 0 {vdd/2}
@@ -68,8 +69,8 @@ while k < 64
     quit 2
   end
   destroy
-  ac lin 1 1k 1k
-  let cd_fall[k] = imag(-i(vprobe_fall)) / (2 * pi * 1k)
+  ac lin 1 100k 100k
+  let cd_fall[k] = imag(-i(vprobe_fall)) / (2 * pi * 100k)
   destroy
 
   alter vpf dc = 0
@@ -82,8 +83,8 @@ while k < 64
     quit 2
   end
   destroy
-  ac lin 1 1k 1k
-  let cd_rise[k] = imag(-i(vprobe_rise)) / (2 * pi * 1k)
+  ac lin 1 100k 100k
+  let cd_rise[k] = imag(-i(vprobe_rise)) / (2 * pi * 100k)
   destroy
   let k = k + 1
 end

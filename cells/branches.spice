@@ -66,30 +66,32 @@ XCF37 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCF38 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCF39 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 
-* Rd, xhigh body 1.205 Mohm against high_po body 5.78 Mohm (1 to 4.8, kit tc1 -2.47e-3 against +5.14e-4)
+* Rd, xhigh body 1.19 Mohm against high_po body 5.71 Mohm (1 to 4.8, kit tc1 -2.47e-3 against +5.14e-4)
+* Rd of 6.91 Mohm leaves the kit-coefficient trim codes at ss_cold and ff_hot equally far
+* inside the range.
 * The xhigh part is one piece. Between two xhigh pieces the behavioural body let the
 * operating point settle with the middle node at 6 kV, which froze the branch.
-XRFX nf fh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=382
-XRFH0 fh0 fh1 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH1 fh1 fh2 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH2 fh2 fh3 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH3 fh3 fh4 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH4 fh4 fh5 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH5 fh5 fh6 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH6 fh6 fh7 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH7 fh7 fh8 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH8 fh8 fh9 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH9 fh9 fh10 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH10 fh10 fh11 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH11 fh11 fh12 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH12 fh12 fh13 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH13 fh13 fh14 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH14 fh14 fh15 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH15 fh15 fh16 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH16 fh16 fh17 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH17 fh17 fh18 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH18 fh18 fh19 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRFH19 fh19 fend vss sky130_fd_pr__res_high_po w=0.35 l=289.95
+XRFX nf fh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=377.4
+XRFH0 fh0 fh1 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH1 fh1 fh2 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH2 fh2 fh3 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH3 fh3 fh4 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH4 fh4 fh5 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH5 fh5 fh6 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH6 fh6 fh7 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH7 fh7 fh8 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH8 fh8 fh9 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH9 fh9 fh10 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH10 fh10 fh11 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH11 fh11 fh12 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH12 fh12 fh13 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH13 fh13 fh14 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH14 fh14 fh15 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH15 fh15 fh16 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH16 fh16 fh17 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH17 fh17 fh18 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH18 fh18 fh19 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRFH19 fh19 fend vss sky130_fd_pr__res_high_po w=0.35 l=286.47
 
 * Rd switch at the ground end, a few kohm against 7 Mohm
 XMFRD fend pf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -166,27 +168,27 @@ XCR38 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCR39 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 
 * Rd, same string as the falling branch
-XRRX nr rh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=382
-XRRH0 rh0 rh1 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH1 rh1 rh2 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH2 rh2 rh3 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH3 rh3 rh4 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH4 rh4 rh5 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH5 rh5 rh6 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH6 rh6 rh7 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH7 rh7 rh8 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH8 rh8 rh9 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH9 rh9 rh10 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH10 rh10 rh11 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH11 rh11 rh12 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH12 rh12 rh13 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH13 rh13 rh14 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH14 rh14 rh15 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH15 rh15 rh16 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH16 rh16 rh17 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH17 rh17 rh18 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH18 rh18 rh19 vss sky130_fd_pr__res_high_po w=0.35 l=289.95
-XRRH19 rh19 rtop vss sky130_fd_pr__res_high_po w=0.35 l=289.95
+XRRX nr rh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=377.4
+XRRH0 rh0 rh1 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH1 rh1 rh2 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH2 rh2 rh3 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH3 rh3 rh4 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH4 rh4 rh5 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH5 rh5 rh6 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH6 rh6 rh7 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH7 rh7 rh8 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH8 rh8 rh9 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH9 rh9 rh10 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH10 rh10 rh11 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH11 rh11 rh12 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH12 rh12 rh13 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH13 rh13 rh14 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH14 rh14 rh15 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH15 rh15 rh16 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH16 rh16 rh17 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH17 rh17 rh18 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH18 rh18 rh19 vss sky130_fd_pr__res_high_po w=0.35 l=286.47
+XRRH19 rh19 rtop vss sky130_fd_pr__res_high_po w=0.35 l=286.47
 
 * Rd switch at the vdd end
 XMRRD rtop prb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -37,7 +37,7 @@ The supply ramp of the startup bench, which starts from 0 V, gave no oscillation
 The operating point at 0 V put the node between the two res_xhigh_po pieces of the rising
 Rd at 6.25 kV and held both branch nodes below ground, and the branch never recovered.
 The behavioural body of res_xhigh_po in ngspice allows such a solution where a node is
-joined only by xhigh pieces. Each Rd now has its xhigh part as one piece (w=0.69, l=382),
+joined only by xhigh pieces. Each Rd now has its xhigh part as one piece (w=0.69),
 and the ramp starts cleanly (0.25 periods at tt).
 
 Comparator noise over the jitter budget
@@ -63,3 +63,12 @@ The first bank bench read Cd through the comparator input switch and found 7.17 
 code 0 instead of about 7.8 pF. At 1 kHz the 7 Mohm Rd conducts more than Cd, and the
 switch resistance in series turns part of that into an apparent loss of capacitance. The
 bench now probes the branch node itself.
+
+Bank step read high at ff_hot
+-----------------------------
+
+The whole sign-off run gave a worst step of 1.18% at ff_hot against 0.95% at tt and
+ss_cold. The bank bench read Cd at 1 kHz, where the conductance of an off bank switch at
+ff and 85 C is comparable with that of a 12 fF unit plate, so an unselected small plate
+partly counted as selected. In the oscillator the same switch leaks a few pA against
+about 130 nA in Rd. The bench now reads Cd at 100 kHz and gives 0.955% at ff_hot.

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed twice by reading it against the specification and the locked
+rows, before any circuit existed. The table keeps every case that was found, what was
+done about it, and the test or run that now covers it. Where the part is not built yet,
+the rule is written into its description and the case stands in ``signoff/pending``.
+Figures quoted here are from schematic runs of ``signoff sim`` at the named corner.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ff_hot, code held: lvt mid-rail gates leak about 0.5 nA into the 2 pF threshold
+       and the Cd node, so both halves end early and the period shortens by 1 to 3%.
+     - high
+     - Comparator input gates, Cc sharing gates and the Cc precharge devices are
+       regular-threshold. The gate's nfet is W=1 L=0.25 and its pfet L=0.3.
+     - Switch bench with rows ``switch_on`` (ss_cold, below 1 Mohm, 425 kohm measured)
+       and ``switch_off`` (ff_hot, below 40 pA, 5.3 pA measured). Planted fault
+       ``short_midrail_pfet``. Supply and drift rows at ff_hot.
+   * - 2
+     - Jitter at tt: 20 nA per input device and a 0.5 us decision give 190 to 270 uV
+       over 1/(2 t_d), or 310 to 430 ppm.
+     - high
+     - Budget the comparator as the square root of S/(2 t_d). The first stage takes
+       240 nA (12 bias units) and the nfet mirror is at L=6.
+     - Jitter bench, integrating the comparator's ``.noise`` up to 1/(2 t_d) with t_d
+       measured at the corner (262 ppm at tt). The first cut at 160 nA gave 329 ppm.
+   * - 3
+     - trim_step at ss_cold: the MIM dw moves a unit plate further than a 16-unit plate,
+       so small-plate steps reach 1.00 to 1.02%.
+     - high
+     - ``scripts/trim_map.py`` picks every entry from Ca (w + dw)(l + dw) at all three cap
+       corners (worst step 0.969%). Bit 3 is one 8-unit plate; Cd0, Cc and bits 4 to 8
+       are 16-unit plates.
+     - Bank bench (``trim_step``) at every corner; ``tests/test_trim.py``. The function
+       row at ss_cold and ff_hot.
+   * - 4
+     - Drift at ss_cold: the res_xhigh_po tc1 follows its sheet resistance, so the fixed
+       1 to 4.8 ratio cancels exactly only at typical.
+     - medium
+     - The drift correction uses each corner's own tc1. The bias runs on res_high_po.
+       The locked drift row stays pending with a 'tool:' reason.
+     - Drift bench prints ``ppm_per_c`` and ``kit_ppm_per_c`` at every corner; row
+       ``drift_kit`` holds the second to 250 ppm/C.
+   * - 5
+     - Agreement at tt: Rd string capacitance and comparator input charge lengthen the
+       halves by about 1.7%, which R and C measured apart miss.
+     - medium
+     - The model's time constant and per-code slope are to be fitted from measured
+       half-periods.
+     - Waits for the model and the extracted core (``model``, ``agreement`` pending).
+   * - 6
+     - en tied high while VDD ramps: with en low as the only reset, the logic powers up
+       in any state.
+     - medium
+     - The bias provides a ready flag. The logic is to reset while en or ready is low.
+     - Bias bench ramp with en high (``ready_ramp_us``). The logic case waits
+       (``calibration_bench`` pending).
+   * - 7
+     - A 200 ns cal pulse, or one before ref_clk starts, is missed by the synchroniser.
+     - medium
+     - cal is a level, raised while ref_clk runs and held until done rises.
+     - Waits for the logic bench (``calibration_bench`` pending).
+   * - 8
+     - CI time: a core of 1,630 unit MIM devices takes 13 to 19 minutes per extraction.
+     - medium
+     - Cd0, Cc and the large bank bits are 16-unit plates. The schematic core holds 178
+       MIM devices.
+     - The CI time in the README. The extraction waits for the layout (``core_layout``).
+   * - 9
+     - ref_clk stopped for 1 ms in the first window: the search ends about 1.8% off.
+     - low
+     - No fix. The datasheet is to state that ref_clk must run from the request until
+       done.
+     - Waits for the logic bench and the datasheet.
+   * - 10
+     - Typical period: 2 x 7.1 Mohm x 10 pF x ln 2 is 98.4 us, not 98.8 us.
+     - low
+     - Rd is 7.0 Mohm with string capacitance and delays in the period budget.
+     - Trim bench at tt lands on code 31 (100.21 us, 0.21% from 10 kHz).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Supply ramp with en tied high: an unbiased comparator output comes up high, the
+       falling branch starts without precharge, and at -40 C nothing frees it.
+     - high
+     - The bias ready flag enables the comparator and the phase generator. Until ready
+       rises, both branches sit precharged and the comparator output is held high, so
+       the first half is a full falling half.
+     - Startup bench: a supply ramp from 0 V with every capacitor discharged and en tied
+       to the supply, row ``startup_ramp`` (0.25 periods at tt).
+   * - S2
+     - ngspice drops the res_xhigh_po coefficient, which narrows the simulated Rd spread
+       by about 1.054, so a kit part could run out of codes while the function row passes.
+     - high
+     - The trim bench computes the code the kit's Rd would need, with the xhigh body
+       coefficients restored at the corner's own tc1.
+     - Row ``trim_reach``: that code must lie within 0 to 63 at every corner.
+   * - S3
+     - A repeat calibration: done stays high through the synchroniser, so the host can
+       take the old done for the new one.
+     - medium
+     - The logic is to force done low asynchronously from a new cal rise until that
+       calibration finishes.
+     - Waits for the logic and a second-calibration bench case (``calibration_repeat``).
