@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/slow_ebb.toml
 
-.PHONY: all sim check signoff trim-map plots crossings clean
+.PHONY: all sim check signoff trim-map crossings clean
 
 all: check
 
@@ -28,3 +28,7 @@ signoff:
 
 clean:
 	rm -rf build
+
+# shortest benches at the corner crossings, outside CI; writes doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py

@@ -24,8 +24,16 @@ Xpulldown pull_down 0 0 midrail_pulldown
 .control
 op
 let ron = 10m / abs(i(von_a)) / 1k
-let leak = 1e12 * max(max(abs(i(voff_up)), abs(i(voff_down))), max(abs(i(vpull_up)), abs(i(vpull_down))))
+let gate_to_vdd = 1e12 * abs(i(voff_up))
+let gate_to_vss = 1e12 * abs(i(voff_down))
+let pullup = 1e12 * abs(i(vpull_up))
+let pulldown = 1e12 * abs(i(vpull_down))
+let leak = max(max(gate_to_vdd, gate_to_vss), max(pullup, pulldown))
 echo "ron_kohm = $&ron"
+echo "gate_to_vdd_pa = $&gate_to_vdd"
+echo "gate_to_vss_pa = $&gate_to_vss"
+echo "pullup_pa = $&pullup"
+echo "pulldown_pa = $&pulldown"
 echo "leak_pa = $&leak"
 .endc
 

@@ -102,9 +102,12 @@ def startup_periods(path, vdd, event):
 def startup(folder):
     vdd = corner_vdd()
     enable = startup_periods(folder / "startup_enable.txt", vdd, 1.005e-6)
-    ramp = startup_periods(folder / "startup_ramp.txt", vdd, 10e-6)
+    fast = startup_periods(folder / "startup_ramp.txt", vdd, 10e-6)
+    slow = startup_periods(folder / "startup_slow_ramp.txt", vdd, 100e-6)
     print(f"periods = {enable:.3f}")
-    print(f"ramp_periods = {ramp:.3f}")
+    print(f"fast_ramp_periods = {fast:.3f}")
+    print(f"slow_ramp_periods = {slow:.3f}")
+    print(f"ramp_periods = {max(fast, slow):.3f}")
 
 
 def jitter(folder):

@@ -58,3 +58,30 @@ def test_period_figures(monkeypatch, tmp_path, capsys):
 
 def test_unknown_bench(capsys):
     assert post.main(["nothing"]) == 2
+
+
+def test_supply_change_from_three_files(monkeypatch, tmp_path, capsys):
+    for level, period in (("1.62", 100.0e-6), ("1.8", 100.1e-6), ("1.98", 100.3e-6)):
+        times, values = square(period, 0.5, 5, vdd=float(level))
+        write(tmp_path / f"supply_{level}", times, values)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["supply"]) == 0
+    out = capsys.readouterr().out
+    change = float(out.split("change_pct = ")[1].split()[0])
+    # frequencies 1/100, 1/100.1, 1/100.3 us: (1/100 - 1/100.3) / (1/100.3)
+    assert change == pytest.approx(0.3, abs=0.005)
+
+
+def test_power_over_whole_periods(monkeypatch, tmp_path, capsys):
+    times, values = square(100e-6, 0.5, 5)
+    write(tmp_path / "power_clock.txt", times, values)
+    # supply current -500 nA (drawn from the source), with a spike outside the window
+    current_times = [0.0, 1e-6, 1.1e-6, 2e-6, 600e-6]
+    currents = [-500e-9, -5e-3, -500e-9, -500e-9, -500e-9]
+    write(tmp_path / "power_current.txt", current_times, currents)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["power"]) == 0
+    out = capsys.readouterr().out
+    assert "uw = 0.9000" in out
+    assert "current_na = 500.000" in out
