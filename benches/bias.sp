@@ -23,7 +23,7 @@ Ven en_src 0 pwl(0 0 {ten_rise} 0 {ten_rise+4n} {vdd} {ten_fall} {vdd} {ten_fall
 Ren en_src en_step 2k
 Xenable vdd_en_blk 0 en_step vbp_en ready_en bias
 
-* comparator load, twelve units per instance, drains held at half supply
+* comparator load, twenty units per instance (16 tail, 4 second stage), drains held at half supply
 XLR1 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLR2 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLR3 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,6 +36,14 @@ XLR9 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.5
 XLR10 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLR11 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLR12 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR13 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR14 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR15 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR16 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR17 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR18 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR19 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLR20 load_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vload_ramp load_ramp half_ramp 0
 Ehalf_ramp half_ramp 0 vdd_ramp 0 0.5
 
@@ -51,6 +59,14 @@ XLE9 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.5
 XLE10 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLE11 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLE12 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE13 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE14 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE15 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE16 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE17 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE18 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE19 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLE20 load_en vbp_en vdd_en vdd_en sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vload_en load_en half_en 0
 Vhalf_en half_en 0 {vdd/2}
 
@@ -112,7 +128,7 @@ let ready_enable_us = (t_en_ready - t_en_rise)*1e6
 let ready_fall_ns = (t_ready_fall - t_en_fall)*1e9
 
 let startup_us = max(ramp_startup_us, enable_startup_us)
-let current_na = final_en/12*1e9
+let current_na = final_en/20*1e9
 let supply_na = supply_avg*1e9
 
 * loop gain, coarse sweep to find the fixed point, then a fine one around it

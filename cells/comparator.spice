@@ -2,7 +2,7 @@
 
 .subckt comparator vdd vss inp inn vbp en out
 
-* tail, 12 bias units (240 nA), sized for the jitter budget
+* tail, 16 bias units (320 nA), sized for the jitter budget at 1.62 V and 85 C
 * Repeat the W=2 L=2 unit instead of drawing one W=16 device. The narrow
 * unit carries about twice the current per um of a wide pfet in this PDK.
 Xtail1 feed vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,17 +17,21 @@ Xtail9 feed vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 Xtail10 feed vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xtail11 feed vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xtail12 feed vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail13 feed vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail14 feed vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail15 feed vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail16 feed vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair in its own well
 Xinp stage inp tail tail sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short for the highest gm/Id, Vsg about 0.45 V at ss -40 C
 Xinn mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xinp
 
 * mirror load
-Xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long to lower the mirror noise, which dominated at L=4
-Xload stage mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches Xdiode
+Xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long to lower the mirror noise, which dominated at L=4, and to stretch t_d
+Xload stage mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches Xdiode
 
 * second stage
-Xgain out stage vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a little weaker than the load
+Xgain out stage vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a little weaker than the load
 Xsource1 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units, 80 nA
 Xsource2 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsource3 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -33,9 +33,10 @@ First review
        over 1/(2 t_d), or 310 to 430 ppm.
      - high
      - Budget the comparator as the square root of S/(2 t_d). The first stage takes
-       240 nA (12 bias units) and the nfet mirror is at L=6.
+       320 nA (16 bias units) and the nfet mirror is at L=8.
      - Jitter bench, integrating the comparator's ``.noise`` up to 1/(2 t_d) with t_d
-       measured at the corner (262 ppm at tt). The first cut at 160 nA gave 329 ppm.
+       measured at the corner (220 ppm worst, at ss_cold). The crossings at 1.62 V and
+       85 C give up to 270 ppm. The first cut at 160 nA gave 329 ppm at tt.
    * - 3
      - trim_step at ss_cold: the MIM dw moves a unit plate further than a 16-unit plate,
        so small-plate steps reach 1.00 to 1.02%.

@@ -45,9 +45,13 @@ Comparator noise over the jitter budget
 
 The first comparator (8-unit tail, 160 nA, nfet mirror at L=4) gave 199 uV rms over
 1/(2 t_d) in the jitter bench at tt, so the estimate was 329 ppm against 300. The nfet
-mirror roughly doubled the input pair's noise. The tail is now 12 units (240 nA) and the
-mirror is at L=6, which gives 156 uV and 262 ppm at tt, and 261 and 258 ppm at ss_cold
-and ff_hot. Power rises by about 0.15 uW.
+mirror roughly doubled the input pair's noise. A 12-unit tail (240 nA) with the mirror
+at L=6 gave 262 ppm at tt, but the crossings at 1.62 V and 85 C then gave 318 ppm (ff)
+and 326 ppm (ss), because the threshold slope falls with the supply and the noise rises
+with temperature. The tail is now 16 units (320 nA) and the mirror is at L=8, which also
+stretches t_d to about 0.57 us and so narrows the noise bandwidth: 219 ppm at tt, 270 ppm
+at ss and 1.62 V, 85 C, and 264 ppm at ff and 1.62 V, 85 C. Power at tt rose from 0.80
+to 1.10 uW over the three steps.
 
 Wide bias devices do not mirror the unit
 ----------------------------------------

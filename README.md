@@ -39,22 +39,30 @@ passives). The worst corner is named.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, trim search at tt | 0.75% | 0.21% | tt (code 31) | met |
-| function, trim search at every corner | 0.75% | 0.21% | tt | met |
+| function_tt, trim search at tt | 0.75% | 0.22% | tt (code 31) | met |
+| function, trim search at every corner | 0.75% | 0.22% | tt | met |
 | trim_step, bank bench | 1.0% | 0.955% | ss_cold | met |
 | drift, raw ngspice | 250 ppm/C | 398 ppm/C | ff_hot | open, tool |
-| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 96 ppm/C | ss_cold | met |
-| supply, 1.62 to 1.98 V | 0.5% | 0.096% | ff_hot | met |
-| mismatch, 30 samples at tt | 0.003 | 0.00079 | tt | met |
-| jitter, estimate from .noise | 300 ppm | 262 ppm | tt | met |
-| startup, periods from enable | 2 | 0.25 | tt | met |
-| startup_ramp, 10 us and 100 us ramps with en high (own row) | 2 | 0.81 | tt | met |
-| bias_startup | 50 us | 8.0 us | ss_cold | met |
-| power at tt | 1.5 uW | 0.95 uW | tt | met |
+| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 95 ppm/C | ss_cold | met |
+| supply, 1.62 to 1.98 V | 0.5% | 0.105% | ff_hot | met |
+| mismatch, 30 samples at tt | 0.003 | 0.00064 | tt | met |
+| jitter, estimate from .noise | 300 ppm | 220 ppm | ss_cold | met |
+| jitter_hot_low_supply, at 1.62 V and 85 C (own row) | 300 ppm | 270 ppm | ss, 1.62 V, 85 C | met |
+| startup, periods from enable | 2 | 0.23 | tt | met |
+| startup_ramp, 10 us and 100 us ramps with en high (own row) | 2 | 0.80 | tt | met |
+| bias_startup | 50 us | 11.6 us | ss_cold | met |
+| power at tt | 1.5 uW | 1.10 uW | tt | met |
 | trim_reach, code for the kit's Rd (own row) | 0 to 63 | 2.5 and 60.5 | ss_cold, ff_hot | met |
 | switch_on, mid-rail gates (own row) | 1 Mohm | 425 kohm | ss_cold | met |
 | switch_off, mid-rail gates (own row) | 40 pA | 5.3 pA | ff_hot | met |
-| drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 398, 262 | | stretch, missed |
+| drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 398, 220 | | stretch, missed |
+
+The shortest benches were also run outside CI at the crossings of the corners (`make
+crossings`, results in `doc/crossings.md`), where every row is met. The jitter at
+1.62 V and 85 C missed there with earlier comparators, so it is now a row of its own.
+At ff and -40 C the simulated search ends at code 63 (0.70% from 10 kHz), because the
+Rd that ngspice simulates lacks the xhigh coefficient that raises it when cold. With the
+kit's coefficients that corner needs code 60.8.
 
 The rows of the model, the calibration logic and its flow have no bench yet, and stand
 in `signoff/pending` with every other open item. The raw drift row is open because
