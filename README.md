@@ -69,7 +69,8 @@ in `signoff/pending` with every other open item. The raw drift row is open becau
 ngspice drops the body coefficients of res_xhigh_po, so the simulated Rd carries the
 uncancelled res_high_po coefficient. The drift bench therefore also prints the drift
 with the kit's coefficients put back, and the project's own row `drift_kit` holds that
-figure to the same limit. A whole sign-off run took about 2 minutes on 8 cores.
+figure to the same limit. The CI run on a clean clone (tests and the whole sign-off)
+took 2 min 48 s on 8 cores.
 
 ## Using it
 
