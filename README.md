@@ -58,7 +58,7 @@ passives). The worst corner is named.
 | drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 398, 220 | | stretch, missed |
 
 The shortest benches were also run outside CI at the crossings of the corners (`make
-crossings`, results in `doc/crossings.md`), where every row is met. The jitter at
+crossings`, results in `doc/crossings.md`), where every binding row is met. The jitter at
 1.62 V and 85 C missed there with earlier comparators, so it is now a row of its own.
 At ff and -40 C the simulated search ends at code 63 (0.70% from 10 kHz), because the
 Rd that ngspice simulates lacks the xhigh coefficient that raises it when cold. With the
