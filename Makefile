@@ -3,8 +3,9 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/slow_ebb.toml
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim check signoff trim-map crossings clean
+.PHONY: all sim check signoff trim-map bank-weights crossings layout layout-png clean
 
 all: check
 
@@ -16,14 +17,31 @@ $(VENV)/stamp: requirements.txt
 trim-map:
 	$(PYTHON) scripts/trim_map.py
 
+# the drawn core, never committed
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py $@
+
+# picture of the drawn core for the documents
+layout-png: build/gds/core.gds
+	$(LAYOUT_PYTHON) scripts/layout_png.py build/gds/core.gds --cell core --out doc/core_layout.png
+
+# bit weights of the drawn bank from the bank bench at the three corners, then the trim map
+bank-weights: layout
+	signoff sim signoff/core.toml bank -j 3 --out build/bank
+	$(PYTHON) scripts/bank_fit.py $(foreach c,tt ss_cold ff_hot,$(c)=build/bank/spec/bank/$(c))
+	$(PYTHON) scripts/trim_map.py
+
 # whole circuit on transistors at the typical corner: the trim search
-sim:
+sim: layout
 	signoff sim $(CONFIG) trim --corner tt
 
 check: $(VENV)/stamp
-	$(VENV)/bin/python -m pytest -q tests
+	PYTHON_EXE=$(LAYOUT_PYTHON) $(VENV)/bin/python -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -97,6 +97,10 @@ let range_fall = cd_fall[63] / cd_fall[0]
 let range_rise = cd_rise[63] / cd_rise[0]
 let cd_low = 1e12 * cd_fall[0]
 let cd_high = 1e12 * cd_fall[63]
+* every code's Cd, for scripts/bank_fit.py
+set height=1000
+print trim_map cd_fall cd_rise > bank_cd.txt
+
 echo "step_pct = $&worst"
 echo "least_step_pct = $&least"
 echo "range_fall = $&range_fall"

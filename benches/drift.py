@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 import oscsim  # noqa: E402
 import trim_map  # noqa: E402
-from trim import SHEET_OHMS, rd_replica  # noqa: E402
+from kit_rd import SHEET_OHMS, rd_replica  # noqa: E402
 
 TEMPERATURES = [-40.0, -10.0, 27.0, 55.0, 85.0]
 

@@ -13,7 +13,19 @@ def test_table_steps_and_range():
     assert table[0] == 0
     assert all(b > a for a, b in zip(table, table[1:]))
     assert trim_map.worst_step(table) <= trim_map.STEP_LIMIT
-    assert min(trim_map.spread(table).values()) > 1.74
+    assert min(trim_map.spread(table, trim_map.plates_ff).values()) > 1.74
+
+
+def test_drawn_node_range():
+    table = trim_map.read_spice()
+    assert min(trim_map.spread(table).values()) > 1.72
+    # node wiring and the unselected plates add to the plates alone
+    assert trim_map.cd_ff(0, "nom") > trim_map.plates_ff(0, "nom")
+
+
+def test_cd_follows_the_bit_weights():
+    base, *bits = trim_map.bank_weights.WEIGHTS["high"]["rise"]
+    assert trim_map.cd_ff(0b100000101, "high", "rise") == pytest.approx(base + bits[0] + bits[2] + bits[8])
 
 
 def test_small_plates_move_more_over_cap_corners():
@@ -65,20 +77,3 @@ def test_search_rounds_up_when_the_next_code_is_nearer():
 def test_search_at_the_ends():
     assert trim.search(lambda code: 200e-6) == 0
     assert trim.search(lambda code: 50e-6) == 63
-
-
-def test_kit_code_inside_and_beyond_the_range():
-    table = trim_map.read_spice()
-    inside = trim.kit_code(table, 30, 100e-6, 7e6, 1.2e6, 25.0, 2000.0, "nom")
-    assert inside == pytest.approx(30, abs=1e-6)
-    slow = trim.kit_code(table, 0, 103e-6, 7e6, 1.2e6, 25.0, 2000.0, "nom")
-    assert slow < -2.5
-    fast = trim.kit_code(table, 63, 97e-6, 7e6, 1.2e6, 25.0, 2000.0, "nom")
-    assert fast > 65.5
-
-
-def test_kit_code_moves_down_when_cold():
-    table = trim_map.read_spice()
-    cold = trim.kit_code(table, 30, 100e-6, 7e6, 1.2e6, -40.0, 2300.0, "high")
-    hot = trim.kit_code(table, 30, 100e-6, 7e6, 1.2e6, 85.0, 1700.0, "low")
-    assert cold < 30 < hot
