@@ -44,8 +44,10 @@ First review
      - ``scripts/trim_map.py`` picks every entry from Ca (w + dw)(l + dw) at all three cap
        corners (worst step 0.969%). Bit 3 is one 8-unit plate; Cd0, Cc and bits 4 to 8
        are 16-unit plates.
-     - Bank bench (``trim_step``) at every corner; ``tests/test_trim.py``. The function
-       row at ss_cold and ff_hot.
+     - Bank bench (``trim_step``) at every corner on the extracted core, and the same
+       bench alone on the core in ``signoff/core.toml`` (row ``core_step``);
+       ``tests/test_trim.py``. The function row at ss_cold and ff_hot. On the drawn core
+       the map is built from the bank's fitted bit weights (see the last review below).
    * - 4
      - Drift at ss_cold: the res_xhigh_po tc1 follows its sheet resistance, so the fixed
        1 to 4.8 ratio cancels exactly only at typical.
@@ -60,7 +62,8 @@ First review
      - medium
      - The model's time constant and per-code slope are to be fitted from measured
        half-periods.
-     - Waits for the model and the extracted core (``model``, ``agreement`` pending).
+     - The extracted core is simulated in every whole-circuit bench. The agreement row
+       waits for the model (``model`` and ``agreement`` pending).
    * - 6
      - en tied high while VDD ramps: with en low as the only reset, the logic powers up
        in any state.
@@ -78,7 +81,8 @@ First review
      - medium
      - Cd0, Cc and the large bank bits are 16-unit plates. The schematic core holds 178
        MIM devices.
-     - The CI time in the README. The extraction waits for the layout (``core_layout``).
+     - The drawn core holds 272 MIM devices (178 active, the rest dummies) and Magic
+       extracts it in a few seconds. The CI time is in the README.
    * - 9
      - ref_clk stopped for 1 ms in the first window: the search ends about 1.8% off.
      - low
@@ -126,3 +130,50 @@ Second review
      - The logic is to force done low asynchronously from a new cal rise until that
        calibration finishes.
      - Waits for the logic and a second-calibration bench case (``calibration_repeat``).
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Passives against transistors were never run: slow transistors with low passives
+       (slowest comparator against the shortest RC) and fast transistors with high
+       passives.
+     - medium
+     - ``make crossings`` writes ``build/crossings/slow_ebb.toml`` with those corners at
+       both supply ends and runs the shortest benches there, outside CI.
+     - ``doc/crossings.md``, regenerated on the extracted core by ``make crossings``.
+       The blocks work at every crossing, but slow transistors with low passives at -40 C
+       and fast transistors with high passives at 85 C need kit codes of 66.97 and -2.41,
+       more than the 64 codes of at most 1% can span. That case is open in
+       ``signoff/pending`` (``crossing_process_passives``).
+   * - D2
+     - No row holds the 50% duty that the ports table promises. Comparator offset and the
+       two branches' unequal switches skew the halves (49.09 to 50.44% over 30 samples).
+     - medium
+     - Rows of our own at 48 to 52%.
+     - Period bench, rows ``duty`` (every corner) and ``duty_mismatch`` (30 samples at tt).
+   * - D3
+     - The extracted Cd node moves the ss_cold code toward 0, and the schematic left only
+       2.5 codes of margin at each end.
+     - high
+     - Judged on the extracted core. It moved the kit's code to -2.62 at ss_cold, so Cd0
+       went from 40 to 38 plates and the trim map now follows the drawn bank (doc/failures.rst,
+       "Trim range short on the drawn core").
+     - Trim bench on the extracted core, row ``trim_reach`` (2.97 at ss_cold, 60.5 at
+       ff_hot in ``signoff sim`` runs of each corner).
+   * - D4
+     - A layout slip that leaves a bank plate apart from its switch is invisible to every
+       bench at the code it happens to hold.
+     - medium
+     - LVS on the drawn core.
+     - Planted fault ``tests/faults/missing_plate_via.patch`` in ``signoff/core.toml``,
+       caught by ``lvs``.

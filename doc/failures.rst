@@ -76,3 +76,52 @@ ss_cold. The bank bench read Cd at 1 kHz, where the conductance of an off bank s
 ff and 85 C is comparable with that of a 12 fF unit plate, so an unselected small plate
 partly counted as selected. In the oscillator the same switch leaks a few pA against
 about 130 nA in Rd. The bench now reads Cd at 100 kHz and gives 0.955% at ff_hot.
+
+Floating bank plates loaded by their wiring
+-------------------------------------------
+
+The first drawn core switched each bank bit with one switch in the strip below the array,
+and the bottom plates reached it over a met2 bus in every column and a met3 line across the
+bus bar. The bank bench on the extracted core read a worst step of 1.24% at tt and a range
+of 1.66. An unselected plate floats, so it still adds its capacitance in series with the
+parasitic of its floating net, and that net now carried 13 to 290 fF (22 fF on the unit
+plate of bit 0, which is 12 fF itself). The small bits kept only a third of their weight.
+Every bank plate now has its own W=0.42 L=0.5 switch under its tab, with the drain stacked
+straight up to the plate, and only the gate lines run to the strip. A floating plate then
+carries 1.5 fF (unit) to 6 fF (16-unit plate). The Rd strings moved above the array to free
+the substrate under it.
+
+Magic counts met4 over a MIM plate twice
+----------------------------------------
+
+With a full via3 field and met4 over the whole top plate, the extraction gave every 16-unit
+plate about 9 fF of met4-to-met3 overlap next to the MIM device, and a unit plate 1.7 fF, so
+Cd rose by 4.6% and the unit plates grew against the large ones. The met4 over capm is the
+top plate's own net and shields nothing in silicon, but the extracted netlist is what is
+simulated. Each plate is now reached by two via3 at its left edge and a short met4 arm from
+the column spine, which leaves about 1 fF a plate.
+
+Spare plates on the branch node
+-------------------------------
+
+The first spares in the Cd columns were shorted dummies on the branch node. Their bottom
+plates coupled sideways into the neighbouring unit plates and added about 1 fF to each.
+Spares are now dummies tied to the column rail, like the ring.
+
+Trim range short on the drawn core
+----------------------------------
+
+With the switch under every plate, the trim bench on the extracted core put the code that
+the kit's Rd would need at -2.62 at ss_cold and 57.5 at ff_hot, because the node wiring
+(about 0.3 pF) and the unselected plates add to the fixed part of Cd and shrink the bank's
+range. Cd0 went from 40 to 38 plates, and the trim map is now built from the drawn bank's
+bit weights at the three corners (``scripts/bank_fit.py`` fitted to the bank bench) instead
+of the kit's law alone. The same bench then gave 2.97 at ss_cold and 60.5 at ff_hot.
+
+Bit weights of the drawn bank are not exactly additive
+------------------------------------------------------
+
+A least-squares fit of a base and nine bit weights to the 64 codes of the bank bench misses
+single codes by up to 6 fF, and predicted a worst step of 0.975% where the bench read
+1.017%. The map's step limit is therefore 0.96%, and the bank bench on the extracted core
+reads 0.952% to 0.966% over the three corners.

@@ -27,68 +27,112 @@ discharges through Rd toward ground, and the rising one (Cd precharged to ground
 charges toward VDD. One comparator serves both through input switches, so its offset
 lengthens one half as much as it shortens the other. Rd is res_xhigh_po in series with
 res_high_po in the ratio 1 to 4.8, which cancels the first-order temperature coefficient
-as the kit models it. Cd is cap_mim_m3_1 with a 9-bit binary bank, driven from a 64-entry
-trim map that keeps every step at or below 0.97% over the three cap corners.
+as the kit models it. Cd is cap_mim_m3_1, 38 fixed plates and a 9-bit binary bank with a
+switch under every bank plate, driven from a 64-entry trim map that keeps every step at or
+below 0.96% on the drawn bank's bit weights at the three corners.
+
+## The drawn core
+
+![Core layout](doc/core_layout.png)
+
+The core (both branches, both banks and their switches) is drawn by `layout/core.py`, a
+klayout.db script that `make layout` runs into `build/gds/core.gds`. The picture is made
+from that GDS by `make layout-png`. The core measures 427 by 178 um (75,959 um2).
+
+The MIM array has 34 by 8 sites of 12 um. Its outer ring is dummy plates, and the 32 inner
+columns hold the Cd plates of the two branches in the order FRRF repeated, with the Cc1/Cc2
+columns of both branches in the middle. Each branch's bank and fixed plates are placed in
+pairs that are point-symmetric about the array centre, with the unit plates nearest the
+centre and the large bits spread over the array. Cc1 and Cc2 of a branch share two columns
+and a common centroid. Top plates join a met4
+spine per column and met5 straps over the array. Bottom plates of the fixed and Cc plates
+run on met2 buses under their columns to a met3 bus bar. Every bank plate has its own
+W=0.42 switch under it, so that an unselected plate floats with only a few fF. The two Rd
+strings lie above the array as 16 straight lines each, interdigitated line by line with a
+dummy line at both ends of each group. The gate drivers of the bank and the branch switches
+sit in a strip below the bus bar.
+
+`signoff/core.toml` checks the core alone: zero errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match in netgen, the extraction, the bank bench on the core (row
+`core_step`), and a planted layout fault that LVS catches. The whole-circuit benches of
+`signoff/slow_ebb.toml` simulate Magic's capacitance-only extraction of the core with the
+comparator, Schmitt trigger and bias as schematics.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice
-45 by `signoff run signoff/slow_ebb.toml` at the corners of the locked limits: tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low
-passives). The worst corner is named.
+The figures below come from one `signoff run` of each configuration on this machine, at
+the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
+passives) and ff_hot (ff, 1.98 V, 85 C, low passives). The core is always the extracted
+layout. Where a row also depends on the comparator, Schmitt trigger or bias, those blocks are
+schematics, which signoff prints as "met on the schematic". The worst corner is named.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_tt, trim search at tt | 0.75% | 0.22% | tt (code 31) | met |
-| function, trim search at every corner | 0.75% | 0.22% | tt | met |
-| trim_step, bank bench | 1.0% | 0.955% | ss_cold | met |
-| drift, raw ngspice | 250 ppm/C | 398 ppm/C | ff_hot | open, tool |
-| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 95 ppm/C | ss_cold | met |
-| supply, 1.62 to 1.98 V | 0.5% | 0.105% | ff_hot | met |
-| mismatch, 30 samples at tt | 0.003 | 0.00064 | tt | met |
-| jitter, estimate from .noise | 300 ppm | 220 ppm | ss_cold | met |
-| jitter_hot_low_supply, at 1.62 V and 85 C (own row) | 300 ppm | 270 ppm | ss, 1.62 V, 85 C | met |
-| startup, periods from enable | 2 | 0.23 | tt | met |
-| startup_ramp, 10 us and 100 us ramps with en high (own row) | 2 | 0.80 | tt | met |
-| bias_startup | 50 us | 11.6 us | ss_cold | met |
-| power at tt | 1.5 uW | 1.10 uW | tt | met |
-| trim_reach, code for the kit's Rd (own row) | 0 to 63 | 2.5 and 60.5 | ss_cold, ff_hot | met |
-| switch_on, mid-rail gates (own row) | 1 Mohm | 425 kohm | ss_cold | met |
-| switch_off, mid-rail gates (own row) | 40 pA | 5.3 pA | ff_hot | met |
-| drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 398, 220 | | stretch, missed |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt, trim search at tt | 0.75% | 0.31% | tt | core extracted | met |
+| function, trim search at every corner | 0.75% | 0.34% | ss_cold | core extracted | met |
+| trim_step, bank bench | 1.0% | 0.966% | ff_hot | core extracted | met |
+| core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.965% | ss_cold | core extracted | met |
+| drift, raw ngspice | 250 ppm/C | 401 ppm/C | ff_hot | core extracted | open, tool |
+| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 98 ppm/C | ss_cold | core extracted | met |
+| supply, 1.62 to 1.98 V | 0.5% | 0.124% | ff_hot | core extracted | met |
+| mismatch, 30 samples at tt | 0.003 | 0.00075 | tt | core extracted | met |
+| duty, every corner (own row) | 48 to 52% | 49.51% | ff_hot | core extracted | met |
+| duty_mismatch, 30 samples at tt (own row) | 48 to 52% | 48.54% | tt, sample 27 | core extracted | met |
+| jitter, estimate from .noise | 300 ppm | 220 ppm | ss_cold | core extracted | met |
+| jitter_hot_low_supply, at 1.62 V and 85 C (own row) | 300 ppm | 270 ppm | ss, 1.62 V, 85 C | core extracted | met |
+| startup, periods from enable | 2 | 0.23 | tt | core extracted | met |
+| startup_ramp, 10 us and 100 us ramps with en high (own row) | 2 | 0.81 | tt | core extracted | met |
+| bias_startup | 50 us | 11.6 us | ss_cold | bias schematic | met |
+| power at tt | 1.5 uW | 1.11 uW | tt | core extracted | met |
+| trim_reach, code for the kit's Rd (own row) | 0 to 63 | 2.83 and 60.61 | ss_cold, ff_hot | core extracted | met |
+| switch_on, mid-rail gates (own row) | 1 Mohm | 425 kohm | ss_cold | gate schematic | met |
+| switch_off, mid-rail gates (own row) | 40 pA | 5.3 pA | ff_hot | gate schematic | met |
+| drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 401, 220 | | core extracted | stretch, missed |
 
-The shortest benches were also run outside CI at the crossings of the corners (`make
-crossings`, results in `doc/crossings.md`), where every binding row is met. The jitter at
-1.62 V and 85 C missed there with earlier comparators, so it is now a row of its own.
-At ff and -40 C the simulated search ends at code 63 (0.70% from 10 kHz), because the
-Rd that ngspice simulates lacks the xhigh coefficient that raises it when cold. With the
-kit's coefficients that corner needs code 60.8.
+The core's checks in `signoff/core.toml` end in SIGNOFF PASS (DRC clean in KLayout and
+Magic, LVS match, area 75,959 um2). The raw drift row stays open because ngspice drops the
+body coefficients of res_xhigh_po, so the simulated Rd carries the uncancelled res_high_po
+coefficient. The drift bench therefore also prints the drift with the kit's coefficients put
+back, and the project's own row `drift_kit` holds that figure to the same limit. The rows of
+the model, the calibration logic and its flow have no bench yet and stand in
+`signoff/pending` with every other open item.
 
-The rows of the model, the calibration logic and its flow have no bench yet, and stand
-in `signoff/pending` with every other open item. The raw drift row is open because
-ngspice drops the body coefficients of res_xhigh_po, so the simulated Rd carries the
-uncancelled res_high_po coefficient. The drift bench therefore also prints the drift
-with the kit's coefficients put back, and the project's own row `drift_kit` holds that
-figure to the same limit. The CI run on a clean clone (tests and the whole sign-off)
-took 2 min 48 s on 8 cores.
+The shortest benches were also run outside CI at the crossings of the corners, process
+against passives included, on the extracted core (`make crossings`, results in
+`doc/crossings.md`). Every block works at every crossing, and every binding row but the function
+rows and `trim_reach` is met there. Two cases stay open in `signoff/pending`. Slow
+transistors with low passives at -40 C and fast transistors with high passives at 85 C
+need codes of 66.97 and -2.41 for the kit's Rd, a span of 69 codes that the 64 codes of the
+map cannot cover in steps of at most 1% (the trim search misses 10 kHz by up to 6.5%
+there). At ff, 1.98 V and -40 C the search on ngspice's Rd ends at code 63, 0.94% off,
+because ngspice drops the xhigh coefficient that raises Rd when cold; the kit's Rd needs
+code 60.88 there.
+
+The CI run on a clean clone (tests, both configurations whole and the list of open items)
+took CI_TIME on 8 cores. The sign-off of `signoff/slow_ebb.toml` alone took 21 minutes,
+most of it in the trim, drift and period benches on the extracted core.
 
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last
-line is the verdict), ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and
-Python 3. Only a run that ends in `SIGNOFF PASS` is signed off. Today's runs end in
+line is the verdict), ngspice 45, Magic, netgen, KLayout with its Python module (found
+through `$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3. Only a
+run that ends in `SIGNOFF PASS` is signed off. The run of `signoff/slow_ebb.toml` ends in
 `SIGNOFF OPEN`, because the items in `signoff/pending` are not built yet.
 
-Two commands do all set-up on a fresh machine:
+Three commands do all set-up on a fresh machine:
 
 ```
-make sim      # the whole circuit on transistors at tt: the trim search through the trim map
+make layout   # the drawn core, build/gds/core.gds
+make sim      # the whole circuit at tt, with the extracted core: the trim search through the trim map
 make check    # the Python tests (pytest in a local virtual environment)
 ```
 
-`make signoff` runs the whole sign-off, and `make crossings` runs the shortest benches at
-the crossings of the corners (see `doc/crossings.md`). `.ci/run` is what CI runs: the
-tests, the whole sign-off and the list of open items.
+`make signoff` runs both configurations whole. `make crossings` runs the shortest benches at
+the crossings of the corners (see `doc/crossings.md`), `make layout-png` redraws the picture
+of the core, and `make bank-weights` refits the bank's bit weights to the bank bench at the
+three corners and regenerates the trim map. `.ci/run` is what CI runs: the tests, the
+drawn core, every configuration in `signoff/` whole and the list of open items.
 
 ## Ports
 
@@ -110,11 +154,14 @@ high.
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE block a file: branches, trim_bank, comparator, schmitt_nol, bias, core and the analog top slow_ebb_osc |
+| layout/ | `core.py`, the klayout.db script of the drawn core |
 | benches/ | ngspice decks and the command benches (trim search and drift) |
-| scripts/ | Measurement code, the trim map generator and the deck post-processing |
-| signoff/ | The sign-off configuration, the locked limits copy and the open items |
-| tests/ | pytest, with planted faults in tests/faults/ |
-| doc/ | Design review table and design failure notes |
+| scripts/ | Measurement code, the kit's Rd replica, the trim map generator and the bank fit, the deck post-processing, the crossings runner and the layout picture |
+| signoff/ | The two configurations (`slow_ebb.toml`, `core.toml`), the locked limits copy and the open items |
+| tests/ | pytest, with its inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | Design review table, design failure notes, crossings record and the core picture |
 
 The trim map in `benches/trim_map.spice` is generated by `scripts/trim_map.py` (`make
-trim-map`); a test fails when the committed table differs from the generator's output.
+trim-map`) from the bank's bit weights in `scripts/bank_weights.py`, which
+`scripts/bank_fit.py` generates from bank bench runs on the extracted core (`make
+bank-weights`). A test fails when the committed table differs from the generator's output.
