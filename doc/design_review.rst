@@ -41,9 +41,10 @@ First review
      - trim_step at ss_cold: the MIM dw moves a unit plate further than a 16-unit plate,
        so small-plate steps reach 1.00 to 1.02%.
      - high
-     - ``scripts/trim_map.py`` picks every entry from Ca (w + dw)(l + dw) at all three cap
-       corners (worst step 0.969%). Bit 3 is one 8-unit plate; Cd0, Cc and bits 4 to 8
-       are 16-unit plates.
+     - ``scripts/trim_map.py`` picks every entry at all three cap corners, first from
+       Ca (w + dw)(l + dw) and, on the drawn core, from the bank's fitted bit weights with
+       a 0.96% limit. Bit 3 is one 8-unit plate; Cd0, Cc and bits 4 to 8 are 16-unit
+       plates.
      - Bank bench (``trim_step``) at every corner on the extracted core, and the same
        bench alone on the core in ``signoff/core.toml`` (row ``core_step``);
        ``tests/test_trim.py``. The function row at ss_cold and ff_hot. On the drawn core
@@ -93,7 +94,8 @@ First review
      - Typical period: 2 x 7.1 Mohm x 10 pF x ln 2 is 98.4 us, not 98.8 us.
      - low
      - Rd is 7.0 Mohm with string capacitance and delays in the period budget.
-     - Trim bench at tt lands on code 31 (100.21 us, 0.21% from 10 kHz).
+     - Trim bench at tt lands on code 31 (100.32 us, 0.31% from 10 kHz, extracted core,
+       ``signoff run signoff/slow_ebb.toml``).
 
 Second review
 -------------

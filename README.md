@@ -108,9 +108,9 @@ there). At ff, 1.98 V and -40 C the search on ngspice's Rd ends at code 63, 0.94
 because ngspice drops the xhigh coefficient that raises Rd when cold; the kit's Rd needs
 code 60.88 there.
 
-The CI run on a clean clone (tests, both configurations whole and the list of open items)
-took CI_TIME on 8 cores. The sign-off of `signoff/slow_ebb.toml` alone took 21 minutes,
-most of it in the trim, drift and period benches on the extracted core.
+The CI run on a clean clone (tests, the drawn core, both configurations whole and the list
+of open items) took 18 min 15 s on 8 cores, most of it in the trim, drift and period
+benches on the extracted core.
 
 ## Using it
 
