@@ -330,7 +330,7 @@ def rising_bit(cell, bit, x, top):
     top_pin(cell, top, "gr%d" % bit, x, BAND_P)
 
 
-def draw_periphery(layout, cell):
+def draw_periphery(cell):
     """Draws the strip; returns top pin x centres by net and bottom pin boxes (dbu) by net."""
     top, bottom = {}, {}
     rows(cell)
@@ -586,12 +586,16 @@ def threshold_sites(kind):
             for index, place in enumerate(places)}
 
 
+def column_rail(column):
+    """The rail of a column's dummies and fixed plates: vdd for falling and ring columns."""
+    return "vdd" if column in (0, COLUMNS - 1) or ORDER[column - 1] in "Ff" else "vss"
+
+
 def assignment():
     """{(column, row): (bottom net, top net, size)} for every site; top None marks a dummy tied to bottom."""
     sites = {}
     for column, row in itertools.product(range(COLUMNS), range(ROWS)):
-        letter = ORDER[column - 1] if 0 < column < COLUMNS - 1 else "F"
-        sites[column, row] = ("vdd" if letter in "Ff" else "vss", None, "plate")
+        sites[column, row] = (column_rail(column), None, "plate")
     for kind, rail, node in (("F", "vdd", "nf"), ("R", "vss", "nr")):
         prefix = "pf" if kind == "F" else "pr"
         for place, group in branch_sites(kind).items():
@@ -721,7 +725,7 @@ def draw_site(cell, column, row, bottom, top, size, slots):
 
     # bottom plate: its own switch on a bank plate, else the column bus
     if gate:
-        plate_switch(cell, x0, y0, "p" if bottom[1] == "f" else "n", slots[gate], slots[sites_rail(column)])
+        plate_switch(cell, x0, y0, "p" if bottom[1] == "f" else "n", slots[gate], slots[column_rail(column)])
     else:
         rect(cell, "via2", x0 + via_x - 0.1, y0 + 0.905, x0 + via_x + 0.1, y0 + 1.105)
     if top:
@@ -732,10 +736,6 @@ def draw_site(cell, column, row, bottom, top, size, slots):
     rect(cell, "met4", x0 + 1.25, y0 + 0.805, x0 + 10.965, y0 + 11.195)
     for x in (2.5, 8.5):
         rect(cell, "via3", x0 + x, y0 + 0.905, x0 + x + 0.2, y0 + 1.105)
-
-
-def sites_rail(column):
-    return "vdd" if column in (0, COLUMNS - 1) or ORDER[column - 1] in "Ff" else "vss"
 
 
 def draw_array(cell, sites, lines):
@@ -836,7 +836,7 @@ def build(path):
     check_counts(sites)
     lines = {net: 2.0 + LINE_PITCH * index for index, net in enumerate(LINES)}
 
-    pins, ports = draw_periphery(layout, cell)
+    pins, ports = draw_periphery(cell)
     spines = draw_array(cell, sites, lines)
     draw_straps(cell, lines, spines)
     draw_drops(cell, lines, pins)
