@@ -109,8 +109,8 @@ because ngspice drops the xhigh coefficient that raises Rd when cold; the kit's 
 code 60.88 there.
 
 The CI run on a clean clone (tests, the drawn core, both configurations whole and the list
-of open items) took 18 min 15 s on 8 cores, most of it in the trim, drift and period
-benches on the extracted core.
+of open items) took 18 min 15 s and 20 min 53 s in two runs on 8 cores, most of it in the
+trim, drift and period benches on the extracted core.
 
 ## Using it
 
