@@ -73,7 +73,7 @@ schematics, which signoff prints as "met on the schematic". The worst corner is 
 | trim_step, bank bench | 1.0% | 0.966% | ff_hot | core extracted | met |
 | core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.965% | ss_cold | core extracted | met |
 | drift, raw ngspice | 250 ppm/C | 401 ppm/C | ff_hot | core extracted | open, tool |
-| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 98 ppm/C | ss_cold | core extracted | met |
+| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 98.6 ppm/C | ss_cold | core extracted | met |
 | supply, 1.62 to 1.98 V | 0.5% | 0.124% | ff_hot | core extracted | met |
 | mismatch, 30 samples at tt | 0.003 | 0.00075 | tt | core extracted | met |
 | duty, every corner (own row) | 48 to 52% | 49.51% | ff_hot | core extracted | met |
