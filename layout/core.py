@@ -797,8 +797,8 @@ def draw_straps(cell, lines, spines):
 
 def draw_string_ends(cell, ends):
     """met2 from each string end out to its margin riser; returns the height each riser must reach."""
-    x, y = ends["vss"].right - 0.25, ends["vss"].center().y
-    right_rail = PITCH * COLUMNS - RD_ORIGIN[0] - 0.25
+    # the dummies' vss, taken from the strings' right li rail
+    y, right_rail = ends["vss"].center().y, ends["nr"].right - RAIL / 2
     mcon(cell, right_rail, y)
     points = {net: (ends[net].left + 0.45, ends[net].center().y) for net in ("nf", "fend")}
     points.update({net: (ends[net].right - 1.45, ends[net].center().y) for net in ("nr", "rtop")})

@@ -73,9 +73,14 @@ def cd_ff(bank, corner, branch="fall"):
     return base + sum(weight for bit, weight in enumerate(bits) if bank >> bit & 1)
 
 
+def ratios(low, high):
+    """Cd at bank value high over Cd at low, at every cap corner and branch."""
+    return [cd_ff(high, c, b) / cd_ff(low, c, b) for c in CAP_CORNERS for b in BRANCHES]
+
+
 def step(low, high):
     """Worst relative step in Cd from bank value low to high over the cap corners and branches."""
-    return max(cd_ff(high, c, b) / cd_ff(low, c, b) - 1 for c in CAP_CORNERS for b in BRANCHES)
+    return max(ratios(low, high)) - 1
 
 
 def build(limit=STEP_LIMIT, codes=CODES):
@@ -86,8 +91,8 @@ def build(limit=STEP_LIMIT, codes=CODES):
         last = table[-1]
         best = None
         for bank in range(last + 1, 1 << len(BANK_BITS)):
-            rising = all(cd_ff(bank, c, b) > cd_ff(last, c, b) for c in CAP_CORNERS for b in BRANCHES)
-            if rising and step(last, bank) <= limit:
+            moves = ratios(last, bank)
+            if min(moves) > 1 and max(moves) - 1 <= limit:
                 best = bank
         if best is None:
             raise RuntimeError(f"no bank value after {last} keeps the step within {limit:.2%}")
