@@ -170,8 +170,8 @@ Review of the drawn core
      - Judged on the extracted core. It moved the kit's code to -2.62 at ss_cold, so Cd0
        went from 40 to 38 plates and the trim map now follows the drawn bank (doc/failures.rst,
        "Trim range short on the drawn core").
-     - Trim bench on the extracted core, row ``trim_reach`` (2.97 at ss_cold, 60.5 at
-       ff_hot in ``signoff sim`` runs of each corner).
+     - Trim bench on the extracted core, row ``trim_reach`` (2.83 at ss_cold, 60.61 at
+       ff_hot in the clean-clone ``signoff run signoff/slow_ebb.toml``).
    * - D4
      - A layout slip that leaves a bank plate apart from its switch is invisible to every
        bench at the code it happens to hold.
