@@ -73,7 +73,7 @@ schematics, which signoff prints as "met on the schematic". The worst corner is 
 | trim_step, bank bench | 1.0% | 0.966% | ff_hot | core extracted | met |
 | core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.965% | ss_cold | core extracted | met |
 | drift, raw ngspice | 250 ppm/C | 401 ppm/C | ff_hot | core extracted | open, tool |
-| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 98.6 ppm/C | ss_cold | core extracted | met |
+| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 97.7 to 98.6 ppm/C over three runs | ss_cold | core extracted | met |
 | supply, 1.62 to 1.98 V | 0.5% | 0.124% | ff_hot | core extracted | met |
 | mismatch, 30 samples at tt | 0.003 | 0.00075 | tt | core extracted | met |
 | duty, every corner (own row) | 48 to 52% | 49.51% | ff_hot | core extracted | met |
@@ -109,8 +109,8 @@ because ngspice drops the xhigh coefficient that raises Rd when cold; the kit's 
 code 60.88 there.
 
 The CI run on a clean clone (tests, the drawn core, both configurations whole and the list
-of open items) took 18 min 15 s and 20 min 53 s in two runs on 8 cores, most of it in the
-trim, drift and period benches on the extracted core.
+of open items) took 18 to 23 minutes in three runs on 8 cores, most of it in the trim,
+drift and period benches on the extracted core.
 
 ## Using it
 
