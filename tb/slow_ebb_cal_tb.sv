@@ -1,0 +1,385 @@
+// Self-checking bench of slow_ebb_cal around the oscillator model, one case a run (+case=NAME)
+`timescale 1ns/1ps
+
+module slow_ebb_cal_tb;
+
+  localparam real REF_HALF_NS = 500.0;
+  localparam real REF_PERIOD_US = 1.0;
+  localparam real LIMIT_NS = 40.0e6;
+  localparam real TARGET_US = 100.0;
+  localparam real TARGET_COUNT = 1600.0;
+  localparam real WINDOW_PERIODS = 16.0;
+  localparam real CALIBRATION_LIMIT_MS = 20.0;
+  localparam real COUNT_TOLERANCE = 2.0;
+  localparam real DONE_FALL_NS = 1.0;
+  localparam real RESTART_NS = 5000.0;
+  localparam logic [5:0] MID_CODE = 6'd32;
+
+  logic       ref_clk = 1'b0;
+  logic       ref_run = 1'b0;
+  logic       ready_lost = 1'b0;
+  logic       en;
+  logic       cal;
+  logic       osc_clk;
+  logic       osc_ready;
+  logic       cal_ready;
+  logic       done;
+  logic [5:0] trim;
+  logic [8:0] bank;
+
+  int    checks = 0;
+  int    failures = 0;
+  string case_name;
+
+  `include "slow_ebb_trim_map.svh"
+
+  assign cal_ready = osc_ready & ~ready_lost;
+
+  slow_ebb_osc osc (.en(en), .bank(bank), .clk_out(osc_clk), .ready(osc_ready));
+
+  slow_ebb_cal dut (
+    .ref_clk(ref_clk), .en(en), .ready(cal_ready), .cal(cal), .osc_clk(osc_clk),
+    .done(done), .trim(trim), .bank(bank)
+  );
+
+  always begin
+    #(REF_HALF_NS);
+    if (ref_run) ref_clk = ~ref_clk;
+  end
+
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Expected results from the model's own equations
+  function automatic real count_of(int code);
+    return WINDOW_PERIODS * osc.period_us(trim_to_bank(6'(code))) / REF_PERIOD_US;
+  endfunction
+
+  function automatic int best_code();
+    int best;
+    best = 0;
+    for (int code = 1; code < 64; code++)
+      if (magnitude(count_of(code) - TARGET_COUNT) < magnitude(count_of(best) - TARGET_COUNT)) best = code;
+    return best;
+  endfunction
+
+  function automatic real error_pct(int code);
+    return magnitude(TARGET_US / osc.period_us(trim_to_bank(6'(code))) - 1.0) * 100.0;
+  endfunction
+
+  function automatic real now_ms();
+    return $realtime / 1.0e6;
+  endfunction
+
+  // Checks and results
+  task automatic check(bit ok, string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s at %.4f ms: %s", case_name, now_ms(), what);
+    end
+  endtask
+
+  task automatic check_reset_outputs(string when);
+    check(done === 1'b0, $sformatf("%s: done is %b, expected 0", when, done));
+    check(trim === MID_CODE, $sformatf("%s: trim is %b, expected 32", when, trim));
+    check(bank === trim_to_bank(MID_CODE), $sformatf("%s: bank is %b, expected the map of 32", when, bank));
+  endtask
+
+  task automatic finish_run();
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish(0);
+  endtask
+
+  // Wait for done and judge the code and the time from start_ns
+  task automatic judge_calibration(string label, real start_ns, real shortest_ms);
+    int best;
+    int code;
+    real elapsed_ms;
+    bit code_ok;
+    bit time_ok;
+
+    @(posedge done);
+    elapsed_ms = ($realtime - start_ns) / 1.0e6;
+    #1;
+    code = trim;
+    best = best_code();
+    code_ok = magnitude(count_of(code) - TARGET_COUNT) <= magnitude(count_of(best) - TARGET_COUNT) + COUNT_TOLERANCE;
+    time_ok = elapsed_ms <= CALIBRATION_LIMIT_MS && elapsed_ms >= shortest_ms;
+    check(!$isunknown(trim), $sformatf("%s: trim is %b", label, trim));
+    check(code_ok, $sformatf("%s: code %0d (count %.2f) against best %0d (count %.2f)",
+                             label, code, count_of(code), best, count_of(best)));
+    check(time_ok, $sformatf("%s: %.3f ms from request to done, expected %.3f to %.1f ms",
+                             label, elapsed_ms, shortest_ms, CALIBRATION_LIMIT_MS));
+    check(bank === trim_to_bank(trim), $sformatf("%s: bank %0d is not the map of trim %0d", label, bank, trim));
+    $display("result %s code %0d best %0d count %.2f best_count %.2f time_ms %.3f error_pct %.3f %s",
+             label, code, best, count_of(code), count_of(best), elapsed_ms, error_pct(code),
+             code_ok && time_ok ? "pass" : "fail");
+  endtask
+
+  // Six windows of 18 periods at the shortest period of the map
+  function automatic real shortest_calibration_ms();
+    return 6.0 * 18.0 * osc.period_us(trim_to_bank(6'd0)) / 1000.0;
+  endfunction
+
+  task automatic scale_rd(real factor);
+    osc.r_mohm[0] = osc.r_mohm[0] * factor;
+    osc.r_mohm[1] = osc.r_mohm[1] * factor;
+  endtask
+
+  // Rd scaled so that the period meets the target at a fractional code
+  task automatic place_target(real position);
+    int low;
+    real fraction;
+    real rc_low;
+    real rc_high;
+    low = int'($floor(position));
+    if (low > 62) low = 62;
+    fraction = position - low;
+    rc_low = osc.period_us(trim_to_bank(6'(low))) - 2.0 * osc.delay_us;
+    rc_high = osc.period_us(trim_to_bank(6'(low + 1))) - 2.0 * osc.delay_us;
+    scale_rd((TARGET_US - 2.0 * osc.delay_us) / ((1.0 - fraction) * rc_low + fraction * rc_high));
+  endtask
+
+  task automatic hold_and_check(string label, real hold_ns);
+    logic [5:0] code;
+    code = trim;
+    #(hold_ns);
+    check(done === 1'b1 && trim === code,
+          $sformatf("%s: done %b, trim %0d after holding, expected 1 and %0d", label, done, trim, code));
+  endtask
+
+  // Stimulus changes a quarter period after a rising edge of ref_clk
+  task automatic off_edge();
+    @(posedge ref_clk);
+    #(REF_HALF_NS / 2.0);
+  endtask
+
+  task automatic start_from_reset();
+    ref_run = 1'b1;
+    en <= 1'b1;
+    @(posedge osc_ready);
+    repeat (4) @(posedge ref_clk);
+    #(REF_HALF_NS / 2.0);
+  endtask
+
+  task automatic calibrate(string label);
+    real start_ns;
+    cal = 1'b1;
+    start_ns = $realtime;
+    judge_calibration(label, start_ns, shortest_calibration_ms());
+    off_edge();
+    cal = 1'b0;
+  endtask
+
+  // A calibration that is running, with trim away from 32
+  task automatic mid_calibration(string label);
+    cal = 1'b1;
+    #(7.0e6);
+    off_edge();
+    check(done === 1'b0 && trim !== MID_CODE,
+          $sformatf("%s: no calibration running (done %b, trim %0d)", label, done, trim));
+  endtask
+
+  // Cases
+  task automatic plain();
+    start_from_reset();
+    calibrate(case_name);
+    hold_and_check(case_name, 1.0e6);
+  endtask
+
+  task automatic at_position(real position);
+    int best;
+    place_target(position);
+    best = best_code();
+    check(best == int'($floor(position + 0.5)),
+          $sformatf("Rd scaled for code %.1f gives best code %0d", position, best));
+    plain();
+  endtask
+
+  task automatic again_after_done();
+    real start_ns;
+    start_from_reset();
+    calibrate("first");
+    #(20.0e3);
+    off_edge();
+
+    // Rd drifts 3% between the two calibrations, so the code must move
+    scale_rd(1.03);
+    check(done === 1'b1, "done is low before the second request");
+    cal = 1'b1;
+    start_ns = $realtime;
+    fork
+      judge_calibration("second", start_ns, shortest_calibration_ms());
+      begin
+        #(DONE_FALL_NS);
+        check(done === 1'b0, $sformatf("done still high %.0f ns after the second request", DONE_FALL_NS));
+      end
+    join
+    off_edge();
+    cal = 1'b0;
+    hold_and_check("second", 1.0e6);
+  endtask
+
+  task automatic again_during();
+    real start_ns;
+    start_from_reset();
+    mid_calibration("first");
+    cal = 1'b0;
+    #(20.0e3);
+    cal = 1'b1;
+    start_ns = $realtime;
+    fork
+      judge_calibration("restarted", start_ns, shortest_calibration_ms());
+      begin
+        #(RESTART_NS);
+        check(done === 1'b0 && trim === MID_CODE,
+              $sformatf("no restart from 32 %.0f ns after the second request (done %b, trim %0d)",
+                        RESTART_NS, done, trim));
+      end
+    join
+    off_edge();
+    cal = 1'b0;
+    hold_and_check("restarted", 1.0e6);
+  endtask
+
+  task automatic late_reference();
+    real start_ns;
+    en <= 1'b1;
+    #(1.0e3);
+    cal = 1'b1;
+    #(200.0e3);
+    check_reset_outputs("before ref_clk starts");
+    ref_run = 1'b1;
+    start_ns = $realtime;
+    judge_calibration(case_name, start_ns, shortest_calibration_ms());
+    off_edge();
+    cal = 1'b0;
+    hold_and_check(case_name, 1.0e6);
+  endtask
+
+  task automatic lose_enable();
+    start_from_reset();
+    mid_calibration("en drop");
+    en = 1'b0;
+    #1;
+    check_reset_outputs("1 ns after en fell mid-calibration");
+    #(100.0e3);
+    check_reset_outputs("100 us after en fell");
+
+    // cal is still held, so the reset release brings a new rise
+    en = 1'b1;
+    judge_calibration("after en returned", $realtime, shortest_calibration_ms());
+    off_edge();
+    cal = 1'b0;
+
+    off_edge();
+    en = 1'b0;
+    #1;
+    check_reset_outputs("1 ns after en fell with done high");
+  endtask
+
+  task automatic lose_ready();
+    start_from_reset();
+    mid_calibration("ready loss");
+    ready_lost = 1'b1;
+    #1;
+    check_reset_outputs("1 ns after ready fell mid-calibration");
+    #(50.0e3);
+    check_reset_outputs("50 us after ready fell");
+    ready_lost = 1'b0;
+    judge_calibration("after ready returned", $realtime, shortest_calibration_ms());
+    off_edge();
+    cal = 1'b0;
+
+    off_edge();
+    ready_lost = 1'b1;
+    #1;
+    check_reset_outputs("1 ns after ready fell with done high");
+  endtask
+
+  task automatic power_up();
+    en <= 1'b1;
+    #(10.0e3);
+    check(osc_ready === 1'b0, "ready is already high 10 us after en");
+    check_reset_outputs("ready low, ref_clk stopped");
+    @(posedge osc_ready);
+    #(100.0e3);
+    check_reset_outputs("ready high, ref_clk stopped");
+    ref_run = 1'b1;
+    #(500.0e3);
+    check_reset_outputs("500 us after ref_clk started, no request");
+  endtask
+
+  // Outside the interface: printed, never judged
+  task automatic short_request();
+    // the pulse spans a rising edge of ref_clk
+    start_from_reset();
+    @(posedge ref_clk);
+    #(2.0 * REF_HALF_NS - 100.0);
+    fork
+      begin
+        cal = 1'b1;
+        #(200.0);
+        cal = 1'b0;
+      end
+    join_none
+    #(20.0e6);
+    $display("result %s done %b trim %0d error_pct %.3f documented: %s", case_name, done, trim, error_pct(trim),
+             done === 1'b1 ? "a calibration ran" : "no calibration ran");
+  endtask
+
+  task automatic stopped_reference();
+    real stop_ms;
+    real start_ns;
+    int best;
+    if (!$value$plusargs("stop_ms=%f", stop_ms)) $fatal(1, "slow_ebb_cal_tb: give +stop_ms=T");
+    start_from_reset();
+    cal = 1'b1;
+    start_ns = $realtime;
+    #(stop_ms * 1.0e6);
+    ref_run = 1'b0;
+    #(1.0e6);
+    ref_run = 1'b1;
+    @(posedge done);
+    best = best_code();
+    $display("result %s from %.2f ms code %0d best %0d error_pct %.3f best_error_pct %.3f time_ms %.3f documented",
+             case_name, stop_ms, trim, best, error_pct(trim), error_pct(best), ($realtime - start_ns) / 1.0e6);
+    off_edge();
+    cal = 1'b0;
+  endtask
+
+  initial begin
+    real position;
+
+    // Every case drives en from unknown at time 0, and the reset sees that as a falling edge.
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "slow_ebb_cal_tb: give +case=NAME");
+    cal <= 1'b0;
+    wait (osc.loaded);
+
+    fork
+      begin
+        #(LIMIT_NS);
+        check(0, $sformatf("time limit of %.0f ms reached", LIMIT_NS / 1.0e6));
+        finish_run();
+      end
+    join_none
+
+    // Icarus has no case statement on strings
+    if (case_name == "ss_cold" || case_name == "tt" || case_name == "ff_hot") plain();
+    else if ($sscanf(case_name, "target_%f", position) == 1) at_position(position);
+    else if (case_name == "again_after_done") again_after_done();
+    else if (case_name == "again_during") again_during();
+    else if (case_name == "late_ref_clk") late_reference();
+    else if (case_name == "en_drop") lose_enable();
+    else if (case_name == "ready_drop") lose_ready();
+    else if (case_name == "power_up") power_up();
+    else if (case_name == "short_cal") short_request();
+    else if (case_name == "ref_clk_stop") stopped_reference();
+    else $fatal(1, "slow_ebb_cal_tb: unknown case %s", case_name);
+    finish_run();
+  end
+
+endmodule

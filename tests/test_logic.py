@@ -1,0 +1,149 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+
+import icarus  # noqa: E402
+import logic  # noqa: E402
+
+TT = ROOT / "tests" / "cases" / "model_params.txt"
+MODEL = [ROOT / "tb" / "model_tb.sv", ROOT / "model" / "slow_ebb_osc.sv"]
+CALIBRATE = [ROOT / "tb" / "calibrate_tb.sv", ROOT / "rtl" / "slow_ebb_cal.sv", ROOT / "model" / "slow_ebb_osc.sv"]
+
+
+@pytest.fixture(scope="module")
+def images(tmp_path_factory):
+    work = tmp_path_factory.mktemp("icarus")
+    return {
+        "model": icarus.compile_bench("model", MODEL, work),
+        "calibrate": icarus.compile_bench("calibrate", CALIBRATE, work),
+    }
+
+
+def read_params(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if fields:
+            values[fields[0]] = float(fields[1])
+    return values
+
+
+def write_params(path, values):
+    path.write_text("".join(f"{name} {int(value) if name == 'seed' else value}\n" for name, value in values.items()))
+    return path
+
+
+def half_us(params, branch, bank):
+    cd = params[f"{branch}_c0_ff"] + sum(params[f"{branch}_w{k}_ff"] for k in range(9) if bank >> k & 1)
+    tau = params[f"{branch}_r_mohm"] * (cd + params[f"{branch}_cpar_ff"]) / 1000
+    offset = params["offset_mv"] / 1000 / (params["vdd"] / (2 * tau))
+    return tau * math.log(2) + params["delay_us"] + (offset if branch == "fall" else -offset)
+
+
+@pytest.mark.parametrize("bank", [0, 197, 511])
+def test_model_follows_its_equations(images, tmp_path, bank):
+    params = read_params(TT)
+    params["noise_uv"] = 0
+    params["offset_mv"] = 3
+    params["rise_r_mohm"] *= 1.02
+    path = write_params(tmp_path / "quiet.txt", params)
+    found = icarus.figures(icarus.simulate(images["model"], [f"+osc_params={path}", f"+bank={bank}", "+periods=4"]))
+    fall, rise = half_us(params, "fall", bank), half_us(params, "rise", bank)
+    assert found["fall_us"][0] == pytest.approx(fall, abs=1e-5)
+    assert found["rise_us"][0] == pytest.approx(rise, abs=1e-5)
+    assert found["period_us"][0] == pytest.approx(fall + rise, abs=1e-5)
+
+
+def test_model_noise_spreads_the_halves_and_keeps_the_mean(images):
+    params = read_params(TT)
+    quiet = half_us(params, "fall", 0) + half_us(params, "rise", 0)
+    periods = []
+    for seed in (1, 2):
+        text = icarus.simulate(images["model"], [f"+osc_params={TT}", "+bank=0", "+periods=200", f"+seed={seed}"])
+        periods.append(icarus.figures(text)["period_us"][0])
+    assert periods[0] != periods[1]
+    # 150 uV over a 12.6 mV/us slope is about 12 ns a crossing
+    assert all(abs(period - quiet) < 0.01 for period in periods)
+
+
+def edited(tmp_path, change):
+    lines = TT.read_text().splitlines()
+    path = tmp_path / "edited.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("rise_w4_ff")], "rise_w4_ff is missing"),
+    (lambda lines: lines + ["fall_w9_ff 10"], "unknown key fall_w9_ff"),
+    (lambda lines: lines + ["vdd 1.8"], "vdd given twice"),
+    (lambda lines: [line.replace("delay_us 0.5", "delay_us .") for line in lines], "bad number"),
+    (lambda lines: [line.replace("delay_us 0.5", "delay_us 0.5us") for line in lines], "bad number"),
+    (lambda lines: [line.replace("seed 11", "seed 1.5") for line in lines], "bad number"),
+    (lambda lines: [line.replace("vdd 1.8", "vdd 1.8 1.62") for line in lines], "expected 'name value'"),
+])
+def test_model_rejects_bad_parameter_files(images, tmp_path, change, message):
+    path = edited(tmp_path, change)
+    with pytest.raises(icarus.IcarusError, match=message):
+        icarus.simulate(images["model"], [f"+osc_params={path}", "+bank=0"])
+
+
+def test_model_rejects_a_missing_parameter_file(images, tmp_path):
+    with pytest.raises(icarus.IcarusError, match="cannot open"):
+        icarus.simulate(images["model"], [f"+osc_params={tmp_path / 'none.txt'}", "+bank=0"])
+
+
+def test_comments_and_blank_lines_are_read(images, tmp_path):
+    path = edited(tmp_path, lambda lines: ["", "# heading"] + [line + "  # note" for line in lines] + [""])
+    text = icarus.simulate(images["model"], [f"+osc_params={path}", "+bank=0", "+periods=2"])
+    assert "period_us" in icarus.figures(text)
+
+
+def test_calibrate_prints_its_figures(images):
+    found = icarus.figures(icarus.simulate(images["calibrate"], [f"+osc_params={TT}", "+periods=8"]))
+    assert set(found) == {"time_ms", "code", "bank", "period_us", "error_pct"}
+    assert found["error_pct"][0] < 0.75
+    assert found["time_ms"][0] < 20
+
+
+def test_calibrate_fails_when_done_never_rises(images, tmp_path):
+    params = read_params(TT)
+    params["fall_r_mohm"] *= 10
+    params["rise_r_mohm"] *= 10
+    path = write_params(tmp_path / "slow.txt", params)
+    with pytest.raises(icarus.IcarusError, match="done did not rise"):
+        icarus.simulate(images["calibrate"], [f"+osc_params={path}"])
+
+
+def test_case_without_failure_count_is_broken():
+    with pytest.raises(icarus.IcarusError):
+        logic.case_failures("tt", "result tt code 30\nchecks = 5\n")
+
+
+def test_case_that_checked_nothing_is_broken():
+    with pytest.raises(icarus.IcarusError):
+        logic.case_failures("tt", "checks = 0\nfailures = 0\n")
+
+
+def test_case_failures_are_counted():
+    assert logic.case_failures("tt", "FAIL tt: code\nchecks = 5\nfailures = 2\n") == (5, 2)
+
+
+def test_documented_case_needs_its_result():
+    with pytest.raises(icarus.IcarusError):
+        logic.case_failures("short_cal", "checks = 0\nfailures = 0\n")
+
+
+def test_reset_test_that_sampled_nothing_is_broken():
+    with pytest.raises(icarus.IcarusError):
+        logic.unknown_outputs("samples = 0\nunknown_outputs = 0\n")
+
+
+def test_missing_source_is_an_error(tmp_path):
+    with pytest.raises(icarus.IcarusError, match="missing source"):
+        icarus.compile_bench("none", [tmp_path / "absent.sv"], tmp_path)
