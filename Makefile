@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIG := signoff/slow_ebb.toml
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim check signoff trim-map bank-weights crossings layout layout-png clean
+.PHONY: all sim check signoff trim-map bank-weights model-params logic flow plots crossings layout layout-png clean
 
 all: check
 
@@ -32,6 +32,23 @@ bank-weights: layout
 	signoff sim signoff/core.toml bank -j 3 --out build/bank
 	$(PYTHON) scripts/bank_fit.py $(foreach c,tt ss_cold ff_hot,$(c)=build/bank/spec/bank/$(c))
 	$(PYTHON) scripts/trim_map.py
+
+# model parameters fitted at the three corners, for the logic bench
+model-params: layout
+	signoff sim $(CONFIG) calibrate -j 3 --out build/model_params
+	$(foreach c,tt ss_cold ff_hot,cp build/model_params/spec/calibrate/$(c)/osc_params.txt tb/params/$(c).txt;)
+
+# logic bench and reset test of the calibration logic in Icarus
+logic:
+	$(PYTHON) tb/logic.py
+
+# stock OpenROAD flow of the calibration logic, into build/flow
+flow:
+	$(PYTHON) flow/report.py
+
+# datasheet curves from the last sign-off run
+plots: $(VENV)/stamp
+	$(VENV)/bin/python scripts/datasheet_plots.py build/signoff/slow_ebb/spec --out doc
 
 # whole circuit on transistors at the typical corner: the trim search
 sim: layout

@@ -34,6 +34,12 @@ def main():
         print(f"{temperature:+.0f} C: {period * 1e6:.4f} us, Rd {rd_total / 1e6:.4f} Mohm, "
               f"xhigh body {xhigh_body / 1e6:.4f} Mohm", file=sys.stderr)
 
+    # kit frequency at each temperature against its value at 27 C, as after a calibration there
+    reference = kit[TEMPERATURES.index(27.0)]
+    for temperature, frequency in zip(TEMPERATURES, kit):
+        label = f"{'m' if temperature < 0 else 'p'}{abs(temperature):.0f}"
+        print(f"kit_period_{label}_us = {1e6 / frequency:.4f}")
+        print(f"kit_shift_{label}_pct = {(frequency / reference - 1) * 100:.4f}")
     print(f"code = {code}")
     print(f"ppm_per_c = {measure.box_drift_ppm(TEMPERATURES, raw):.2f}")
     print(f"kit_ppm_per_c = {measure.box_drift_ppm(TEMPERATURES, kit):.2f}")

@@ -48,13 +48,29 @@ def bank_levels(bank, vdd):
     return [vdd if bank >> bit & 1 else 0.0 for bit in range(BANK_BITS)]
 
 
-def oscillator_deck(env, bank, vdd, temperature, stop, wave):
-    levels = bank_levels(bank, vdd)
-    sources = "\n".join(
-        f"Vb{bit} bank_drive{bit} 0 {level}\nRb{bit} bank_drive{bit} b{bit} 1k"
-        for bit, level in enumerate(levels))
+def bank_sources(schedule, vdd):
+    """Bank drivers through 1 kohm, each bit a PWL over the (start time, bank) schedule."""
+    lines = []
+    for bit in range(BANK_BITS):
+        levels = [bank_levels(bank, vdd)[bit] for _, bank in schedule]
+        points = [f"0 {levels[0]}"]
+        for (start, _), before, after in zip(schedule[1:], levels, levels[1:]):
+            points.append(f"{start:.9g} {before} {start + 10e-9:.9g} {after}")
+        lines.append(f"Vb{bit} bank_drive{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"Rb{bit} bank_drive{bit} b{bit} 1k")
+    return "\n".join(lines)
+
+
+def oscillator_deck(env, schedule, vdd, temperature, stop, waves):
+    """Whole oscillator with en rising at 1 us; waves maps each wrdata file to its vector."""
+    if isinstance(schedule, int):
+        schedule = [(0.0, schedule)]
+    if isinstance(waves, str):
+        waves = {waves: "v(clk_out)"}
     bits = " ".join(f"b{bit}" for bit in range(BANK_BITS))
-    return f"""slow-ebb oscillator at bank {bank}
+    saves = " ".join(sorted({v for expression in waves.values() for v in re.findall(r"v\([^)]*\)", expression)}))
+    writes = "\n".join(f"wrdata {name} {vector}" for name, vector in waves.items())
+    return f"""slow-ebb oscillator at bank {' then '.join(str(b) for _, b in schedule)}
 .include {env['header']}
 .include {env['netlist']}
 {top_subcircuit()}
@@ -62,13 +78,13 @@ def oscillator_deck(env, bank, vdd, temperature, stop, wave):
 Vdd vdd 0 {vdd}
 Ven en_drive 0 pwl(0 0 1u 0 1.005u {vdd})
 Ren en_drive en 1k
-{sources}
+{bank_sources(schedule, vdd)}
 Xosc vdd 0 en {bits} clk_out ready slow_ebb_osc
 Cload clk_out 0 20f
 .control
-save v(clk_out)
+save {saves}
 tran 50n {stop} 0 200n uic
-wrdata {wave} v(clk_out)
+{writes}
 .endc
 .end
 """
@@ -112,6 +128,6 @@ def estimate_code(table, code, measured, target=TARGET_PERIOD, cap="nom"):
 def main_guard(function):
     try:
         return function()
-    except (SimError, measure.MeasureError, ValueError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -110,27 +110,36 @@ def startup(folder):
     print(f"ramp_periods = {max(fast, slow):.3f}")
 
 
+def crossing_noise(comparator_file, node_file, delay, temperature, cap):
+    """Noise terms at one threshold crossing in volts rms: comparator, Cd node, sampled threshold.
+
+    The comparator's input noise and the Cd node noise are integrated up to 1/(2 delay).
+    """
+    if not 0 < delay < 10e-6:
+        raise measure.MeasureError(f"comparator delay {delay} s is out of range")
+    upper = 1 / (2 * delay)
+    frequencies, density = measure.read_wrdata(comparator_file)
+    comparator = measure.integrate(frequencies, [d * d for d in density], upper)
+    frequencies, density = measure.read_wrdata(node_file)
+    node = measure.integrate(frequencies, [d * d for d in density], upper)
+    threshold_cap = THRESHOLD_PLATES * trim_map.plate_ff(trim_map.SIXTEEN_SIDE, cap) * 1e-15
+    sampled = BOLTZMANN * (temperature + 273.15) / threshold_cap
+    return math.sqrt(comparator), math.sqrt(node), math.sqrt(sampled)
+
+
 def jitter(folder):
     vdd = corner_vdd()
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temperature):
         raise measure.MeasureError("SIGNOFF_TEMP is unset")
     delay = float((folder / "jitter_delay.txt").read_text().split()[0])
-    if not 0 < delay < 10e-6:
-        raise measure.MeasureError(f"comparator delay {delay} s is out of range")
-    upper = 1 / (2 * delay)
-    frequencies, density = measure.read_wrdata(folder / "jitter_comparator.txt")
-    comparator = measure.integrate(frequencies, [d * d for d in density], upper)
-    frequencies, density = measure.read_wrdata(folder / "jitter_cd.txt")
-    node = measure.integrate(frequencies, [d * d for d in density], upper)
-    threshold_cap = THRESHOLD_PLATES * trim_map.plate_ff(trim_map.SIXTEEN_SIDE, cap_corner()) * 1e-15
-    sampled = BOLTZMANN * (temperature + 273.15) / threshold_cap
-    total = math.sqrt(comparator + node + sampled)
+    terms = crossing_noise(folder / "jitter_comparator.txt", folder / "jitter_cd.txt", delay,
+                           temperature, cap_corner())
+    total = math.sqrt(sum(term * term for term in terms))
     slope = vdd * math.log(2) / TARGET_PERIOD
     print(f"delay_us = {delay * 1e6:.4f}")
-    print(f"comparator_uv = {math.sqrt(comparator) * 1e6:.2f}")
-    print(f"cd_node_uv = {math.sqrt(node) * 1e6:.2f}")
-    print(f"threshold_uv = {math.sqrt(sampled) * 1e6:.2f}")
+    for name, term in zip(("comparator", "cd_node", "threshold"), terms):
+        print(f"{name}_uv = {term * 1e6:.2f}")
     print(f"total_uv = {total * 1e6:.2f}")
     print(f"ppm = {measure.jitter_ppm(total, slope, TARGET_PERIOD):.1f}")
 
