@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""Datasheet curves from a sign-off spec folder: frequency against temperature and supply, Cd against trim code."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import bank_fit  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNER_VDD = {"tt": "1.8 V", "ss_cold": "1.62 V", "ff_hot": "1.98 V"}
+CORNER_TEMPERATURE = {"tt": "27 C", "ss_cold": "-40 C", "ff_hot": "85 C"}
+COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
+SOURCE = "extracted core, transistors"
+
+TEMPERATURES = {"m40": -40, "m10": -10, "p27": 27, "p55": 55, "p85": 85}
+SUPPLIES = {"1v62": 1.62, "1v8": 1.8, "1v98": 1.98}
+
+WIDTH_INCHES, HEIGHT_INCHES, DPI = 6.4, 4.0, 100
+SIZE_LIMIT = 80_000
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def run_folder(spec, bench, corner):
+    folder = Path(spec) / bench / corner
+    if not folder.is_dir():
+        raise PlotError(f"run folder {folder} is missing ({bench} bench at {corner})")
+    return folder
+
+
+def read_figures(path):
+    """Every 'name = number' line of a bench log. Other lines are the bench's own chatter."""
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise PlotError(f"{path}:{number}: '{line.strip()}' is not 'name = number'") from None
+        if not math.isfinite(value):
+            raise PlotError(f"{path}:{number}: {name} is {text}")
+        if name in figures:
+            raise PlotError(f"{path}:{number}: {name} is printed twice")
+        figures[name] = value
+    return figures
+
+
+def required(figures, name, path):
+    if name not in figures:
+        raise PlotError(f"{path} has no figure {name}")
+    return figures[name]
+
+
+def read_drift(spec):
+    """Per corner: kit frequency in kHz and kit shift in % at each temperature."""
+    result = {}
+    for corner in CORNERS:
+        path = run_folder(spec, "drift", corner) / "command.log"
+        figures = read_figures(path)
+        frequency, shift = {}, {}
+        for label, temperature in TEMPERATURES.items():
+            period = required(figures, f"kit_period_{label}_us", path)
+            if period <= 0:
+                raise PlotError(f"{path}: kit_period_{label}_us is {period}")
+            frequency[temperature] = 1000 / period
+            shift[temperature] = required(figures, f"kit_shift_{label}_pct", path)
+
+        # The shift is printed to 1e-4 % and the period to 1e-4 us, so 1e-3 % covers the rounding.
+        for label, temperature in TEMPERATURES.items():
+            expected = (frequency[temperature] / frequency[27] - 1) * 100
+            if abs(shift[temperature] - expected) > 1e-3:
+                raise PlotError(f"{path}: kit_shift_{label}_pct is {shift[temperature]}, "
+                                f"but the kit periods give {expected:.4f}")
+        result[corner] = {"frequency": frequency, "shift": shift}
+    return result
+
+
+def read_supply(spec):
+    """Per corner: frequency in kHz at each supply."""
+    result = {}
+    for corner in CORNERS:
+        path = run_folder(spec, "supply", corner) / "post.log"
+        figures = read_figures(path)
+        result[corner] = {}
+        for label, vdd in SUPPLIES.items():
+            period = required(figures, f"period_{label}_us", path)
+            if period <= 0:
+                raise PlotError(f"{path}: period_{label}_us is {period}")
+            result[corner][vdd] = 1000 / period
+    return result
+
+
+def read_bank(spec):
+    """Per corner: Cd in pF of the falling and rising branch at every trim code."""
+    result = {}
+    for corner in CORNERS:
+        path = run_folder(spec, "bank", corner) / "bank_cd.txt"
+        if not path.is_file():
+            raise PlotError(f"{path} is missing")
+        try:
+            _, cd = bank_fit.read_cd(path)
+        except bank_fit.FitError as error:
+            raise PlotError(str(error)) from None
+        result[corner] = {branch: [value / 1000 for value in values] for branch, values in cd.items()}
+    return result
+
+
+def new_figure(title, caption):
+    drawing = Figure(figsize=(WIDTH_INCHES, HEIGHT_INCHES), dpi=DPI)
+    FigureCanvasAgg(drawing)
+    axes = drawing.add_subplot()
+    axes.set_title(title, fontsize=11)
+    drawing.text(0.5, 0.015, caption, ha="center", va="bottom", fontsize=8, color="#444444")
+    axes.grid(True, color="#dddddd", linewidth=0.6)
+    return drawing, axes
+
+
+def legend_above(axes, values, columns=1, size=8):
+    # Leave the top third of the axes empty, so the legend never hides a curve.
+    low, high = min(values), max(values)
+    span = (high - low) or abs(high) * 0.01 or 1.0
+    axes.set_ylim(low - 0.08 * span, high + 0.55 * span)
+    axes.legend(loc="upper left", fontsize=size, ncol=columns)
+
+
+def save(drawing, path):
+    drawing.tight_layout(rect=(0, 0.05, 1, 1))
+    drawing.savefig(path, dpi=DPI)
+    size = path.stat().st_size
+    if size > SIZE_LIMIT:
+        raise PlotError(f"{path} is {size // 1000} kB, over {SIZE_LIMIT // 1000} kB")
+    return size
+
+
+def plot_temperature(drift, path):
+    caption = "Code held at each corner's estimate, kit res_xhigh_po coefficients restored, extracted core"
+    drawing, axes = new_figure("Frequency against temperature, code held", caption)
+    for corner in CORNERS:
+        points = sorted(drift[corner]["frequency"].items())
+        axes.plot([t for t, _ in points], [f for _, f in points], marker="o", color=COLOURS[corner],
+                  label=f"{corner} at {CORNER_VDD[corner]} ({SOURCE})")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Frequency (kHz)")
+    axes.set_xticks(sorted(TEMPERATURES.values()))
+    legend_above(axes, [f for corner in CORNERS for f in drift[corner]["frequency"].values()])
+    return save(drawing, path)
+
+
+def plot_supply(supply, path):
+    drawing, axes = new_figure("Frequency against supply, code held",
+                               "Code held at each corner's estimate, Rd without the kit's xhigh coefficients")
+    for corner in CORNERS:
+        points = sorted(supply[corner].items())
+        axes.plot([v for v, _ in points], [f for _, f in points], marker="o", color=COLOURS[corner],
+                  label=f"{corner} at {CORNER_TEMPERATURE[corner]} ({SOURCE})")
+    axes.set_xlabel("Supply (V)")
+    axes.set_ylabel("Frequency (kHz)")
+    axes.set_xticks(sorted(SUPPLIES.values()))
+    legend_above(axes, [f for corner in CORNERS for f in supply[corner].values()])
+    return save(drawing, path)
+
+
+def plot_bank(bank, path):
+    spread = max(abs(rise / fall - 1) for corner in CORNERS
+                 for fall, rise in zip(bank[corner]["fall"], bank[corner]["rise"]))
+    drawing, axes = new_figure("Cd against trim code",
+                               f"Cd at the branch node held at mid-rail. "
+                               f"Rising branch dashed, at most {spread * 100:.2f}% from the falling one")
+    for corner in CORNERS:
+        for branch, style in (("fall", "-"), ("rise", "--")):
+            values = bank[corner][branch]
+            axes.plot(range(len(values)), values, linestyle=style, color=COLOURS[corner], linewidth=1.2,
+                      label=f"{corner} {branch} ({SOURCE})")
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("Cd (pF)")
+    axes.set_xlim(0, 63)
+    legend_above(axes, [c for corner in CORNERS for values in bank[corner].values() for c in values],
+                 columns=2, size=7)
+    return save(drawing, path)
+
+
+def shift_table(drift):
+    lines = [
+        "| Corner | Kit frequency at 27 C (kHz) | Shift at -40 C (%) | Shift at 85 C (%) |",
+        "|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        frequency, shift = drift[corner]["frequency"], drift[corner]["shift"]
+        lines.append(f"| {corner} | {frequency[27]:.4f} | {shift[-40]:+.3f} | {shift[85]:+.3f} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", nargs="?", type=Path, default=Path("build/signoff/slow_ebb/spec"))
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    args = parser.parse_args(argv)
+
+    # every figure is read before any picture is drawn
+    try:
+        if not args.spec.is_dir():
+            raise PlotError(f"spec folder {args.spec} is missing")
+        drift, supply, bank = read_drift(args.spec), read_supply(args.spec), read_bank(args.spec)
+
+        args.out.mkdir(parents=True, exist_ok=True)
+        written = []
+        for name, plot, data in (("frequency_temperature.png", plot_temperature, drift),
+                                 ("frequency_supply.png", plot_supply, supply),
+                                 ("cd_code.png", plot_bank, bank)):
+            path = args.out / name
+            written.append((path, plot(data, path)))
+    except PlotError as error:
+        print(f"datasheet_plots: error: {error}", file=sys.stderr)
+        return 1
+
+    for path, size in written:
+        print(f"{path}: {size // 1000} kB", file=sys.stderr)
+    print(shift_table(drift))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
