@@ -61,22 +61,32 @@ First review
      - Agreement at tt: Rd string capacitance and comparator input charge lengthen the
        halves by about 1.7%, which R and C measured apart miss.
      - medium
-     - The model's time constant and per-code slope are to be fitted from measured
-       half-periods.
-     - The extracted core is simulated in every whole-circuit bench. The agreement row
-       waits for the model (``model`` and ``agreement`` pending).
+     - The model's time constant and per-code slope are fitted at each corner from
+       half-periods of the whole circuit at codes 8 and 56, split at the comparator's
+       input crossing, with Cd of each bank bit from a small-signal run of the core
+       (``scripts/model_fit.py``).
+     - Agreement bench (``benches/agreement.py``) at every corner, row ``agreement``:
+       the model against the whole circuit with the extracted core at code 32, which
+       neither fit point holds. The calibrate bench prints the fitted figures
+       (``model_delay_us``, ``model_fall_cpar_ff`` and the rest).
    * - 6
      - en tied high while VDD ramps: with en low as the only reset, the logic powers up
        in any state.
      - medium
-     - The bias provides a ready flag. The logic is to reset while en or ready is low.
-     - Bias bench ramp with en high (``ready_ramp_us``). The logic case waits
-       (``calibration_bench`` pending).
+     - The bias provides a ready flag. The logic resets asynchronously while en or
+       ready is low and leaves reset on ref_clk.
+     - Bias bench ramp with en high (``ready_ramp_us``). Logic bench cases ``power_up``
+       (en high, ready late, ref_clk stopped: done 0, trim 32), ``en_drop`` and
+       ``ready_drop`` (mid-calibration and after done). Reset test in
+       ``tb/slow_ebb_reset_tb.sv`` (row ``logic_reset``).
    * - 7
      - A 200 ns cal pulse, or one before ref_clk starts, is missed by the synchroniser.
      - medium
-     - cal is a level, raised while ref_clk runs and held until done rises.
-     - Waits for the logic bench (``calibration_bench`` pending).
+     - cal is a level, raised while ref_clk runs and held until done rises. A rise seen
+       on two ref_clk edges starts a calibration.
+     - Logic bench cases ``late_ref_clk`` (cal held before ref_clk starts: code 31, the
+       best) and ``short_cal`` (a 200 ns pulse runs no calibration and leaves code 32,
+       printed as documented behaviour). Both stated in the datasheet.
    * - 8
      - CI time: a core of 1,630 unit MIM devices takes 13 to 19 minutes per extraction.
      - medium
@@ -87,9 +97,12 @@ First review
    * - 9
      - ref_clk stopped for 1 ms in the first window: the search ends about 1.8% off.
      - low
-     - No fix. The datasheet is to state that ref_clk must run from the request until
-       done.
-     - Waits for the logic bench and the datasheet.
+     - No fix. The datasheet states that ref_clk must run from the request until done.
+     - Logic bench case ``ref_clk_stop``, printed as documented behaviour. A 1 ms stop
+       pauses the window, so it mostly costs nothing: the tt case from 0.5 ms ends on the
+       best code. Where the restart falls in the middle of an oscillator period a
+       decision can flip, as the ss_cold case from 4.5 ms shows (code 9 for the best 6,
+       2.08% off).
    * - 10
      - Typical period: 2 x 7.1 Mohm x 10 pF x ln 2 is 98.4 us, not 98.8 us.
      - low
@@ -129,9 +142,11 @@ Second review
      - A repeat calibration: done stays high through the synchroniser, so the host can
        take the old done for the new one.
      - medium
-     - The logic is to force done low asynchronously from a new cal rise until that
-       calibration finishes.
-     - Waits for the logic and a second-calibration bench case (``calibration_repeat``).
+     - A new cal rise pulls done low at once, through a gate ahead of the synchroniser,
+       and done stays low until that calibration finishes.
+     - Logic bench cases ``again_after_done`` (done low 1 ns after the second request and
+       held low until the new code, which moved from 31 to 27 after a 3% change of Rd)
+       and ``again_during`` (a rise in mid-calibration starts again from code 32).
 
 Review of the drawn core
 ------------------------

@@ -125,3 +125,22 @@ A least-squares fit of a base and nine bit weights to the 64 codes of the bank b
 single codes by up to 6 fF, and predicted a worst step of 0.975% where the bench read
 1.017%. The map's step limit is therefore 0.96%, and the bank bench on the extracted core
 reads 0.952% to 0.966% over the three corners.
+
+Loop delay of the rising half read as zero
+------------------------------------------
+
+The first fit of the model at tt (``signoff sim signoff/slow_ebb.toml calibrate --corner
+tt``) gave a loop delay of 0.3 ns for every rising half and 0.55 us for the falling ones.
+The fit took the last crossing of the comparator inputs before the next phase edge, and in
+the gap between the phases, with both input switches open, the inputs cross twice more. The
+fit now takes the first crossing at least 1 us after the phase edge, which reads 0.96 us
+for the rising half at code 8 and tt.
+
+done stayed high after a new request
+------------------------------------
+
+The first cut of the calibration logic cleared done when the synchronised request started
+the calibration, four ref_clk edges after the rise of cal, and never with ref_clk stopped.
+For those 4 us a host polling done saw the result of the last calibration. done is now
+gated by the raw cal against its last synchronised level, so it falls as soon as cal rises,
+and the logic bench case ``again_after_done`` checks it 1 ns after the request.
