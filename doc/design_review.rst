@@ -5,7 +5,8 @@ The plan was reviewed twice by reading it against the specification and the lock
 rows, before any circuit existed. The table keeps every case that was found, what was
 done about it, and the test or run that now covers it. Where the part is not built yet,
 the rule is written into its description and the case stands in ``signoff/pending``.
-Figures quoted here are from schematic runs of ``signoff sim`` at the named corner.
+Figures quoted here are from runs of ``signoff sim`` at the named corner, or from the
+clean-clone CI run where it is named, with the core extracted once it was drawn.
 
 First review
 ------------
@@ -36,7 +37,10 @@ First review
        320 nA (16 bias units) and the nfet mirror is at L=8.
      - Jitter bench, integrating the comparator's ``.noise`` up to 1/(2 t_d) with t_d
        measured at the corner (220 ppm worst, at ss_cold). The crossings at 1.62 V and
-       85 C give up to 270 ppm. The first cut at 160 nA gave 329 ppm at tt.
+       85 C give up to 270 ppm. The first cut at 160 nA gave 329 ppm at tt. Planted fault
+       ``comparator_half_tail`` (8 of the 16 tail units) raises the model's loop delay and
+       noise and is caught by ``jitter_hot_low_supply`` (338 ppm at ss, 1.62 V, 85 C in
+       ``signoff sim`` of the jitter bench on a patched copy).
    * - 3
      - trim_step at ss_cold: the MIM dw moves a unit plate further than a 16-unit plate,
        so small-plate steps reach 1.00 to 1.02%.
@@ -67,8 +71,9 @@ First review
        (``scripts/model_fit.py``).
      - Agreement bench (``benches/agreement.py``) at every corner, row ``agreement``:
        the model against the whole circuit with the extracted core at code 32, which
-       neither fit point holds. The calibrate bench prints the fitted figures
-       (``model_delay_us``, ``model_fall_cpar_ff`` and the rest).
+       neither fit point holds: 0.012 to 0.018% over the three corners in the clean-clone
+       CI run. The calibrate bench prints the fitted figures (``model_delay_us``,
+       ``model_fall_cpar_ff`` and the rest).
    * - 6
      - en tied high while VDD ramps: with en low as the only reset, the logic powers up
        in any state.

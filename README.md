@@ -5,7 +5,8 @@ oscillator of the capacitive-discharging kind: in each half-period a precharged 
 through Rd toward a threshold of VDD/2 made by charge sharing between two equal
 capacitors, so the period is 2 Rd Cd ln 2 with no supply term. At power-up it is trimmed
 against the host's 1 MHz reference and then holds 0.75% from 1.62 to 1.98 V and -40 to
-85 C, with no bandgap beside it.
+85 C, with no bandgap beside it. The datasheet, for an integrator, is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
               en ──────────────┐
@@ -19,7 +20,7 @@ against the host's 1 MHz reference and then holds 0.75% from 1.62 to 1.98 V and 
    │ + banks  │<─── pf pfb pr prb ───────────────│ 2-phase gen. │
    └──────────┘                                  └──────────────┘
         ^
-   bank[8:0] <── trim map <── trim[5:0] (calibration logic, not built yet)
+   bank[8:0] <── trim map <── slow_ebb_cal (rtl/): ref_clk, cal, done, trim[5:0]
 ```
 
 Two mirror-image branches take turns. The falling branch (Cd precharged to VDD)
@@ -30,6 +31,31 @@ res_high_po in the ratio 1 to 4.8, which cancels the first-order temperature coe
 as the kit models it. Cd is cap_mim_m3_1, 38 fixed plates and a 9-bit binary bank with a
 switch under every bank plate, driven from a 64-entry trim map that keeps every step at or
 below 0.96% on the drawn bank's bit weights at the three corners.
+
+## Calibration
+
+The calibration logic `slow_ebb_cal` (`rtl/slow_ebb_cal.sv`) runs on the host's 1 MHz
+reference. A rise of the level cal starts a successive-approximation search over the six
+trim bits: each trial code settles for two oscillator periods, the reference cycles over the
+next 16 periods are counted, and the bit is cleared when the count is above 1600. The
+neighbouring code is measured once more and the code nearer 1600 is kept, then done rises.
+The logic resets asynchronously while en or the bias ready flag is low, and a new rise of
+cal pulls done low at once.
+
+Calibration is too long a record for transistors, so it runs on a real-number model of the
+analog top (`model/slow_ebb_osc.sv`) in Icarus. Each half-period of the model is
+tau(code) ln 2 plus the loop delay, the comparator offset lengthens one half and shortens
+the other, and every crossing gets seeded Gaussian noise. `scripts/model_fit.py` takes its
+parameters at each corner from block benches on the same netlists as every other bench: Cd
+of each bank bit from a small-signal run of the extracted core, the time constant and its
+per-code slope from one transient of the whole circuit at codes 8 and 56 split at the
+comparator's input crossing (so the string capacitance and the input charge are inside
+them), the loop delay and offset from the same split, and the noise from `.noise` of the
+comparator and the Cd node. The agreement bench compares the model with the whole circuit
+at code 32, which neither fit point holds.
+
+The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd, slow and fast
+corners with a 5% derate) and routes clean in 649 cells.
 
 ## The drawn core
 
@@ -60,11 +86,12 @@ comparator, Schmitt trigger and bias as schematics.
 
 ## Results
 
-The figures below come from one `signoff run` of each configuration on this machine, at
+The figures below come from the clean-clone CI run of each configuration on this machine, at
 the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
 passives) and ff_hot (ff, 1.98 V, 85 C, low passives). The core is always the extracted
 layout. Where a row also depends on the comparator, Schmitt trigger or bias, those blocks are
-schematics, which signoff prints as "met on the schematic". The worst corner is named.
+schematics, which signoff prints as "met on the schematic". Calibration rows come from the
+model with its parameters fitted at the same corner. The worst corner is named.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -73,7 +100,7 @@ schematics, which signoff prints as "met on the schematic". The worst corner is 
 | trim_step, bank bench | 1.0% | 0.966% | ff_hot | core extracted | met |
 | core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.965% | ss_cold | core extracted | met |
 | drift, raw ngspice | 250 ppm/C | 401 ppm/C | ff_hot | core extracted | open, tool |
-| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 97.7 to 98.6 ppm/C over three runs | ss_cold | core extracted | met |
+| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 97.7 to 98.6 ppm/C over the clean-clone runs | ss_cold | core extracted | met |
 | supply, 1.62 to 1.98 V | 0.5% | 0.124% | ff_hot | core extracted | met |
 | mismatch, 30 samples at tt | 0.003 | 0.00075 | tt | core extracted | met |
 | duty, every corner (own row) | 48 to 52% | 49.51% | ff_hot | core extracted | met |
@@ -88,14 +115,22 @@ schematics, which signoff prints as "met on the schematic". The worst corner is 
 | switch_on, mid-rail gates (own row) | 1 Mohm | 425 kohm | ss_cold | gate schematic | met |
 | switch_off, mid-rail gates (own row) | 40 pA | 5.3 pA | ff_hot | gate schematic | met |
 | drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 401, 220 | | core extracted | stretch, missed |
+| trimmed_frequency, calibration on the model | 0.75% | 0.38% | ss_cold | model | met |
+| calibration_time, cal rise to done | 20 ms | 11.4 ms | ss_cold | model | met |
+| agreement, model against the whole circuit at code 32 | 1% | 0.018% | ff_hot | model, core extracted | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus | met |
+| flow_routed, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 8.60 ns, 0.091 ns | slow and fast | routed logic | met |
 
 The core's checks in `signoff/core.toml` end in SIGNOFF PASS (DRC clean in KLayout and
 Magic, LVS match, area 75,959 um2). The raw drift row stays open because ngspice drops the
 body coefficients of res_xhigh_po, so the simulated Rd carries the uncancelled res_high_po
 coefficient. The drift bench therefore also prints the drift with the kit's coefficients put
-back, and the project's own row `drift_kit` holds that figure to the same limit. The rows of
-the model, the calibration logic and its flow have no bench yet and stand in
-`signoff/pending` with every other open item.
+back, and the project's own row `drift_kit` holds that figure to the same limit. The
+calibration logic adds 2.6 nW of leakage at tt to the power row (OpenSTA on the routed
+netlist with the typical library). Three planted faults are caught: the mid-rail pfet at
+minimum length (`switch_off`), the comparator tail at half its units, which moves the model's
+loop delay and noise and fails `jitter_hot_low_supply`, and the bit decision of the logic
+swapped (`logic_bench`).
 
 The shortest benches were also run outside CI at the crossings of the corners, process
 against passives included, on the extracted core (`make crossings`, results in
@@ -109,16 +144,18 @@ because ngspice drops the xhigh coefficient that raises Rd when cold; the kit's 
 code 60.88 there.
 
 The CI run on a clean clone (tests, the drawn core, both configurations whole and the list
-of open items) took 18 to 23 minutes in three runs on 8 cores, most of it in the trim,
-drift and period benches on the extracted core.
+of open items) took 24 minutes on 8 cores, most of it in the trim, drift, calibrate,
+agreement and period benches on the extracted core and in the OpenROAD flow.
 
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last
 line is the verdict), ngspice 45, Magic, netgen, KLayout with its Python module (found
-through `$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3. Only a
-run that ends in `SIGNOFF PASS` is signed off. The run of `signoff/slow_ebb.toml` ends in
-`SIGNOFF OPEN`, because the items in `signoff/pending` are not built yet.
+through `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 (pytest and matplotlib
+come from `requirements.txt`). Only a run that ends in `SIGNOFF PASS` is signed off. The run
+of `signoff/slow_ebb.toml` ends in `SIGNOFF OPEN`, because the raw drift row is open with
+its tool reason in `signoff/pending`.
 
 Three commands do all set-up on a fresh machine:
 
@@ -128,7 +165,10 @@ make sim      # the whole circuit at tt, with the extracted core: the trim searc
 make check    # the Python tests (pytest in a local virtual environment)
 ```
 
-`make signoff` runs both configurations whole. `make crossings` runs the shortest benches at
+`make signoff` runs both configurations whole. `make logic` runs the logic bench and reset
+test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the model at the
+three corners for the logic bench (`tb/params/`), and `make plots` redraws the datasheet
+curves from the last sign-off run. `make crossings` runs the shortest benches at
 the crossings of the corners (see `doc/crossings.md`), `make layout-png` redraws the picture
 of the core, and `make bank-weights` refits the bank's bit weights to the bank bench at the
 three corners and regenerates the trim map. `.ci/run` is what CI runs: the tests, the
@@ -139,10 +179,15 @@ drawn core, every configuration in `signoff/` whole and the list of open items.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | input | High runs the oscillator. Low powers down bias and comparator and holds both branches precharged |
-| b0 to b8 | input | Bank code, from the trim map (`benches/trim_map.spice`) |
+| en | input | High runs the oscillator. Low powers down bias and comparator, holds both branches precharged and resets the logic |
+| ref_clk | input | 1 MHz reference, running from the rise of cal until done rises |
+| cal | input | Calibrate request, a level held until done rises |
 | clk_out | output | 10 kHz clock, 50% duty, high during the falling half, load 20 fF |
-| ready | output | Bias ready flag. Low while en is low and until the bias has settled |
+| done | output | High once a calibration has finished |
+| trim[5:0] | output | Trim code, 32 after reset |
+
+Inside, the analog top `slow_ebb_osc` takes the bank code b0 to b8 from the logic's trim
+map and gives the logic its clock and the bias ready flag.
 
 The comparator and the phase generator are enabled by ready, so both branches stay
 precharged and the comparator output is held high until the bias has settled. The first
@@ -155,13 +200,18 @@ high.
 |---|---|
 | cells/ | One SPICE block a file: branches, trim_bank, comparator, schmitt_nol, bias, core and the analog top slow_ebb_osc |
 | layout/ | `core.py`, the klayout.db script of the drawn core |
-| benches/ | ngspice decks and the command benches (trim search and drift) |
-| scripts/ | Measurement code, the kit's Rd replica, the trim map generator and the bank fit, the deck post-processing, the crossings runner and the layout picture |
+| benches/ | ngspice decks and the command benches (trim search, drift, calibrate, agreement) |
+| model/ | Real-number SystemVerilog model of the analog top |
+| rtl/ | Calibration logic and its generated trim map include |
+| tb/ | Logic bench, reset test and the harnesses of the calibrate and agreement benches, with fitted model parameters |
+| flow/ | The OpenROAD flow of the logic and its report |
+| scripts/ | Measurement code, the model fit, the kit's Rd replica, the trim map generator and the bank fit, the deck post-processing, the crossings runner and the pictures |
 | signoff/ | The two configurations (`slow_ebb.toml`, `core.toml`), the locked limits copy and the open items |
 | tests/ | pytest, with its inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | Design review table, design failure notes, crossings record and the core picture |
+| doc/ | Datasheet and its curves, design review table, design failure notes, crossings record and the core picture |
 
-The trim map in `benches/trim_map.spice` is generated by `scripts/trim_map.py` (`make
-trim-map`) from the bank's bit weights in `scripts/bank_weights.py`, which
-`scripts/bank_fit.py` generates from bank bench runs on the extracted core (`make
-bank-weights`). A test fails when the committed table differs from the generator's output.
+The trim map in `benches/trim_map.spice` and its include `rtl/slow_ebb_trim_map.svh` are
+generated by `scripts/trim_map.py` (`make trim-map`) from the bank's bit weights in
+`scripts/bank_weights.py`, which `scripts/bank_fit.py` generates from bank bench runs on the
+extracted core (`make bank-weights`). The model parameters in `tb/params/` are generated by
+`scripts/model_fit.py` through `make model-params`. A test fails when either committed file differs from the generator's output.
