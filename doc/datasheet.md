@@ -131,7 +131,10 @@ is the one to design with. The stretch goals of 100 ppm/C and 100 ppm are missed
 with the kit's coefficients and 401 ppm/C raw, 220 ppm).
 
 The logic occupies 4,954 um2 of cells (649 cells, 64 flip-flops) on sky130_fd_sc_hd in a die
-of 110 by 110 um, and the drawn core 75,959 um2 (427 by 178 um).
+of 110 by 110 um, and the drawn core 75,959 um2 (427 by 178 um). The setup slack of the logic is
+set by the 10 ns bound that its constraints put on the asynchronous inputs (cal, osc_clk, en
+and ready) up to their first registers, because every path from register to register has
+more than 895 ns to spare at 1 MHz.
 
 ## Curves
 
