@@ -17,9 +17,7 @@ HELD_CODE = 32
 
 def main():
     env = oscsim.environment()
-    params, measured = model_fit.corner_params(env, extra=(HELD_CODE,))
-    path = Path(env["dir"]) / "osc_params.txt"
-    model_fit.write_params(path, params, env["corner"])
+    path, _, measured = model_fit.corner_params(env, extra=(HELD_CODE,))
     bank = trim_map.read_spice()[HELD_CODE]
     rc, delay = measured[HELD_CODE]
     circuit = sum(rc.values()) + sum(delay.values())

@@ -15,9 +15,7 @@ FIGURES = ("error_pct", "time_ms", "code", "period_us")
 
 def main():
     env = oscsim.environment()
-    params, _ = model_fit.corner_params(env)
-    path = Path(env["dir"]) / "osc_params.txt"
-    model_fit.write_params(path, params, env["corner"])
+    path, params, _ = model_fit.corner_params(env)
     figures = icarus.run("tb/calibrate_tb.sv", [icarus.MODEL, icarus.LOGIC], env["dir"],
                          {"osc_params": path})
     missing = [name for name in FIGURES if name not in figures]

@@ -85,9 +85,8 @@ def half_period_run(env, codes, table):
     oscsim.run_deck(oscsim.oscillator_deck(env, schedule, vdd, float(env["temp"]), stop, waves),
                     tag, env["dir"])
     folder = Path(env["dir"])
-    falls, _ = measure.edges(*measure.read_wrdata(folder / "fit_pf.txt"), 0.3 * vdd, 0.7 * vdd)
-    rises, _ = measure.edges(*measure.read_wrdata(folder / "fit_pr.txt"), 0.3 * vdd, 0.7 * vdd)
-    ready, _ = measure.edges(*measure.read_wrdata(folder / "fit_ready.txt"), 0.3 * vdd, 0.7 * vdd)
+    falls, rises, ready = (measure.edges(*measure.read_wrdata(folder / name), 0.3 * vdd, 0.7 * vdd)[0]
+                           for name in ("fit_pf.txt", "fit_pr.txt", "fit_ready.txt"))
     if not ready:
         raise measure.MeasureError("ready never rose")
     difference = measure.read_wrdata(folder / "fit_input.txt")
@@ -249,7 +248,10 @@ def write_params(path, params, corner):
 
 
 def corner_params(env, codes=FIT_CODES, extra=()):
-    """Runs the block benches at the corner; returns the parameters and the half-period data."""
+    """Runs the block benches at the corner and writes the model's parameter file.
+
+    Returns the file's path, the parameters and the half-period data.
+    """
     table = trim_map.read_spice()
     vdd = float(env["vdd"])
     capacitance = bank_capacitance(env)
@@ -261,8 +263,7 @@ def corner_params(env, codes=FIT_CODES, extra=()):
     op_check(log.read_text(), vdd)
     folder = Path(env["dir"])
     terms = post.crossing_noise(folder / "noise_comparator.txt", folder / "noise_cd.txt",
-                                params["delay_us"] * 1e-6, float(env["temp"]),
-                                {"high": "high", "low": "low"}.get(env["cap"], "nom"))
+                                params["delay_us"] * 1e-6, float(env["temp"]), post.cap_corner())
     params["noise_uv"] = math.sqrt(sum(t * t for t in terms)) * 1e6
     params["seed"] = 1
     for code in run_codes:
@@ -270,4 +271,6 @@ def corner_params(env, codes=FIT_CODES, extra=()):
         print(f"code {code}: RC part fall {rc['fall'] * 1e6:.4f} us rise {rc['rise'] * 1e6:.4f} us, "
               f"delay fall {delay['fall'] * 1e6:.4f} us rise {delay['rise'] * 1e6:.4f} us",
               file=sys.stderr)
-    return params, measured
+    path = Path(env["dir"]) / "osc_params.txt"
+    write_params(path, params, env["corner"])
+    return path, params, measured

@@ -50,9 +50,10 @@ def bank_levels(bank, vdd):
 
 def bank_sources(schedule, vdd):
     """Bank drivers through 1 kohm, each bit a PWL over the (start time, bank) schedule."""
+    by_entry = [bank_levels(bank, vdd) for _, bank in schedule]
     lines = []
     for bit in range(BANK_BITS):
-        levels = [bank_levels(bank, vdd)[bit] for _, bank in schedule]
+        levels = [entry[bit] for entry in by_entry]
         points = [f"0 {levels[0]}"]
         for (start, _), before, after in zip(schedule[1:], levels, levels[1:]):
             points.append(f"{start:.9g} {before} {start + 10e-9:.9g} {after}")
@@ -63,10 +64,6 @@ def bank_sources(schedule, vdd):
 
 def oscillator_deck(env, schedule, vdd, temperature, stop, waves):
     """Whole oscillator with en rising at 1 us; waves maps each wrdata file to its vector."""
-    if isinstance(schedule, int):
-        schedule = [(0.0, schedule)]
-    if isinstance(waves, str):
-        waves = {waves: "v(clk_out)"}
     bits = " ".join(f"b{bit}" for bit in range(BANK_BITS))
     saves = " ".join(sorted({v for expression in waves.values() for v in re.findall(r"v\([^)]*\)", expression)}))
     writes = "\n".join(f"wrdata {name} {vector}" for name, vector in waves.items())
@@ -113,7 +110,8 @@ def period(env, bank, vdd=None, temperature=None, periods=2, stop=None):
     stop = stop or 6.5 * TARGET_PERIOD
     tag = f"osc_b{bank}_v{vdd:g}_t{temperature:g}".replace("-", "m").replace(".", "p")
     wave = f"{tag}.txt"
-    run_deck(oscillator_deck(env, bank, vdd, temperature, stop, wave), tag, env["dir"])
+    run_deck(oscillator_deck(env, [(0.0, bank)], vdd, temperature, stop, {wave: "v(clk_out)"}),
+             tag, env["dir"])
     times, values = measure.read_wrdata(Path(env["dir"]) / wave)
     value, _ = measure.clock(times, values, vdd, periods=periods)
     return value
