@@ -144,7 +144,7 @@ because ngspice drops the xhigh coefficient that raises Rd when cold; the kit's 
 code 60.88 there.
 
 The CI run on a clean clone (tests, the drawn core, both configurations whole and the list
-of open items) took 24 minutes on 8 cores, most of it in the trim, drift, calibrate,
+of open items) took 22 to 24 minutes in two runs on 8 cores, most of it in the trim, drift, calibrate,
 agreement and period benches on the extracted core and in the OpenROAD flow.
 
 ## Using it
