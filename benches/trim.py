@@ -13,19 +13,25 @@ from kit_rd import SHEET_OHMS, kit_code, rd_replica  # noqa: E402
 CAP_CORNER = {"high": "high", "low": "low"}
 
 
+def cap_corner(env):
+    return CAP_CORNER.get(env["cap"], "nom")
+
+
+def nearest(periods_of, candidates):
+    return min(candidates, key=lambda k: abs(periods_of(k) - oscsim.TARGET_PERIOD))
+
+
 def search(periods_of):
     code = 0
     for bit in reversed(range(6)):
         trial = code | 1 << bit
         if periods_of(trial) <= oscsim.TARGET_PERIOD:
             code = trial
-    candidates = [code] + ([code + 1] if code < 63 else [])
-    return min(candidates, key=lambda k: abs(periods_of(k) - oscsim.TARGET_PERIOD))
+    return nearest(periods_of, [code] + ([code + 1] if code < 63 else []))
 
 
-def main():
-    env = oscsim.environment()
-    table = trim_map.read_spice()
+def cached_periods(env, table):
+    """Period at a trim code, each code simulated once; also returns the cache."""
     cache = {}
 
     def periods_of(code):
@@ -34,18 +40,28 @@ def main():
             print(f"code {code} bank {table[code]}: {cache[code] * 1e6:.4f} us", file=sys.stderr)
         return cache[code]
 
-    code = search(periods_of)
-    period = cache[code]
+    return periods_of, cache
+
+
+def report(env, table, code, period, simulations):
     error = abs(1 / period - 1 / oscsim.TARGET_PERIOD) * oscsim.TARGET_PERIOD * 100
     rd_total, xhigh_body = rd_replica(env)
     sheet = SHEET_OHMS.get(env["res"], 2000.0)
-    cap = CAP_CORNER.get(env["cap"], "nom")
-    needed = kit_code(table, code, period, rd_total, xhigh_body, float(env["temp"]), sheet, cap)
+    temperature = float(env["temp"])
+    needed = kit_code(table, code, period, rd_total, xhigh_body, temperature, sheet, cap_corner(env))
     print(f"code = {code}")
     print(f"period_us = {period * 1e6:.4f}")
     print(f"error_pct = {error:.4f}")
     print(f"kit_code = {needed:.2f}")
-    print(f"simulations = {len(cache)}")
+    print(f"simulations = {simulations}")
+
+
+def main():
+    env = oscsim.environment()
+    table = trim_map.read_spice()
+    periods_of, cache = cached_periods(env, table)
+    code = search(periods_of)
+    report(env, table, code, cache[code], len(cache))
     return 0
 
 
