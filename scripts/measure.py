@@ -123,24 +123,56 @@ def box_drift_ppm(temperatures, frequencies):
     return (max(frequencies) - min(frequencies)) / mean / span * 1e6
 
 
+def _check_temperature(temperature):
+    if not (math.isfinite(temperature) and temperature > -273.15):
+        raise MeasureError(f"temperature {temperature} C is not a physical temperature")
+
+
 def xhigh_body_factor(temperature, sheet_ohms):
     """Kit model of the res_xhigh_po body against its value at tnom, with the sheet-dependent tc1."""
+    _check_temperature(temperature)
+    if not (math.isfinite(sheet_ohms) and sheet_ohms > 0):
+        raise MeasureError(f"sheet resistance {sheet_ohms} ohm/sq must be positive")
     tc1 = -1.47e-3 - 5e-7 * sheet_ohms
     tc2 = 2.7e-6
     delta = temperature - 25.0
     return 1 + tc1 * delta + tc2 * delta * delta
 
 
-def kit_period(period, rd_total, xhigh_body, temperature, sheet_ohms):
-    """Period with the res_xhigh_po body coefficients put back.
+def older_xhigh_body_factor(temperature):
+    """res_xhigh_po body against its value at 27 C, as ngspice applies the older library.
+
+    In the SkyWater sky130 model library, models sky130_fd_pr__res_xhigh_po and
+    sky130_fd_pr__res_xhigh_po__base, the body instance carries tc1 = -1.47e-3 and tc2 = 2.7e-6
+    itself and names no model. The sheet-dependent tc1 of its unused resbody model therefore never
+    acts, and ngspice takes the circuit's tnom of 27 C at every corner.
+    """
+    _check_temperature(temperature)
+    delta = temperature - 27.0
+    return 1 - 1.47e-3 * delta + 2.7e-6 * delta * delta
+
+
+def body_scaled_period(period, rd_total, xhigh_body, factor):
+    """Period with the res_xhigh_po body of Rd scaled by factor.
 
     ngspice keeps the body of res_xhigh_po at its nominal value at every temperature, so the
-    simulated period is scaled by the ratio of the kit's Rd to the simulated one.
+    simulated period is scaled by the ratio of the corrected Rd to the simulated one.
     """
     if rd_total <= 0 or xhigh_body <= 0 or xhigh_body >= rd_total:
         raise MeasureError("Rd and its xhigh body must be positive, with the body below Rd")
-    factor = xhigh_body_factor(temperature, sheet_ohms)
+    if not (math.isfinite(factor) and factor > 0):
+        raise MeasureError(f"body factor {factor} must be positive")
     return period * (rd_total + xhigh_body * (factor - 1)) / rd_total
+
+
+def kit_period(period, rd_total, xhigh_body, temperature, sheet_ohms):
+    """Period with the kit's res_xhigh_po body coefficients put back."""
+    return body_scaled_period(period, rd_total, xhigh_body, xhigh_body_factor(temperature, sheet_ohms))
+
+
+def older_period(period, rd_total, xhigh_body, temperature):
+    """Period with the older library's res_xhigh_po body coefficients instead."""
+    return body_scaled_period(period, rd_total, xhigh_body, older_xhigh_body_factor(temperature))
 
 
 def jitter_ppm(noise_volts, slope_volts_per_s, period):

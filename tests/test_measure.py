@@ -1,8 +1,11 @@
 import math
+import threading
 
 import pytest
 
+import drift
 import measure
+import oscsim
 
 
 def square(period, duty, cycles, vdd=1.8, step=None, start=0.0, rise=1e-9):
@@ -115,6 +118,46 @@ def test_xhigh_tc1_depends_on_sheet():
     assert measure.xhigh_body_factor(25, 2000) == 1
 
 
+def test_xhigh_factors_reject_bad_input():
+    for temperature in (math.nan, math.inf, -300.0):
+        with pytest.raises(measure.MeasureError):
+            measure.xhigh_body_factor(temperature, 2000)
+        with pytest.raises(measure.MeasureError):
+            measure.older_xhigh_body_factor(temperature)
+    for sheet in (0.0, -2000.0, math.nan):
+        with pytest.raises(measure.MeasureError):
+            measure.xhigh_body_factor(27, sheet)
+    for factor in (0.0, -1.1, math.nan):
+        with pytest.raises(measure.MeasureError):
+            measure.body_scaled_period(100e-6, 7e6, 1.2e6, factor)
+
+
+# A W=0.69 L=377.6 res_xhigh_po piece in ngspice 45 on the older library, ohms at -40, 27 and 85 C
+OLDER_PIECE = {"tt": (1.32324e6, 1.19148e6, 1.10071e6), "high": (1.52173e6, 1.37020e6, 1.26582e6)}
+
+
+@pytest.mark.parametrize("corner", ["tt", "high"])
+def test_older_factor_matches_the_older_library(corner):
+    cold, room, hot = OLDER_PIECE[corner]
+    assert measure.older_xhigh_body_factor(27) == 1
+    assert measure.older_xhigh_body_factor(-40) == pytest.approx(cold / room, abs=1e-4)
+    assert measure.older_xhigh_body_factor(85) == pytest.approx(hot / room, abs=1e-4)
+
+
+def test_older_factor_ignores_the_sheet_where_the_kit_does_not():
+    # at high passives the kit's tc1 is -2.62e-3, the older library's stays at -1.47e-3
+    kit = measure.xhigh_body_factor(-40, 2300) / measure.xhigh_body_factor(27, 2300)
+    assert kit == pytest.approx(1.1879, abs=1e-3)
+    assert measure.older_xhigh_body_factor(-40) == pytest.approx(1.1106, abs=1e-3)
+
+
+def test_older_period_known_answer():
+    factor = 1 + 1.47e-3 * 67 + 2.7e-6 * 67 ** 2
+    cold = measure.older_period(100e-6, 7e6, 1.2e6, -40)
+    assert cold == pytest.approx(100e-6 * (5.8e6 + 1.2e6 * factor) / 7e6, rel=1e-9)
+    assert measure.older_period(100e-6, 7e6, 1.2e6, 85) < 100e-6 < cold
+
+
 def test_integrate_flat_density():
     frequencies = [1, 10, 100, 1000, 1e4, 1e5, 1e6]
     total = measure.integrate(frequencies, [4e-14] * 7, 5e5)
@@ -171,3 +214,61 @@ def test_truncated_clock_fails(tmp_path):
 def test_square_helper_is_sane():
     times, values = square(1.0, 0.5, 1)
     assert math.isclose(max(values), 1.8)
+
+
+# drift bench
+
+def test_start_up_file_is_written_once_and_whole(tmp_path):
+    oscsim.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    assert path.read_text() == oscsim.SPICEINIT
+    stamp = path.stat().st_mtime_ns
+    oscsim.write_spiceinit(tmp_path)
+    assert path.stat().st_mtime_ns == stamp
+    path.write_text("")
+    oscsim.write_spiceinit(tmp_path)
+    assert path.read_text() == oscsim.SPICEINIT
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_start_up_file_is_never_seen_empty(tmp_path, monkeypatch):
+    # one thread keeps replacing the file with other contents while another reads it
+    oscsim.write_spiceinit(tmp_path)
+    seen, stop = set(), threading.Event()
+
+    def read():
+        while not stop.is_set():
+            seen.add((tmp_path / ".spiceinit").read_text())
+
+    reader = threading.Thread(target=read)
+    reader.start()
+    for step in range(200):
+        monkeypatch.setattr(oscsim, "SPICEINIT", f"set num_threads=1\n* {step}\n")
+        oscsim.write_spiceinit(tmp_path)
+    stop.set()
+    reader.join()
+    assert "" not in seen
+
+
+def test_run_without_the_compatibility_mode_fails(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = "Circuit: osc\n"
+        stderr = ""
+
+    monkeypatch.setattr(oscsim.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(oscsim.SimError, match="ngbehavior=hsa"):
+        oscsim.run_deck("osc\n.end\n", "osc", tmp_path)
+    Done.stdout = "Note: Compatibility modes selected: hs a\nCircuit: osc\n"
+    assert oscsim.run_deck("osc\n.end\n", "osc", tmp_path) == tmp_path / "osc.log"
+
+
+def test_drift_shifts_against_27_c():
+    shifts = drift.shifts_pct([-40.0, 27.0, 85.0], [9900.0, 10000.0, 10050.0])
+    assert shifts == pytest.approx([-1.0, 0.0, 0.5])
+    with pytest.raises(measure.MeasureError):
+        drift.shifts_pct([-40.0, 85.0], [9900.0, 10050.0])
+    with pytest.raises(measure.MeasureError):
+        drift.shifts_pct([-40.0, 27.0], [9900.0])
+    with pytest.raises(measure.MeasureError):
+        drift.shifts_pct([-40.0, 27.0], [0.0, 10000.0])
