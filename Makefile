@@ -27,10 +27,15 @@ build/gds/core.gds: layout/core.py
 layout-png: build/gds/core.gds
 	$(LAYOUT_PYTHON) scripts/layout_png.py build/gds/core.gds --cell core --out doc/core_layout.png
 
-# bit weights of the drawn bank from the bank bench at the three corners, then the trim map
+# Fit of the drawn bank from a scan of every bank value at the three corners, then the trim
+# map. The scan runs through a configuration written here, which adds its deck to the core's.
+SCAN_CONFIG := build/bank_scan/core.toml
+
 bank-weights: layout
-	signoff sim signoff/core.toml bank -j 3 --out build/bank
-	$(PYTHON) scripts/bank_fit.py $(foreach c,tt ss_cold ff_hot,$(c)=build/bank/spec/bank/$(c))
+	mkdir -p $(dir $(SCAN_CONFIG))
+	printf 'include = "signoff/core.toml"\n\n[[bench]]\nname = "scan"\ndeck = "benches/bank_scan.sp"\n' > $(SCAN_CONFIG)
+	signoff sim $(SCAN_CONFIG) scan -j 3 --out build/bank_scan/runs
+	$(PYTHON) scripts/bank_fit.py $(foreach c,tt ss_cold ff_hot,$(c)=build/bank_scan/runs/spec/scan/$(c))
 	$(PYTHON) scripts/trim_map.py
 
 # model parameters fitted at the three corners, for the logic bench
@@ -59,6 +64,7 @@ check: $(VENV)/stamp
 
 signoff: layout
 	signoff run signoff/core.toml
+	signoff run signoff/crossings.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -25,6 +25,7 @@ Vbit5 bit5 0 0
 Vbit6 bit6 0 0
 Vbit7 bit7 0 0
 Vbit8 bit8 0 0
+Vbit9 bit9 0 0
 Bb0 bank_drive0 0 V = V(vdd) * V(bit0)
 Bb1 bank_drive1 0 V = V(vdd) * V(bit1)
 Bb2 bank_drive2 0 V = V(vdd) * V(bit2)
@@ -34,6 +35,7 @@ Bb5 bank_drive5 0 V = V(vdd) * V(bit5)
 Bb6 bank_drive6 0 V = V(vdd) * V(bit6)
 Bb7 bank_drive7 0 V = V(vdd) * V(bit7)
 Bb8 bank_drive8 0 V = V(vdd) * V(bit8)
+Bb9 bank_drive9 0 V = V(vdd) * V(bit9)
 Rb0 bank_drive0 b0 1k
 Rb1 bank_drive1 b1 1k
 Rb2 bank_drive2 b2 1k
@@ -43,8 +45,9 @@ Rb5 bank_drive5 b5 1k
 Rb6 bank_drive6 b6 1k
 Rb7 bank_drive7 b7 1k
 Rb8 bank_drive8 b8 1k
+Rb9 bank_drive9 b9 1k
 
-Xdut vdd 0 pf pfb pr prb inp inn b0 b1 b2 b3 b4 b5 b6 b7 b8 core
+Xdut vdd 0 pf pfb pr prb inp inn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 core
 
 * Every operating point is checked on the Rd strings, because the behavioural xhigh body
 * turns negative above about 2 kV and admits a false solution.
@@ -54,7 +57,7 @@ let cd_rise = vector(64)
 let k = 0
 while k < 64
   let bank = trim_map[k]
-  foreach bit 0 1 2 3 4 5 6 7 8
+  foreach bit 0 1 2 3 4 5 6 7 8 9
     let level = floor(bank / 2^$bit) - 2 * floor(bank / 2^($bit + 1))
     alter vbit$bit dc = $&level
   end

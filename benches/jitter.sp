@@ -1,6 +1,7 @@
 slow-ebb jitter bench: comparator and Cd node noise at the threshold, an estimate from .noise
 
 .include ../cells/slow_ebb_osc.spice
+.include trim_map.spice
 .options sparse
 
 .csparam vdd_set={vdd}
@@ -25,16 +26,31 @@ Xnoise_load vdd 0 cmp_noise ready clk_noise pf_noise pfb_noise pr_noise prb_nois
 Lhold cmp_noise inn_noise 1e6
 Chold inn_noise 0 1
 
-* Cd node of the falling branch, seen through its comparator input switch
+* Cd node of the falling branch at code 30, seen through its comparator input switch
 Vpf pf 0 dc {vdd} ac 1
 Vpfb pfb 0 0
 Vpr pr 0 0
 Vprb prb 0 {vdd}
-* code 30, bank 193
-Xcore vdd 0 pf pfb pr prb core_inp core_inn vdd 0 0 0 0 0 vdd vdd 0 core
+Vbit0 b0 0 0
+Vbit1 b1 0 0
+Vbit2 b2 0 0
+Vbit3 b3 0 0
+Vbit4 b4 0 0
+Vbit5 b5 0 0
+Vbit6 b6 0 0
+Vbit7 b7 0 0
+Vbit8 b8 0 0
+Vbit9 b9 0 0
+Xcore vdd 0 pf pfb pr prb core_inp core_inn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 core
 Cinput core_inp 0 20f
 
 .control
+let hold_bank = trim_map[30]
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  let level = vdd_set * (floor(hold_bank / 2^$bit) - 2 * floor(hold_bank / 2^($bit + 1)))
+  alter vbit$bit dc = $&level
+end
+
 save v(cmp_delay)
 tran 20n 120u 0 50n uic
 let vhalf = vdd_set / 2

@@ -16,6 +16,7 @@ Vbit5 bit5 0 0
 Vbit6 bit6 0 0
 Vbit7 bit7 0 0
 Vbit8 bit8 0 0
+Vbit9 bit9 0 0
 Bb0 bank_drive0 0 V = V(vdd) * V(bit0)
 Bb1 bank_drive1 0 V = V(vdd) * V(bit1)
 Bb2 bank_drive2 0 V = V(vdd) * V(bit2)
@@ -25,6 +26,7 @@ Bb5 bank_drive5 0 V = V(vdd) * V(bit5)
 Bb6 bank_drive6 0 V = V(vdd) * V(bit6)
 Bb7 bank_drive7 0 V = V(vdd) * V(bit7)
 Bb8 bank_drive8 0 V = V(vdd) * V(bit8)
+Bb9 bank_drive9 0 V = V(vdd) * V(bit9)
 Rb0 bank_drive0 b0 1k
 Rb1 bank_drive1 b1 1k
 Rb2 bank_drive2 b2 1k
@@ -34,8 +36,9 @@ Rb5 bank_drive5 b5 1k
 Rb6 bank_drive6 b6 1k
 Rb7 bank_drive7 b7 1k
 Rb8 bank_drive8 b8 1k
+Rb9 bank_drive9 b9 1k
 
-Xosc vdd 0 en b0 b1 b2 b3 b4 b5 b6 b7 b8 clk_out ready slow_ebb_osc
+Xosc vdd 0 en b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 clk_out ready slow_ebb_osc
 Cload clk_out 0 20f
 
 .include trim_map.spice

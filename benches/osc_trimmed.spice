@@ -5,7 +5,7 @@
 .control
 let trim_code = 32
 let trim_bank = trim_map[trim_code]
-foreach bit 0 1 2 3 4 5 6 7 8
+foreach bit 0 1 2 3 4 5 6 7 8 9
   let level = floor(trim_bank / 2^$bit) - 2 * floor(trim_bank / 2^($bit + 1))
   alter vbit$bit dc = $&level
 end
@@ -17,8 +17,8 @@ let vhalf = vdd_set / 2
 meas tran trim_rise3 when v(clk_out)=$&vhalf rise=3
 meas tran trim_rise4 when v(clk_out)=$&vhalf rise=4
 
-* Cd is 640 units plus the bank value, so the period scales with that sum
-let wanted = (640 + trim_bank) * 100e-6 / (trim_rise4 - trim_rise3) - 640
+* In units of the least bank bit, Cd is 1280 plus the bank value, so the period scales with that sum
+let wanted = (1280 + trim_bank) * 100e-6 / (trim_rise4 - trim_rise3) - 1280
 let trim_code = 0
 let k = 1
 while k < 64
@@ -28,7 +28,7 @@ while k < 64
   let k = k + 1
 end
 let trim_bank = trim_map[trim_code]
-foreach bit 0 1 2 3 4 5 6 7 8
+foreach bit 0 1 2 3 4 5 6 7 8 9
   let level = floor(trim_bank / 2^$bit) - 2 * floor(trim_bank / 2^($bit + 1))
   alter vbit$bit dc = $&level
 end

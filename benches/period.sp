@@ -5,7 +5,7 @@ slow-ebb period bench: settled period of one mismatch sample at code 30
 
 .control
 let hold_bank = trim_map[30]
-foreach bit 0 1 2 3 4 5 6 7 8
+foreach bit 0 1 2 3 4 5 6 7 8 9
   let level = floor(hold_bank / 2^$bit) - 2 * floor(hold_bank / 2^($bit + 1))
   alter vbit$bit dc = $&level
 end

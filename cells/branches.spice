@@ -24,70 +24,55 @@ XMN a offb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 
 * falling branch, referenced to vdd, active while pf is high
 
-* fixed part of Cd, 38 plates of 16 units (7.30 pF), bottom plate on vdd. With the drawn
-* node and the switched plates' own parasitics, 38 rather than 40 plates keep the bank range
-* and leave the trim codes of ss_cold and ff_hot equally far inside it.
-XCF0 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF1 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+* fixed part of Cd, two tall plates over a column pair and six rows (6.09 pF) and four
+* 16-unit plates (0.77 pF), bottom plate on vdd. The tall plates move less over the cap
+* corners than 16-unit plates, which narrows the spread the bank has to cover.
+XCF0 nf vdd sky130_fd_pr__cap_mim_m3_1 w=21.65 l=69.65
+XCF1 nf vdd sky130_fd_pr__cap_mim_m3_1 w=21.65 l=69.65
 XCF2 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCF3 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCF4 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCF5 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF6 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF7 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF8 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF9 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF10 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF11 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF12 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF13 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF14 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF15 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF16 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF17 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF18 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF19 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF20 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF21 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF22 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF23 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF24 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF25 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF26 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF27 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF28 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF29 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF30 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF31 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF32 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF33 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF34 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF35 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF36 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF37 nf vdd sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 
-* Rd, xhigh body 1.19 Mohm against high_po body 5.71 Mohm (1 to 4.8, kit tc1 -2.47e-3 against +5.14e-4)
-* Rd of 6.91 Mohm leaves the kit-coefficient trim codes at ss_cold and ff_hot equally far
-* inside the range.
-* 15 high_po pieces, one straight line each under the array. The xhigh part is one piece,
+* Rd, xhigh body 1.21 Mohm against high_po 5.81 Mohm (1 to 4.8, kit tc1 -2.47e-3 against +5.14e-4)
+* Rd of 7.02 Mohm leaves the kit-coefficient trim codes of the crossings of process against
+* passives about equally far inside the range.
+* 31 high_po pieces at W=0.69, one straight line each above the array. The FET corner's poly
+* CD moves a W=0.69 piece by 1.6% and a W=0.35 piece by 3.4%. The xhigh part is one piece,
 * because between two xhigh pieces the behavioural body let the
 * operating point settle with the middle node at 6 kV, which froze the branch.
-XRFX nf fh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=377.595
-XRFH0 fh0 fh1 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH1 fh1 fh2 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH2 fh2 fh3 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH3 fh3 fh4 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH4 fh4 fh5 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH5 fh5 fh6 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH6 fh6 fh7 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH7 fh7 fh8 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH8 fh8 fh9 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH9 fh9 fh10 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH10 fh10 fh11 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH11 fh11 fh12 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH12 fh12 fh13 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH13 fh13 fh14 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRFH14 fh14 fend vss sky130_fd_pr__res_high_po w=0.35 l=382.24
+XRFX nf fh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=383.64
+XRFH0 fh0 fh1 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH1 fh1 fh2 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH2 fh2 fh3 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH3 fh3 fh4 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH4 fh4 fh5 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH5 fh5 fh6 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH6 fh6 fh7 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH7 fh7 fh8 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH8 fh8 fh9 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH9 fh9 fh10 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH10 fh10 fh11 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH11 fh11 fh12 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH12 fh12 fh13 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH13 fh13 fh14 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH14 fh14 fh15 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH15 fh15 fh16 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH16 fh16 fh17 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH17 fh17 fh18 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH18 fh18 fh19 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH19 fh19 fh20 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH20 fh20 fh21 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH21 fh21 fh22 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH22 fh22 fh23 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH23 fh23 fh24 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH24 fh24 fh25 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH25 fh25 fh26 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH26 fh26 fh27 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH27 fh27 fh28 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH28 fh28 fh29 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH29 fh29 fh30 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRFH30 fh30 fend vss sky130_fd_pr__res_high_po w=0.69 l=396.84
 
 * Rd switch at the ground end, a few kohm against 7 Mohm
 XMFRD fend pf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -123,62 +108,46 @@ XFINN inn c2f pf pfb vdd vss midrail_gate
 * rising branch, the complement of the falling one, active while pr is high
 
 * fixed part of Cd, bottom plate on vss
-XCR0 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR1 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+XCR0 nr vss sky130_fd_pr__cap_mim_m3_1 w=21.65 l=69.65
+XCR1 nr vss sky130_fd_pr__cap_mim_m3_1 w=21.65 l=69.65
 XCR2 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCR3 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCR4 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCR5 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR6 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR7 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR8 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR9 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR10 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR11 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR12 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR13 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR14 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR15 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR16 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR17 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR18 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR19 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR20 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR21 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR22 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR23 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR24 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR25 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR26 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR27 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR28 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR29 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR30 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR31 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR32 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR33 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR34 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR35 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR36 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR37 nr vss sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 
 * Rd, same string as the falling branch
-XRRX nr rh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=377.595
-XRRH0 rh0 rh1 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH1 rh1 rh2 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH2 rh2 rh3 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH3 rh3 rh4 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH4 rh4 rh5 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH5 rh5 rh6 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH6 rh6 rh7 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH7 rh7 rh8 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH8 rh8 rh9 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH9 rh9 rh10 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH10 rh10 rh11 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH11 rh11 rh12 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH12 rh12 rh13 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH13 rh13 rh14 vss sky130_fd_pr__res_high_po w=0.35 l=382.24
-XRRH14 rh14 rtop vss sky130_fd_pr__res_high_po w=0.35 l=382.24
+XRRX nr rh0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=383.64
+XRRH0 rh0 rh1 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH1 rh1 rh2 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH2 rh2 rh3 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH3 rh3 rh4 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH4 rh4 rh5 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH5 rh5 rh6 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH6 rh6 rh7 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH7 rh7 rh8 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH8 rh8 rh9 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH9 rh9 rh10 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH10 rh10 rh11 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH11 rh11 rh12 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH12 rh12 rh13 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH13 rh13 rh14 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH14 rh14 rh15 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH15 rh15 rh16 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH16 rh16 rh17 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH17 rh17 rh18 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH18 rh18 rh19 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH19 rh19 rh20 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH20 rh20 rh21 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH21 rh21 rh22 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH22 rh22 rh23 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH23 rh23 rh24 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH24 rh24 rh25 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH25 rh25 rh26 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH26 rh26 rh27 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH27 rh27 rh28 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH28 rh28 rh29 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH29 rh29 rh30 vss sky130_fd_pr__res_high_po w=0.69 l=396.84
+XRRH30 rh30 rtop vss sky130_fd_pr__res_high_po w=0.69 l=396.84
 
 * Rd switch at the vdd end
 XMRRD rtop prb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

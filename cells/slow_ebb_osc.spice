@@ -5,8 +5,8 @@
 .include schmitt_nol.spice
 .include bias.spice
 
-.subckt slow_ebb_osc vdd vss en b0 b1 b2 b3 b4 b5 b6 b7 b8 clk_out ready
-Xcore vdd vss pf pfb pr prb inp inn b0 b1 b2 b3 b4 b5 b6 b7 b8 core
+.subckt slow_ebb_osc vdd vss en b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 clk_out ready
+Xcore vdd vss pf pfb pr prb inp inn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 core
 Xcomparator vdd vss inp inn vbp ready cmp comparator
 Xschmitt vdd vss cmp ready clk_out pf pfb pr prb schmitt_nol
 Xbias vdd vss en vbp ready bias

@@ -44,7 +44,8 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
 
 
 # switch strip outline, um (the array sits above y = 0)
-STRIP_WIDTH = 372.0
+STRIP_WIDTH = 396.0
+RISING_X = 324.0
 BOTTOM = -9.5
 
 # rows and channel tracks, centre lines from the top
@@ -260,53 +261,53 @@ def falling_group(cell, top, bottom):
     return inp, inn
 
 
-# rising branch group, slots 25 to 30
+# rising branch group, slots 27 to 32
 
-def rising_group(cell, top, bottom):
-    top_pin(cell, top, "vdd", 300, VDD_Y)
-    via(cell, 300, VDD_Y)
+def rising_group(cell, top, bottom, x=RISING_X):
+    top_pin(cell, top, "vdd", x, VDD_Y)
+    via(cell, x, VDD_Y)
 
     # Cc precharge and sharing
-    down = switch(cell, "n", 312, 0.42, 0.5, T_ONB)
-    stack(cell, 312, N_ROW)
-    top_pin(cell, top, "c2r", 312, N_ROW)
-    c2, c1 = transmission_gate(cell, 318, T_ON, T_ONB)
+    down = switch(cell, "n", x + 12, 0.42, 0.5, T_ONB)
+    stack(cell, x + 12, N_ROW)
+    top_pin(cell, top, "c2r", x + 12, N_ROW)
+    c2, c1 = transmission_gate(cell, x + 18, T_ON, T_ONB)
     mcon(cell, c2, N_ROW)
-    m1_bar(cell, 312, c2, N_ROW)
+    m1_bar(cell, x + 12, c2, N_ROW)
 
-    switch(cell, "p", 324, 0.42, 0.5, T_ON)
-    stack(cell, 324, P_ROW)
-    top_pin(cell, top, "c1r", 324, P_ROW)
-    node, inn = transmission_gate(cell, 326, T_ON, T_ONB)
+    switch(cell, "p", x + 24, 0.42, 0.5, T_ON)
+    stack(cell, x + 24, P_ROW)
+    top_pin(cell, top, "c1r", x + 24, P_ROW)
+    node, inn = transmission_gate(cell, x + 26, T_ON, T_ONB)
     mcon(cell, c1, P_ROW)
     mcon(cell, node, P_ROW)
     m1_bar(cell, c1, node, P_ROW)
     mcon(cell, inn, T_INN)
 
     # Cd precharge and comparator input
-    switch(cell, "n", 336, 1.0, 1.0, T_ONB)
-    stack(cell, 336, N_ROW)
-    top_pin(cell, top, "nr", 336, N_ROW)
-    node, inp = transmission_gate(cell, 338, T_ON, T_ONB)
+    switch(cell, "n", x + 36, 1.0, 1.0, T_ONB)
+    stack(cell, x + 36, N_ROW)
+    top_pin(cell, top, "nr", x + 36, N_ROW)
+    node, inp = transmission_gate(cell, x + 38, T_ON, T_ONB)
     mcon(cell, node, N_ROW)
-    m1_bar(cell, 336, node, N_ROW)
+    m1_bar(cell, x + 36, node, N_ROW)
     mcon(cell, inp, T_INP)
 
     # Rd switch and hold share the prb gate
-    rd = switch(cell, "p", 348, 1.0, 0.5, T_ONB)
+    rd = switch(cell, "p", x + 48, 1.0, 0.5, T_ONB)
     hold = mos(cell, "n", rd.gate, 0.42, 0.5)
     gate(cell, hold, T_ONB, pad=False)
     tie(cell, hold, hold.left)
-    stack(cell, 348, P_ROW)
-    stack(cell, 348, N_ROW)
-    top_pin(cell, top, "rtop", 348, N_ROW)
+    stack(cell, x + 48, P_ROW)
+    stack(cell, x + 48, N_ROW)
+    top_pin(cell, top, "rtop", x + 48, N_ROW)
 
-    top_pin(cell, top, "vss", 360, VSS_Y)
-    via(cell, 360, VSS_Y)
+    top_pin(cell, top, "vss", x + 60, VSS_Y)
+    via(cell, x + 60, VSS_Y)
 
-    bottom_pin(cell, bottom, "pr", 330, T_ON)
-    bottom_pin(cell, bottom, "prb", 342, T_ONB)
-    m1_bar(cell, 318, 338, T_ON)
+    bottom_pin(cell, bottom, "pr", x + 30, T_ON)
+    bottom_pin(cell, bottom, "prb", x + 42, T_ONB)
+    m1_bar(cell, x + 18, x + 38, T_ON)
     m1_bar(cell, down.gate, rd.gate, T_ONB)
     return inp, inn
 
@@ -337,7 +338,7 @@ def draw_periphery(cell):
     falling_inp, falling_inn = falling_group(cell, top, bottom)
     rising_inp, rising_inn = rising_group(cell, top, bottom)
 
-    for bit in range(9):
+    for bit in BANK:
         x = 84 + 24 * bit
         falling_bit(cell, bit, x, top)
         rising_bit(cell, bit, x + 12, top)
@@ -357,9 +358,10 @@ def draw_periphery(cell):
 PITCH = 12.0
 COLUMNS = 34
 ROWS = 8
-ARRAY_Y = 31.0
+ARRAY_Y = 33.0
 PLATE = 9.65     # 16-unit plate
 UNIT = 2.3
+HALF = 1.6
 EIGHT = 6.78
 
 # Data columns between the dummy columns, left to right. F and R are Cd columns of the falling
@@ -367,9 +369,17 @@ EIGHT = 6.78
 ORDER = "FRRFFRRFFRRFFR" + "frrf" + "RFFRRFFRRFFRRF"
 
 # bank bits, in plates of their own size
-BANK = {0: ("unit", 1), 1: ("unit", 2), 2: ("unit", 4), 3: ("eight", 1), 4: ("plate", 1),
-        5: ("plate", 2), 6: ("plate", 4), 7: ("plate", 8), 8: ("plate", 16)}
-FIXED_PLATES = 38
+BANK = {0: ("half", 1), 1: ("unit", 1), 2: ("unit", 2), 3: ("unit", 4), 4: ("eight", 1),
+        5: ("plate", 1), 6: ("plate", 2), 7: ("plate", 4), 8: ("plate", 8), 9: ("plate", 16)}
+FIXED_PLATES = 4
+
+# Most of the fixed part of Cd is one tall plate over a column pair and the six inner rows,
+# twice a branch. The MIM's dimension offset moves a 16-unit plate 3.9% between the high and
+# low cap corners beyond its area term, and a tall plate 1.2%, which narrows the spread of Cd
+# that the bank has to cover. Left columns of each branch's pairs, point-symmetric.
+TALL = {"F": (4, 28), "R": (6, 26)}
+TALL_WIDTH = PITCH + PLATE
+TALL_HEIGHT = (ROWS - 3) * PITCH + PLATE
 CC_PLATES = 5
 
 # met2 bus slots under each column, x offsets from the column's left edge
@@ -380,13 +390,13 @@ SLOTS = [2.2 + 1.2 * slot for slot in range(6)]
 
 # Body lengths are the 66/13 marker between the heads, which is exactly the l
 # that Magic extracts (it takes 0.08 of each end into the head, then adds 0.16).
-# They give Rd of 6.91 Mohm at tt, 27 C with the xhigh to high_po body ratio of 1 to 4.8,
+# They give Rd of 7.02 Mohm at tt, 27 C with the xhigh to high_po body ratio of 1 to 4.8,
 # counting the head resistance that the model gives every piece.
-HIGH_LENGTH = 382.24
-XHIGH_LENGTH = 377.595
-HIGH_WIDTH = 0.35
+HIGH_LENGTH = 396.84
+XHIGH_LENGTH = 383.64
+HIGH_WIDTH = 0.69
 XHIGH_WIDTH = 0.69
-HIGH_PIECES = 15
+HIGH_PIECES = 31
 
 # head and line geometry (um)
 HEAD = 2.08
@@ -395,7 +405,7 @@ LICON_INSET = 0.08
 LICON_WIDTH = 0.19
 MCON = 0.17
 MCON_PITCH = 0.36
-HIGH_PITCH = 1.0
+HIGH_PITCH = 1.34
 XHIGH_PITCH = 1.5
 RAIL = 0.5
 STRIP = 0.7
@@ -536,7 +546,8 @@ def draw_rd_strings(cell, origin_x, origin_y):
 
 def branch_sites(kind):
     """{(column, row): group} for the Cd columns of one branch, point-symmetric about the array centre."""
-    columns = [index + 1 for index, letter in enumerate(ORDER) if letter == kind]
+    tall = {column + offset for column in TALL[kind] for offset in (0, 1)}
+    columns = [index + 1 for index, letter in enumerate(ORDER) if letter == kind and index + 1 not in tall]
     rows = range(1, ROWS - 1)
     centre_x, centre_y = (COLUMNS - 1) / 2, (ROWS - 1) / 2
     pairs = []
@@ -546,12 +557,13 @@ def branch_sites(kind):
             pairs.append(((column, row), twin))
     pairs.sort(key=lambda pair: (math.hypot(pair[0][0] - centre_x, pair[0][1] - centre_y), pair[0]))
 
-    # small bits nearest the centre, a lone plate paired with a spare
-    order = [(0, "spare"), (1, 1), (2, 2), (2, 2), (3, "spare"), (4, "spare"), (5, 5), (6, 6), (6, 6)]
+    # small bits nearest the centre, a lone plate paired with a spare, the two least
+    # significant bits paired with each other
+    order = [(0, 1), (2, 2), (3, 3), (3, 3), (4, "spare"), (5, "spare"), (6, 6), (7, 7), (7, 7)]
     groups = [(f"b{a}", f"b{b}" if b != "spare" else "spare") for a, b in order]
 
     # larger bits and the fixed part spread evenly over the rest, spares outermost
-    share = {"b7": 4, "b8": 8, "fixed": FIXED_PLATES // 2}
+    share = {"b8": 4, "b9": 8, "fixed": FIXED_PLATES // 2}
     taken = dict.fromkeys(share, 0)
     total = sum(share.values())
     for step in range(total):
@@ -606,6 +618,10 @@ def assignment():
             else:
                 bit = int(group[1:])
                 sites[place] = (f"{prefix}{bit}", node, BANK[bit][0])
+        for column in TALL[kind]:
+            for offset, row in itertools.product((0, 1), range(1, ROWS - 1)):
+                sites[column + offset, row] = (rail, node, "covered")
+            sites[column, 1] = (rail, node, "tall")
     for kind, rail, suffix in (("f", "vdd", "f"), ("r", "vss", "r")):
         for place, group in threshold_sites(kind).items():
             sites[place] = (rail, None, "plate") if group == "spare" else (f"c{group[2]}{suffix}", rail, "plate")
@@ -621,6 +637,7 @@ def check_counts(sites):
         for bit, (size, plates) in BANK.items():
             assert counts.get((f"{prefix}{bit}", size)) == plates, (prefix, bit, counts.get((f"{prefix}{bit}", size)))
     assert counts[("vdd", "plate")] == FIXED_PLATES and counts[("vss", "plate")] == FIXED_PLATES
+    assert counts[("vdd", "tall")] == len(TALL["F"]) and counts[("vss", "tall")] == len(TALL["R"])
     for net in ("c1f", "c2f", "c1r", "c2r"):
         assert counts[(net, "plate")] == CC_PLATES, net
 
@@ -641,7 +658,9 @@ def site_origin(column, row):
 
 def capm_box(column, row, size):
     x0, y0 = site_origin(column, row)
-    side = {"plate": PLATE, "unit": UNIT, "eight": EIGHT}[size]
+    if size == "tall":
+        return x0 + 1.175, y0 + 1.405, x0 + 1.175 + TALL_WIDTH, y0 + 1.405 + TALL_HEIGHT
+    side = {"plate": PLATE, "unit": UNIT, "half": HALF, "eight": EIGHT}[size]
     return x0 + 1.175, y0 + 1.405, x0 + 1.175 + side, y0 + 1.405 + side
 
 
@@ -708,6 +727,8 @@ def plate_switch(cell, x0, y0, kind, gate_x, rail_x):
 
 
 def draw_site(cell, column, row, bottom, top, size, slots):
+    if size == "covered":
+        return
     x0, y0 = site_origin(column, row)
     cx0, cy0, cx1, cy1 = capm_box(column, row, size)
     gate = bank_gate(bottom)
@@ -719,8 +740,9 @@ def draw_site(cell, column, row, bottom, top, size, slots):
     # Two via3 at the left edge of the top plate, reached by a short met4 arm. Magic counts
     # met4 over capm as met4-to-met3 overlap on top of the MIM device, so a full via field
     # would add about 9 fF to every 16-unit plate and 1.7 fF to a unit plate.
-    middle = (cy0 + cy1) / 2
-    for offset in (-0.3, 0.1):
+    rows = ROWS - 2 if size == "tall" else 1
+    middles = [y0 + 1.405 + PLATE / 2 + PITCH * step for step in range(rows)] if rows > 1 else [(cy0 + cy1) / 2]
+    for middle, offset in itertools.product(middles, (-0.3, 0.1)):
         rect(cell, "via3", cx0 + 0.14, middle + offset, cx0 + 0.34, middle + offset + 0.2)
 
     # bottom plate: its own switch on a bank plate, else the column bus
@@ -729,7 +751,8 @@ def draw_site(cell, column, row, bottom, top, size, slots):
     else:
         rect(cell, "via2", x0 + via_x - 0.1, y0 + 0.905, x0 + via_x + 0.1, y0 + 1.105)
     if top:
-        rect(cell, "met4", x0 + SPINE[0], middle - 0.365, cx0 + 0.405, middle + 0.365)
+        for middle in middles:
+            rect(cell, "met4", x0 + SPINE[0], middle - 0.365, cx0 + 0.405, middle + 0.365)
         return
 
     # dummy: both plates on the bottom net
@@ -755,6 +778,9 @@ def draw_array(cell, sites, lines):
 
     spines = {}
     for column in range(1, COLUMNS - 1):
+        # a tall plate's right column, or a column of spares, has no plate of its own to join
+        if all(sites[column, row][2] == "covered" or not sites[column, row][1] for row in range(1, ROWS - 1)):
+            continue
         x0, _ = site_origin(column, 0)
         rect(cell, "met4", x0 + SPINE[0], site_origin(column, 1)[1] + 0.805,
              x0 + SPINE[1], site_origin(column, ROWS - 2)[1] + 11.195)
@@ -766,8 +792,8 @@ def strap_centre(net):
     return site_origin(0, STRAPS[net])[1] + 6.0
 
 
-LINES = ["vdd", "vss", "c1f", "c2f", "c1r", "c2r", *(f"gf{bit}" for bit in range(9)),
-         *(f"gr{bit}" for bit in range(9)), "nf", "fend", "nr", "rtop"]
+LINES = ["vdd", "vss", "c1f", "c2f", "c1r", "c2r", *(f"gf{bit}" for bit in BANK),
+         *(f"gr{bit}" for bit in BANK), "nf", "fend", "nr", "rtop"]
 
 # met4 risers beside the array, from a bus-bar line up to a strap or a string end
 MARGIN = {"fend": -8.6, "nf": -6.0, "vdd": -3.2, "vss": PITCH * COLUMNS + 3.2,

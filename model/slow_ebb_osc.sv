@@ -3,14 +3,14 @@
 
 module slow_ebb_osc (
   input  logic       en,
-  input  logic [8:0] bank,
+  input  logic [9:0] bank,
   output logic       clk_out,
   output logic       ready
 );
 
   localparam int FALL = 0;
   localparam int RISE = 1;
-  localparam int BITS = 9;
+  localparam int BITS = $bits(bank);
   localparam real LN2 = 0.6931471805599453;
 
   // Parameters, from the file named by +osc_params
@@ -28,7 +28,7 @@ module slow_ebb_osc (
   logic loaded = 1'b0;
 
   // Branch equations
-  function automatic real cd_ff(int branch, logic [8:0] code);
+  function automatic real cd_ff(int branch, logic [BITS-1:0] code);
     real total;
     total = c0_ff[branch];
     for (int bit_index = 0; bit_index < BITS; bit_index++)
@@ -36,17 +36,17 @@ module slow_ebb_osc (
     return total;
   endfunction
 
-  function automatic real tau_us(int branch, logic [8:0] code);
+  function automatic real tau_us(int branch, logic [BITS-1:0] code);
     // Mohm times fF is ns
     return r_mohm[branch] * (cd_ff(branch, code) + cpar_ff[branch]) / 1000.0;
   endfunction
 
-  function automatic real slope_v_per_us(int branch, logic [8:0] code);
+  function automatic real slope_v_per_us(int branch, logic [BITS-1:0] code);
     return vdd / (2.0 * tau_us(branch, code));
   endfunction
 
   // The offset lengthens the falling half and shortens the rising one.
-  function automatic real half_us(int branch, logic [8:0] code, real noise_v);
+  function automatic real half_us(int branch, logic [BITS-1:0] code, real noise_v);
     real offset_v;
     offset_v = offset_mv / 1000.0;
     if (branch == FALL)
@@ -55,7 +55,7 @@ module slow_ebb_osc (
       return tau_us(RISE, code) * LN2 + delay_us - (offset_v - noise_v) / slope_v_per_us(RISE, code);
   endfunction
 
-  function automatic real period_us(logic [8:0] code);
+  function automatic real period_us(logic [BITS-1:0] code);
     return half_us(FALL, code, 0.0) + half_us(RISE, code, 0.0);
   endfunction
 
@@ -194,7 +194,7 @@ module slow_ebb_osc (
     if (vdd <= 0.0 || ready_us < 0.0 || delay_us < 0.0 || noise_uv < 0.0)
       $fatal(1, "slow_ebb_osc: %s: vdd must be positive, ready_us, delay_us and noise_uv not negative", path);
     for (int branch = FALL; branch <= RISE; branch++)
-      if (r_mohm[branch] <= 0.0 || tau_us(branch, 9'd0) <= 0.0)
+      if (r_mohm[branch] <= 0.0 || tau_us(branch, '0) <= 0.0)
         $fatal(1, "slow_ebb_osc: %s: Rd and Cd of both branches must be positive", path);
   endtask
 

@@ -15,10 +15,14 @@ module slow_ebb_cal (
   input  logic       osc_clk,
   output logic       done,
   output logic [5:0] trim,
-  output logic [8:0] bank
+  output logic [9:0] bank
 );
 
   `include "slow_ebb_trim_map.svh"
+
+  if ($bits(trim_to_bank(6'd0)) != $bits(bank)) begin : map_width
+    $error("slow_ebb_cal: the trim map and the bank port differ in width");
+  end
 
   localparam logic [11:0] TARGET = 12'd1600;
   localparam logic [11:0] FULL_COUNT = 12'd4095;

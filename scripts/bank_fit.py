@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Fits the bit weights of the drawn Cd bank to bank bench runs, and writes scripts/bank_weights.py."""
+"""Fits the drawn Cd bank to bank scans of every bank value, and writes scripts/bank_weights.py."""
 
 import argparse
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -13,35 +14,59 @@ import trim_map  # noqa: E402
 HERE = Path(__file__).resolve().parent
 WEIGHTS = HERE / "bank_weights.py"
 
-# bank bench corner against the cap corner that the trim map keys on
+# scan corner against the cap corner that the trim map keys on
 CAP_OF = {"tt": "nom", "ss_cold": "high", "ff_hot": "low"}
 ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+# A least-squares fit misses the scan by up to 4 fF with the bits alone. The big bits' plates
+# interact (bits 8 and 9 together read 7 fF less than apart), and a term for every pair of
+# bits brings the fit within a few aF, so the map can be built close to its step limit.
+PAIRS = list(itertools.combinations(range(len(trim_map.BANK_BITS)), 2))
+RESIDUAL_LIMIT = 0.05
 
 
 class FitError(Exception):
     pass
 
 
-def read_cd(path):
-    """Bank values and {'fall': [...], 'rise': [...]} in fF at the 64 trim codes, from the
-    bench's bank_cd.txt."""
+def read_rows(path, count):
+    """Bank values and {'fall': [...], 'rise': [...]} in fF from a bank bench or scan print of count rows."""
+    size = 1 << len(trim_map.BANK_BITS)
     banks, fall, rise = {}, {}, {}
     for line in Path(path).read_text().splitlines():
         match = ROW.match(line)
         if match:
-            code = int(match.group(1))
+            index = int(match.group(1))
             try:
                 bank = float(match.group(2))
-                fall[code], rise[code] = float(match.group(3)) * 1e15, float(match.group(4)) * 1e15
+                fall[index], rise[index] = float(match.group(3)) * 1e15, float(match.group(4)) * 1e15
             except ValueError:
                 raise FitError(f"{path}: bad value in '{line.strip()}'") from None
-            if bank != int(bank) or not 0 <= bank < 1 << len(trim_map.BANK_BITS):
-                raise FitError(f"{path}: bank value {bank} at code {code}")
-            banks[code] = int(bank)
-    if sorted(fall) != list(range(trim_map.CODES)):
-        raise FitError(f"{path}: {len(fall)} codes, expected 0 to {trim_map.CODES - 1}")
-    codes = range(trim_map.CODES)
-    return [banks[k] for k in codes], {"fall": [fall[k] for k in codes], "rise": [rise[k] for k in codes]}
+            if bank != int(bank) or not 0 <= bank < size:
+                raise FitError(f"{path}: bank value {bank} in row {index}")
+            banks[index] = int(bank)
+    if sorted(fall) != list(range(count)):
+        raise FitError(f"{path}: {len(fall)} rows, expected 0 to {count - 1}")
+    rows = range(count)
+    return [banks[k] for k in rows], {"fall": [fall[k] for k in rows], "rise": [rise[k] for k in rows]}
+
+
+def read_cd(path):
+    """The bank bench's Cd at the 64 trim codes, from its bank_cd.txt."""
+    return read_rows(path, trim_map.CODES)
+
+
+def read_scan(path):
+    """Cd at every bank value in order, from the scan's bank_scan.txt."""
+    banks, cd = read_rows(path, 1 << len(trim_map.BANK_BITS))
+    if banks != list(range(len(banks))):
+        raise FitError(f"{path}: the scan is not in bank order")
+    return cd
+
+
+def terms(bank):
+    bits = [float(bank >> bit & 1) for bit in range(len(trim_map.BANK_BITS))]
+    return [1.0] + bits + [bits[i] * bits[j] for i, j in PAIRS]
 
 
 def solve(matrix, vector):
@@ -51,7 +76,7 @@ def solve(matrix, vector):
     for column in range(size):
         pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
         if abs(rows[pivot][column]) < 1e-9:
-            raise FitError("the trim codes do not set every bit on its own; the fit is singular")
+            raise FitError("the scan does not set every bit and pair on its own; the fit is singular")
         rows[column], rows[pivot] = rows[pivot], rows[column]
         for r in range(size):
             if r != column:
@@ -60,21 +85,28 @@ def solve(matrix, vector):
     return [rows[r][size] / rows[r][r] for r in range(size)]
 
 
-def fit(table, cd):
-    """Least squares of Cd = base + sum of the weights of the bits set, over the map's codes."""
-    design = [[1.0] + [float(bank >> bit & 1) for bit in range(len(trim_map.BANK_BITS))] for bank in table]
-    normal = [[sum(row[i] * row[j] for row in design) for j in range(len(design[0]))] for i in range(len(design[0]))]
-    right = [sum(row[i] * value for row, value in zip(design, cd)) for i in range(len(design[0]))]
-    weights = solve(normal, right)
-    residual = max(abs(sum(w * x for w, x in zip(weights, row)) - value) for row, value in zip(design, cd))
+def fit(cd):
+    """Base, bit weights and pair terms in fF from Cd at every bank value; with the largest miss."""
+    design = [terms(bank) for bank in range(len(cd))]
+    count = len(design[0])
+    normal = [[sum(row[i] * row[j] for row in design) for j in range(count)] for i in range(count)]
+    right = [sum(row[i] * value for row, value in zip(design, cd)) for i in range(count)]
+    solution = solve(normal, right)
+    residual = max(abs(sum(w * x for w, x in zip(solution, row)) - value) for row, value in zip(design, cd))
+    bits = len(trim_map.BANK_BITS)
+    weights = {
+        "base": solution[0],
+        "bits": solution[1:bits + 1],
+        "pairs": dict(zip(PAIRS, solution[bits + 1:])),
+    }
     return weights, residual
 
 
 def render(fitted, sources):
     lines = [
-        "# Bit weights of the drawn Cd bank: Cd at the branch node in fF with no bit set, then the",
-        "# change each bit makes, by cap corner and branch.",
-        "# Generated by scripts/bank_fit.py from bank bench runs on the extracted core; do not edit.",
+        "# Drawn Cd bank: Cd at the branch node in fF with no bit set, the change each bit makes, and",
+        "# the extra change of each pair of bits set together, by cap corner and branch.",
+        "# Generated by scripts/bank_fit.py from scans of every bank value on the extracted core; do not edit.",
         *(f"# {corner}: {source}" for corner, source in sources.items()),
         "",
         "WEIGHTS = {",
@@ -82,7 +114,12 @@ def render(fitted, sources):
     for cap, branches in fitted.items():
         lines.append(f'    "{cap}": {{')
         for branch, weights in branches.items():
-            lines.append(f'        "{branch}": [{", ".join(f"{w:.2f}" for w in weights)}],')
+            lines.append(f'        "{branch}": {{')
+            lines.append(f'            "base": {weights["base"]:.3f},')
+            lines.append(f'            "bits": [{", ".join(f"{w:.3f}" for w in weights["bits"])}],')
+            pairs = ", ".join(f"({i}, {j}): {v:.3f}" for (i, j), v in weights["pairs"].items())
+            lines.append(f'            "pairs": {{{pairs}}},')
+            lines.append("        },")
         lines.append("    },")
     lines.append("}")
     return "\n".join(lines) + "\n"
@@ -91,7 +128,7 @@ def render(fitted, sources):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs=3, metavar="CORNER=FOLDER",
-                        help="bank bench run folder of tt, ss_cold and ff_hot, each holding bank_cd.txt")
+                        help="scan run folder of tt, ss_cold and ff_hot, each holding bank_scan.txt")
     args = parser.parse_args(argv)
     runs = [item.partition("=")[::2] for item in args.runs]
     for (corner, folder), item in zip(runs, args.runs):
@@ -101,14 +138,16 @@ def main(argv=None):
         raise FitError("give each of tt, ss_cold and ff_hot once")
 
     fitted, sources = {}, {}
-    for corner, folder in runs:
-        table, cd = read_cd(Path(folder) / "bank_cd.txt")
+    for corner, folder in sorted(runs, key=lambda run: list(CAP_OF).index(run[0])):
+        cd = read_scan(Path(folder) / "bank_scan.txt")
         fitted[CAP_OF[corner]] = {}
         for branch in ("fall", "rise"):
-            weights, residual = fit(table, cd[branch])
+            weights, residual = fit(cd[branch])
+            if residual > RESIDUAL_LIMIT:
+                raise FitError(f"{corner} {branch}: the fit misses the scan by {residual:.3f} fF")
             fitted[CAP_OF[corner]][branch] = weights
-            print(f"{corner} {branch}: base {weights[0]:.1f} fF, largest residual {residual:.2f} fF")
-        sources[CAP_OF[corner]] = f"bank bench at {corner}"
+            print(f"{corner} {branch}: base {weights['base']:.1f} fF, largest residual {residual:.4f} fF")
+        sources[CAP_OF[corner]] = f"bank scan at {corner}"
     WEIGHTS.write_text(render(fitted, sources))
     return 0
 

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import measure
@@ -12,7 +13,7 @@ import trim_map
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "slow_ebb_osc.spice"
 TARGET_PERIOD = 100e-6
-BANK_BITS = 9
+BANK_BITS = len(trim_map.BANK_BITS)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -87,9 +88,28 @@ tran 50n {stop} 0 200n uic
 """
 
 
+# ngspice prints this once ngbehavior=hsa from the start-up file is in force
+HSA_NOTE = "Compatibility modes selected: hs a"
+
+
+def write_spiceinit(workdir):
+    """The start-up file, replaced in one step and only when it differs.
+
+    Benches run decks from several threads in one folder. A plain rewrite leaves the file empty
+    for a moment, and an ngspice that starts then runs without the kit's compatibility mode and
+    reads a period about 1e-4 off.
+    """
+    path = Path(workdir) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    scratch = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    scratch.write_text(SPICEINIT)
+    os.replace(scratch, path)
+
+
 def run_deck(text, name, workdir):
     workdir = Path(workdir)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(workdir)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(text)
@@ -100,6 +120,8 @@ def run_deck(text, name, workdir):
     for line in (result.stdout + result.stderr).splitlines():
         if re.match(r"\s*error", line, re.IGNORECASE):
             raise SimError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
+    if HSA_NOTE not in result.stdout + result.stderr:
+        raise SimError(f"ngspice ran {deck} without ngbehavior=hsa from its start-up file, see {log}")
     return log
 
 

@@ -15,7 +15,7 @@ module calibrate_tb;
   logic       ready;
   logic       done;
   logic [5:0] trim;
-  logic [8:0] bank;
+  logic [9:0] bank;
   int         periods;
 
   slow_ebb_osc osc (.en(en), .bank(bank), .clk_out(osc_clk), .ready(ready));

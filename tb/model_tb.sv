@@ -4,7 +4,7 @@
 module model_tb;
 
   logic       en;
-  logic [8:0] bank;
+  logic [9:0] bank;
   logic       clk_out;
   logic       ready;
   int         bank_value;
@@ -20,10 +20,11 @@ module model_tb;
     real rise_total_ns;
 
     if (!$value$plusargs("bank=%d", bank_value)) $fatal(1, "model_tb: give +bank=N");
-    if (bank_value < 0 || bank_value > 511) $fatal(1, "model_tb: bank %0d is outside 0 to 511", bank_value);
+    if (bank_value < 0 || bank_value >= 1 << $bits(bank))
+      $fatal(1, "model_tb: bank %0d is outside 0 to %0d", bank_value, (1 << $bits(bank)) - 1);
     if (!$value$plusargs("periods=%d", periods)) periods = 64;
     if (periods < 1) $fatal(1, "model_tb: periods must be at least 1");
-    bank = bank_value[8:0];
+    bank = bank_value[$bits(bank)-1:0];
     en <= 1'b1;
 
     // Every period is far below 1 ms, so this bounds a stuck model.

@@ -25,7 +25,7 @@ module slow_ebb_cal_tb;
   logic       cal_ready;
   logic       done;
   logic [5:0] trim;
-  logic [8:0] bank;
+  logic [9:0] bank;
 
   int    checks = 0;
   int    failures = 0;

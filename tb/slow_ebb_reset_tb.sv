@@ -17,7 +17,7 @@ module slow_ebb_reset_tb;
   logic [RUNS-1:0] cal;
   logic [RUNS-1:0] done;
   logic [5:0]      trim [RUNS];
-  logic [8:0]      bank [RUNS];
+  logic [9:0]      bank [RUNS];
   logic            running_clk = 1'b0;
   logic            osc_clk = 1'b0;
   int              unknown_outputs = 0;
@@ -36,17 +36,10 @@ module slow_ebb_reset_tb;
     );
   end
 
-  function automatic int unknown_bits(logic [15:0] outputs);
-    int total;
-    total = 0;
-    foreach (outputs[index]) if ($isunknown(outputs[index])) total++;
-    return total;
-  endfunction
-
   task automatic sample(string when);
     int found;
     for (int run = 0; run < RUNS; run++) begin
-      found = unknown_bits({done[run], trim[run], bank[run]});
+      found = $countbits({done[run], trim[run], bank[run]}, 1'bx, 1'bz);
       samples++;
       unknown_outputs += found;
       if (found > 0)

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import icarus  # noqa: E402
 import logic  # noqa: E402
+import oscsim  # noqa: E402
 
 TT = ROOT / "tests" / "cases" / "model_params.txt"
 MODEL = [ROOT / "tb" / "model_tb.sv", ROOT / "model" / "slow_ebb_osc.sv"]
@@ -39,13 +41,14 @@ def write_params(path, values):
 
 
 def half_us(params, branch, bank):
-    cd = params[f"{branch}_c0_ff"] + sum(params[f"{branch}_w{k}_ff"] for k in range(9) if bank >> k & 1)
+    weights = [params[f"{branch}_w{k}_ff"] for k in range(bank.bit_length()) if bank >> k & 1]
+    cd = params[f"{branch}_c0_ff"] + sum(weights)
     tau = params[f"{branch}_r_mohm"] * (cd + params[f"{branch}_cpar_ff"]) / 1000
     offset = params["offset_mv"] / 1000 / (params["vdd"] / (2 * tau))
     return tau * math.log(2) + params["delay_us"] + (offset if branch == "fall" else -offset)
 
 
-@pytest.mark.parametrize("bank", [0, 197, 511])
+@pytest.mark.parametrize("bank", [0, 197, 1023])
 def test_model_follows_its_equations(images, tmp_path, bank):
     params = read_params(TT)
     params["noise_uv"] = 0
@@ -80,7 +83,7 @@ def edited(tmp_path, change):
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: [line for line in lines if not line.startswith("rise_w4_ff")], "rise_w4_ff is missing"),
-    (lambda lines: lines + ["fall_w9_ff 10"], "unknown key fall_w9_ff"),
+    (lambda lines: lines + ["fall_w10_ff 10"], "unknown key fall_w10_ff"),
     (lambda lines: lines + ["vdd 1.8"], "vdd given twice"),
     (lambda lines: [line.replace("delay_us 0.5", "delay_us .") for line in lines], "bad number"),
     (lambda lines: [line.replace("delay_us 0.5", "delay_us 0.5us") for line in lines], "bad number"),
@@ -91,6 +94,17 @@ def test_model_rejects_bad_parameter_files(images, tmp_path, change, message):
     path = edited(tmp_path, change)
     with pytest.raises(icarus.IcarusError, match=message):
         icarus.simulate(images["model"], [f"+osc_params={path}", "+bank=0"])
+
+
+def test_model_bench_rejects_a_bank_outside_the_range(images):
+    with pytest.raises(icarus.IcarusError, match="outside 0 to 1023"):
+        icarus.simulate(images["model"], [f"+osc_params={TT}", "+bank=1024"])
+
+
+def test_bank_width_agrees_with_the_trim_map():
+    ports = [re.search(r"logic \[(\d+):0\] bank\b", path.read_text()) for path in (CALIBRATE[1], MODEL[1])]
+    assert all(ports)
+    assert [int(port.group(1)) + 1 for port in ports] == [oscsim.BANK_BITS] * 2
 
 
 def test_model_rejects_a_missing_parameter_file(images, tmp_path):

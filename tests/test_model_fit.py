@@ -4,6 +4,7 @@ import pytest
 
 import measure
 import model_fit
+import oscsim
 
 LN2 = math.log(2)
 
@@ -72,35 +73,35 @@ def synthetic(resistance, cpar, delay, offset_time, table, codes, capacitance):
 
 
 def test_fit_recovers_resistance_string_capacitance_and_delay():
-    table = [4 * code for code in range(64)]
-    weights = [12.0 * 2 ** bit for bit in range(9)]
+    table = [8 * code for code in range(64)]
+    weights = [6.0 * 2 ** bit for bit in range(oscsim.BANK_BITS)]
     capacitance = {"fall": (7800.0, weights), "rise": (7900.0, weights)}
     measured = synthetic(7.5e6, 250.0, 0.8e-6, 0.2e-6, table, (8, 56), capacitance)
     params = model_fit.fit(capacitance, measured, (8, 56), table, 1.8)
     assert params["fall_r_mohm"] == pytest.approx(7.5, rel=1e-6)
     assert params["rise_cpar_ff"] == pytest.approx(250.0, abs=1e-3)
     assert params["rise_c0_ff"] == 7900.0
-    assert params["fall_w3_ff"] == 96.0
+    assert params["fall_w4_ff"] == 96.0
     assert params["delay_us"] == pytest.approx(0.8, rel=1e-6)
     # a falling half longer than the rising one is a positive offset
     assert params["offset_mv"] > 0
 
 
 def test_fit_offset_sign_follows_the_longer_half():
-    table = [4 * code for code in range(64)]
-    weights = [12.0 * 2 ** bit for bit in range(9)]
+    table = [8 * code for code in range(64)]
+    weights = [6.0 * 2 ** bit for bit in range(oscsim.BANK_BITS)]
     capacitance = {"fall": (7800.0, weights), "rise": (7800.0, weights)}
     longer_rise = synthetic(7.5e6, 250.0, 0.8e-6, -0.2e-6, table, (8, 56), capacitance)
     params = model_fit.fit(capacitance, longer_rise, (8, 56), table, 1.8)
-    tau = 7.5e6 * (7800.0 + 250.0 + sum(w for bit, w in enumerate(weights) if 32 >> bit & 1)) * 1e-15
+    tau = 7.5e6 * (7800.0 + 250.0 + sum(w for bit, w in enumerate(weights) if 64 >> bit & 1)) * 1e-15
     assert params["offset_mv"] < 0
     # 0.2 us at the node slope vdd / (2 tau) of the lower fitted code
     assert params["offset_mv"] == pytest.approx(-0.2e-6 * 1.8 / (2 * tau) * 1e3, rel=0.25)
 
 
 def test_fit_fails_when_tau_does_not_rise():
-    table = [4 * code for code in range(64)]
-    weights = [12.0 * 2 ** bit for bit in range(9)]
+    table = [8 * code for code in range(64)]
+    weights = [6.0 * 2 ** bit for bit in range(oscsim.BANK_BITS)]
     capacitance = {"fall": (7800.0, weights), "rise": (7800.0, weights)}
     measured = synthetic(7.5e6, 250.0, 0.8e-6, 0.0, table, (8, 56), capacitance)
     measured[8], measured[56] = measured[56], measured[8]
