@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice by reading it against the specification and the locked
-rows, before any circuit existed. The table keeps every case that was found, what was
+rows, before any circuit existed, and the design again after the first landing, the drawn
+core and the calibration. The table keeps every case that was found, what was
 done about it, and the test or run that now covers it. Where the part is not built yet,
 the rule is written into its description and the case stands in ``signoff/pending``.
 Figures quoted here are from runs of ``signoff sim`` at the named corner, or from the
@@ -47,8 +48,9 @@ First review
      - high
      - ``scripts/trim_map.py`` picks every entry at all three cap corners, first from
        Ca (w + dw)(l + dw) and, on the drawn core, from the bank's fitted bit weights with
-       a 0.96% limit. Bit 3 is one 8-unit plate; Cd0, Cc and bits 4 to 8 are 16-unit
-       plates.
+       a 0.96% limit, now from a fit of every bank value with a 0.99% limit (P1). The
+       8-unit plate and the 16-unit plates of the bank and Cc keep small plates to the
+       least significant bits.
      - Bank bench (``trim_step``) at every corner on the extracted core, and the same
        bench alone on the core in ``signoff/core.toml`` (row ``core_step``);
        ``tests/test_trim.py``. The function row at ss_cold and ff_hot. On the drawn core
@@ -97,8 +99,8 @@ First review
      - medium
      - Cd0, Cc and the large bank bits are 16-unit plates. The schematic core holds 178
        MIM devices.
-     - The drawn core holds 272 MIM devices (178 active, the rest dummies) and Magic
-       extracts it in a few seconds. The CI time is in the README.
+     - The drawn core holds 228 MIM devices (112 active, the rest dummies and spares) and
+       Magic extracts it in a few seconds. The CI time is in the README.
    * - 9
      - ref_clk stopped for 1 ms in the first window: the search ends about 1.8% off.
      - low
@@ -173,10 +175,10 @@ Review of the drawn core
      - ``make crossings`` writes ``build/crossings/slow_ebb.toml`` with those corners at
        both supply ends and runs the shortest benches there, outside CI.
      - ``doc/crossings.md``, regenerated on the extracted core by ``make crossings``.
-       The blocks work at every crossing, but slow transistors with low passives at -40 C
-       and fast transistors with high passives at 85 C need kit codes of 66.97 and -2.41,
-       more than the 64 codes of at most 1% can span. That case is open in
-       ``signoff/pending`` (``crossing_process_passives``).
+       The blocks work at every crossing. Slow transistors with low passives at -40 C and
+       fast transistors with high passives at 85 C needed kit codes of 66.97 and -2.41 on
+       that core, which P1 below mends, and ``signoff/crossings.toml`` now holds the
+       crossings in CI.
    * - D2
      - No row holds the 50% duty that the ports table promises. Comparator offset and the
        two branches' unequal switches skew the halves (49.09 to 50.44% over 30 samples).
@@ -199,3 +201,71 @@ Review of the drawn core
      - LVS on the drawn core.
      - Planted fault ``tests/faults/missing_plate_via.patch`` in ``signoff/core.toml``,
        caught by ``lvs``.
+
+Review of the drawn core and the calibration
+--------------------------------------------
+
+This review read the changed cells, the layout picture, the model, the calibration logic, the
+drift and trim scripts, the configurations and the kit's resistor models in both of its model
+sets, and ran a clean-clone CI and one res_xhigh_po piece on the kit's older library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Slow transistors with low passives need code 67 and fast transistors with high
+       passives code -2.4 with the kit's Rd. The FET corner sets the poly CD, which widens
+       a W=0.35 res_high_po body by about 3.4% at ss and narrows it at ff, and adds to the
+       passive corner there. A part from such a wafer would end its calibration 6% off with
+       done high.
+     - high
+     - High_po at W=0.69, Cd0 as two tall plates a branch, a tenth bank bit of half a unit,
+       a map built on a scan of every bank value with steps of at most 0.99%, and Rd 1.6%
+       higher to centre the span. The three attempts are in ``doc/failures.rst`` ("Trim
+       reach over the process spread").
+     - ``signoff/crossings.toml`` in CI, row ``trim_reach`` at the four process-against-passives
+       crossings and the four supply and temperature crossings (kit codes 0.23 to 62.66),
+       and row ``search_error`` (open with its tool reason at the four process-against-passives
+       crossings). Row ``trim_reach`` of ``signoff/slow_ebb.toml`` keeps the locked corners
+       inside the range.
+   * - P2
+     - The circuit fault that moves the model was caught only by a transistor row.
+     - medium
+     - A second circuit fault: the two top bank bits swapped in the core's port list, which
+       LVS does not see. The model's bit weights are fitted from the faulty core, so the
+       search on the model meets a map that is no longer monotonic.
+     - Planted fault ``tests/faults/top_bank_ports_swapped.patch``, caught by
+       ``trimmed_frequency`` (6.60% at tt in ``signoff sim`` of the calibrate bench on a
+       patched copy).
+   * - P3
+     - The datasheet promised 0.75% from -40 to 85 C at the code given, while its own
+       figures show -1.17% at -40 C (ss_cold) after one calibration at 27 C.
+     - medium
+     - The datasheet states the accuracy at the calibration temperature and the shift after
+       one calibration at 27 C at each corner, and draws the shift with the 0.75% band.
+     - Drift bench (``kit_shift_*_pct``), ``doc/frequency_temperature.png`` drawn by
+       ``make plots`` from the CI run.
+   * - P4
+     - The kit's two model sets disagree on the res_xhigh_po body tc1 (-2.47e-3 at typical in
+       the combined models, -1.47e-3 in the older library, which ngspice applies there), so
+       the 1 to 4.8 string keeps about +170 ppm/C on the older one.
+     - medium
+     - No change of the design. The drift bench prints the drift and the shifts under both
+       coefficients from the same periods, and the datasheet states both as the model
+       uncertainty that a later temperature trim must cover.
+     - Drift bench figures ``old_ppm_per_c`` and ``old_shift_*_pct`` at every corner;
+       ``tests/test_measure.py`` checks the older law against the library's own readings.
+   * - P5
+     - The drift bench gave 97.69 and 98.59 ppm/C at ss_cold on two runs of the same content.
+     - low
+     - Parallel decks in one folder rewrote the ngspice start-up file under each other. It is
+       now replaced in one step, and a deck whose log lacks the kit's compatibility mode
+       fails (``doc/failures.rst``, "Drift figure moved between two clean-clone runs").
+     - ``tests/test_measure.py`` (start-up file never seen empty, a run without the mode
+       fails); the drift figures of two CI runs.

@@ -144,3 +144,70 @@ the calibration, four ref_clk edges after the rise of cal, and never with ref_cl
 For those 4 us a host polling done saw the result of the last calibration. done is now
 gated by the raw cal against its last synchronised level, so it falls as soon as cal rises,
 and the logic bench case ``again_after_done`` checks it 1 ns after the request.
+
+Drift figure moved between two clean-clone runs
+-----------------------------------------------
+
+Two CI runs of the same content gave 97.69 and 98.59 ppm/C for ``drift_kit`` at ss_cold. The
+drift bench ran its five temperatures three at a time in one folder, and every deck rewrote
+``.spiceinit`` beside itself. A run that starts just after another thread has truncated the
+file reads it empty and runs without ``ngbehavior=hsa``, which reads the kit models
+differently. The -40 C deck of ``signoff sim signoff/slow_ebb.toml drift --corner ss_cold``
+gives 100.3378 us as run and 100.3491 us with an empty ``.spiceinit``, and the second period
+gives 98.59 ppm/C, the higher CI figure. With all eight cores busy, 3 and 9 of 300 ngspice
+starts in a shared folder came up without the mode in two trials. The start-up file is now
+replaced in one step and only when it differs (``scripts/oscsim.py``), and every deck that a
+command bench runs fails when its log lacks the note of the hsa mode.
+
+Trim reach over the process spread
+----------------------------------
+
+The crossings of process against passives needed codes outside the map: 66.97 for slow
+transistors with low passives at -40 C and -2.41 for fast transistors with high passives at
+85 C (kit's Rd, ``make crossings`` on the drawn core with a 9-bit bank and W=0.35 high_po).
+The kit's FET corner widens the high_po body by about 0.011 um at ss and narrows it at ff,
+which moves a W=0.35 piece by 3.4% and adds to the passive corner at these crossings. Three
+attempts were made, each judged by the kit's code at the two crossings (``signoff sim
+signoff/crossings.toml reach``, extracted core).
+
+1. High_po body at W=0.69, 31 lines of 390.59 um a branch for the same Rd. The FET corner
+   now moves a piece by 1.6%, but the string's poly-to-substrate capacitance grows fourfold
+   to 0.89 pF a branch. It moves 19% with the cap corner, and the period at code 32 (ss, low
+   passives) grew from 72.17 to 75.50 us, about 1.4% of it from the smaller CD term. The codes became 62.63 and -5.69, a span of 68.3 codes of the old
+   map against 69.4, and the Cd that the bank must cover fell only from a ratio of 1.824 to
+   1.810. The wider body stayed, because nothing else gained more.
+2. A tenth bank bit of half a unit, and a map built on a fit of a scan of every bank value
+   (see the next note) with a step limit of 0.99%. Cd0 went from 38 to 36 plates so that the
+   bank can span the wider range (at 38 plates the generator ran out of bank values before
+   the 64th code). The map spans 1.7835 at tt, 1.7930 at high and 1.7739 at low cap corner.
+   The codes became 63.84 to 63.97 and -0.55 to -0.49, a span of 64.5 codes, 1.5 too many.
+3. Cd0 as two tall plates over a column pair and the six inner rows of the array, with four
+   16-unit plates. The MIM's dimension offset moves a 16-unit plate 3.9% between the high
+   and low cap corners on top of the area term, and a tall plate 1.2%, so Cd0 narrows the
+   spread by about 2.4%. Rd rose by 1.6% (bodies of 396.84 and 383.64 um) to centre the span.
+   The map spans 1.7922, 1.8102 and 1.7746, and the codes became 62.52 to 62.66 and 0.23 to
+   0.31, inside the range by 0.2 to 0.5 codes. The crossings of supply and temperature need
+   2.38 to 60.07.
+
+The search on ngspice's Rd still ends at code 63 or 0 at these two crossings, 2.2 to 2.6% from
+10 kHz, because ngspice drops the res_xhigh_po coefficient, which moves Rd by about 2.7%
+between 27 C and either end. That row stays open with its tool reason.
+
+Bank bits interact
+------------------
+
+The least-squares fit of a base and ten bit weights to a scan of all 1024 bank values on the
+extracted core missed by up to 3.7 fF, in a pattern that follows the big bits and not noise.
+A term for each pair of bits brings the fit within 0.002 fF. The big bits' plates interact,
+for example bits 8 and 9 set together read 6.8 fF less than the sum of each alone at tt. The
+bank weights now carry the pair terms, the map is built on them, and the step limit is 0.99%
+instead of the 0.96% that the old fit on 64 codes needed.
+
+Gate lines of a tenth bit on the column buses
+---------------------------------------------
+
+The first drawing of the tenth bank bit put the bit drivers at a 22 um pitch to make room in
+the switch strip. LVS of the core then found gf1 joined to vdd and vss, because the drops from
+the strip pins to the bus-bar lines landed on the met2 slots of the array's column buses,
+which the 12 um site grid keeps clear only at multiples of 12 um. The drivers stay on the
+24 um pitch, the rising branch group moved 24 um to the right, and the strip is 396 um wide.

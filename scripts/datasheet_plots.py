@@ -9,6 +9,7 @@ from pathlib import Path
 
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
+from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -19,12 +20,16 @@ CORNER_VDD = {"tt": "1.8 V", "ss_cold": "1.62 V", "ff_hot": "1.98 V"}
 CORNER_TEMPERATURE = {"tt": "27 C", "ss_cold": "-40 C", "ff_hot": "85 C"}
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 SOURCE = "extracted core, transistors"
+MODELS = {"kit": "kit models", "old": "older library"}
+STYLES = {"kit": "-", "old": "--"}
+BAND_PCT = 0.75
 
 TEMPERATURES = {"m40": -40, "m10": -10, "p27": 27, "p55": 55, "p85": 85}
 SUPPLIES = {"1v62": 1.62, "1v8": 1.8, "1v98": 1.98}
 
 WIDTH_INCHES, HEIGHT_INCHES, DPI = 6.4, 4.0, 100
 SIZE_LIMIT = 80_000
+TEMPERATURE_SIZE_LIMIT = 60_000
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
@@ -69,26 +74,31 @@ def required(figures, name, path):
 
 
 def read_drift(spec):
-    """Per corner: kit frequency in kHz and kit shift in % at each temperature."""
+    """Per corner and coefficient set: shift from 27 C in % at each temperature, and the box drift."""
     result = {}
     for corner in CORNERS:
         path = run_folder(spec, "drift", corner) / "command.log"
         figures = read_figures(path)
-        frequency, shift = {}, {}
-        for label, temperature in TEMPERATURES.items():
-            period = required(figures, f"kit_period_{label}_us", path)
-            if period <= 0:
-                raise PlotError(f"{path}: kit_period_{label}_us is {period}")
-            frequency[temperature] = 1000 / period
-            shift[temperature] = required(figures, f"kit_shift_{label}_pct", path)
+        result[corner] = {}
+        for model in MODELS:
+            frequency, shift = {}, {}
+            for label, temperature in TEMPERATURES.items():
+                period = required(figures, f"{model}_period_{label}_us", path)
+                if period <= 0:
+                    raise PlotError(f"{path}: {model}_period_{label}_us is {period}")
+                frequency[temperature] = 1000 / period
+                shift[temperature] = required(figures, f"{model}_shift_{label}_pct", path)
 
-        # The shift is printed to 1e-4 % and the period to 1e-4 us, so 1e-3 % covers the rounding.
-        for label, temperature in TEMPERATURES.items():
-            expected = (frequency[temperature] / frequency[27] - 1) * 100
-            if abs(shift[temperature] - expected) > 1e-3:
-                raise PlotError(f"{path}: kit_shift_{label}_pct is {shift[temperature]}, "
-                                f"but the kit periods give {expected:.4f}")
-        result[corner] = {"frequency": frequency, "shift": shift}
+            # The shift is printed to 1e-4 % and the period to 1e-4 us, so 1e-3 % covers the rounding.
+            for label, temperature in TEMPERATURES.items():
+                expected = (frequency[temperature] / frequency[27] - 1) * 100
+                if abs(shift[temperature] - expected) > 1e-3:
+                    raise PlotError(f"{path}: {model}_shift_{label}_pct is {shift[temperature]}, "
+                                    f"but the {model} periods give {expected:.4f}")
+            drift = required(figures, f"{model}_ppm_per_c", path)
+            if drift < 0:
+                raise PlotError(f"{path}: {model}_ppm_per_c is {drift}")
+            result[corner][model] = {"shift": shift, "drift": drift}
     return result
 
 
@@ -140,27 +150,45 @@ def legend_above(axes, values, columns=1, size=8):
     axes.legend(loc="upper left", fontsize=size, ncol=columns)
 
 
-def save(drawing, path):
+def save(drawing, path, limit=SIZE_LIMIT, palette=None):
     drawing.tight_layout(rect=(0, 0.05, 1, 1))
     drawing.savefig(path, dpi=DPI)
+    if palette:
+        with Image.open(path) as image:
+            reduced = image.convert("RGB").quantize(palette)
+        reduced.save(path, optimize=True)
     size = path.stat().st_size
-    if size > SIZE_LIMIT:
-        raise PlotError(f"{path} is {size // 1000} kB, over {SIZE_LIMIT // 1000} kB")
+    if size > limit:
+        raise PlotError(f"{path} is {size // 1000} kB, over {limit // 1000} kB")
     return size
 
 
-def plot_temperature(drift, path):
-    caption = "Code held at each corner's estimate, kit res_xhigh_po coefficients restored, extracted core"
-    drawing, axes = new_figure("Frequency against temperature, code held", caption)
+def temperature_lines(drift):
+    """One line a corner and coefficient set: (label, colour, style, temperatures, shifts)."""
+    lines = []
     for corner in CORNERS:
-        points = sorted(drift[corner]["frequency"].items())
-        axes.plot([t for t, _ in points], [f for _, f in points], marker="o", color=COLOURS[corner],
-                  label=f"{corner} at {CORNER_VDD[corner]} ({SOURCE})")
+        for model, name in MODELS.items():
+            points = sorted(drift[corner][model]["shift"].items())
+            lines.append((f"{corner}, {name}", COLOURS[corner], STYLES[model],
+                          [t for t, _ in points], [s for _, s in points]))
+    return lines
+
+
+def plot_temperature(drift, path):
+    caption = (f"Extracted core, code held. Solid: kit models, dashed: older library's xhigh coefficient. "
+               f"Grey: +/-{BAND_PCT}%")
+    drawing, axes = new_figure("Frequency shift after one calibration at 27 C", caption)
+    axes.axhspan(-BAND_PCT, BAND_PCT, color="#eeeeee", zorder=0)
+    lines = temperature_lines(drift)
+    for label, colour, style, temperatures, shifts in lines:
+        axes.plot(temperatures, shifts, linestyle=style, marker="o" if style == "-" else "s",
+                  markersize=3.5, color=colour, linewidth=1.2, label=label)
     axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("Frequency (kHz)")
+    axes.set_ylabel("Shift from 27 C (%)")
     axes.set_xticks(sorted(TEMPERATURES.values()))
-    legend_above(axes, [f for corner in CORNERS for f in drift[corner]["frequency"].values()])
-    return save(drawing, path)
+    values = [s for *_, shifts in lines for s in shifts] + [-BAND_PCT, BAND_PCT]
+    legend_above(axes, values, columns=3, size=7)
+    return save(drawing, path, TEMPERATURE_SIZE_LIMIT, palette=64)
 
 
 def plot_supply(supply, path):
@@ -198,12 +226,16 @@ def plot_bank(bank, path):
 
 def shift_table(drift):
     lines = [
-        "| Corner | Kit frequency at 27 C (kHz) | Shift at -40 C (%) | Shift at 85 C (%) |",
-        "|---|---|---|---|",
+        "| Corner | Kit drift (ppm/C) | Kit shift at -40 C (%) | Kit shift at 85 C (%) "
+        "| Older drift (ppm/C) | Older shift at -40 C (%) | Older shift at 85 C (%) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
-        frequency, shift = drift[corner]["frequency"], drift[corner]["shift"]
-        lines.append(f"| {corner} | {frequency[27]:.4f} | {shift[-40]:+.3f} | {shift[85]:+.3f} |")
+        cells = [corner]
+        for model in MODELS:
+            shift = drift[corner][model]["shift"]
+            cells += [f"{drift[corner][model]['drift']:.1f}", f"{shift[-40]:+.2f}", f"{shift[85]:+.2f}"]
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

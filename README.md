@@ -20,7 +20,7 @@ against the host's 1 MHz reference and then holds 0.75% from 1.62 to 1.98 V and 
    │ + banks  │<─── pf pfb pr prb ───────────────│ 2-phase gen. │
    └──────────┘                                  └──────────────┘
         ^
-   bank[8:0] <── trim map <── slow_ebb_cal (rtl/): ref_clk, cal, done, trim[5:0]
+   bank[9:0] <── trim map <── slow_ebb_cal (rtl/): ref_clk, cal, done, trim[5:0]
 ```
 
 Two mirror-image branches take turns. The falling branch (Cd precharged to VDD)
@@ -28,9 +28,29 @@ discharges through Rd toward ground, and the rising one (Cd precharged to ground
 charges toward VDD. One comparator serves both through input switches, so its offset
 lengthens one half as much as it shortens the other. Rd is res_xhigh_po in series with
 res_high_po in the ratio 1 to 4.8, which cancels the first-order temperature coefficient
-as the kit models it. Cd is cap_mim_m3_1, 38 fixed plates and a 9-bit binary bank with a
+as the kit models it. Cd is cap_mim_m3_1, a fixed part and a 10-bit binary bank with a
 switch under every bank plate, driven from a 64-entry trim map that keeps every step at or
-below 0.96% on the drawn bank's bit weights at the three corners.
+below 0.99% at the three corners.
+
+## Trim range
+
+The trim range has to cover the whole spread of the kit, and the worst case is not at the
+locked corners. The kit's FET corner also sets the poly CD, which makes a res_high_po body
+wider at ss and narrower at ff. At slow transistors with low passives the lower Rd adds to
+the low passives, and at fast transistors with high passives the higher Rd adds to the high
+ones. Three things make those crossings fit in 64 codes of at most 1%:
+
+- The high_po body is W=0.69 (31 lines of 396.84 um a branch), where the CD moves a piece by
+  1.6% instead of 3.4% at W=0.35.
+- The fixed part of Cd is two tall plates over a column pair and six rows of the array, with
+  four 16-unit plates. The MIM's dimension offset moves a tall plate 1.2% between the high
+  and low cap corners on top of the area term, against 3.9% for a 16-unit plate.
+- The bank has a tenth bit of half a unit, and the map is built on a fit of a scan of all
+  1024 bank values on the extracted core, with a term for each pair of bits, so its steps
+  sit close to the 1% limit at all three corners.
+
+With the kit's Rd the crossings then need codes 0.23 to 62.66 (see Results). The attempts that
+led here are in `doc/failures.rst` ("Trim reach over the process spread").
 
 ## Calibration
 
@@ -55,7 +75,7 @@ comparator and the Cd node. The agreement bench compares the model with the whol
 at code 32, which neither fit point holds.
 
 The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd, slow and fast
-corners with a 5% derate) and routes clean in 649 cells.
+corners with a 5% derate) and routes clean in 670 cells.
 
 ## The drawn core
 
@@ -63,19 +83,21 @@ corners with a 5% derate) and routes clean in 649 cells.
 
 The core (both branches, both banks and their switches) is drawn by `layout/core.py`, a
 klayout.db script that `make layout` runs into `build/gds/core.gds`. The picture is made
-from that GDS by `make layout-png`. The core measures 427 by 178 um (75,959 um2).
+from that GDS by `make layout-png`. The core measures 427 by 234 um (99,769 um2).
 
 The MIM array has 34 by 8 sites of 12 um. Its outer ring is dummy plates, and the 32 inner
 columns hold the Cd plates of the two branches in the order FRRF repeated, with the Cc1/Cc2
 columns of both branches in the middle. Each branch's bank and fixed plates are placed in
 pairs that are point-symmetric about the array centre, with the unit plates nearest the
-centre and the large bits spread over the array. Cc1 and Cc2 of a branch share two columns
+centre and the large bits spread over the array. Most of each branch's fixed part is two
+tall plates, each over a column pair and the six inner rows, placed point-symmetric too
+(columns 4 to 5 and 28 to 29 for the falling branch, 6 to 7 and 26 to 27 for the rising one). Cc1 and Cc2 of a branch share two columns
 and a common centroid. Top plates join a met4
 spine per column and met5 straps over the array. Bottom plates of the fixed and Cc plates
 run on met2 buses under their columns to a met3 bus bar. Every bank plate has its own
 W=0.42 switch under it, so that an unselected plate floats with only a few fF. The two Rd
-strings lie above the array as 16 straight lines each, interdigitated line by line with a
-dummy line at both ends of each group. The gate drivers of the bank and the branch switches
+strings lie above the array as 32 straight lines each (one xhigh line and 31 high_po lines),
+interdigitated line by line with a dummy line at both ends of each group. The gate drivers of the bank and the branch switches
 sit in a strip below the bus bar.
 
 `signoff/core.toml` checks the core alone: zero errors in the kit's KLayout deck and in
@@ -95,57 +117,81 @@ model with its parameters fitted at the same corner. The worst corner is named.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, trim search at tt | 0.75% | 0.31% | tt | core extracted | met |
-| function, trim search at every corner | 0.75% | 0.34% | ss_cold | core extracted | met |
-| trim_step, bank bench | 1.0% | 0.966% | ff_hot | core extracted | met |
-| core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.965% | ss_cold | core extracted | met |
+| function_tt, trim search at tt | 0.75% | 0.19% | tt | core extracted | met |
+| function, trim search at every corner | 0.75% | 0.46% | ff_hot | core extracted | met |
+| trim_step, bank bench | 1.0% | 0.989% | ss_cold | core extracted | met |
+| core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.989% | ss_cold | core extracted | met |
 | drift, raw ngspice | 250 ppm/C | 401 ppm/C | ff_hot | core extracted | open, tool |
-| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 97.7 to 98.6 ppm/C over the clean-clone runs | ss_cold | core extracted | met |
-| supply, 1.62 to 1.98 V | 0.5% | 0.124% | ff_hot | core extracted | met |
-| mismatch, 30 samples at tt | 0.003 | 0.00075 | tt | core extracted | met |
-| duty, every corner (own row) | 48 to 52% | 49.51% | ff_hot | core extracted | met |
-| duty_mismatch, 30 samples at tt (own row) | 48 to 52% | 48.54% | tt, sample 27 | core extracted | met |
+| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 89.6 ppm/C | ss_cold | core extracted | met |
+| supply, 1.62 to 1.98 V | 0.5% | 0.125% | ff_hot | core extracted | met |
+| mismatch, 30 samples at tt | 0.003 | 0.00051 | tt | core extracted | met |
+| duty, every corner (own row) | 48 to 52% | 49.48% | ff_hot | core extracted | met |
+| duty_mismatch, 30 samples at tt (own row) | 48 to 52% | 48.72% | tt, sample 20 | core extracted | met |
 | jitter, estimate from .noise | 300 ppm | 220 ppm | ss_cold | core extracted | met |
 | jitter_hot_low_supply, at 1.62 V and 85 C (own row) | 300 ppm | 270 ppm | ss, 1.62 V, 85 C | core extracted | met |
 | startup, periods from enable | 2 | 0.23 | tt | core extracted | met |
 | startup_ramp, 10 us and 100 us ramps with en high (own row) | 2 | 0.81 | tt | core extracted | met |
 | bias_startup | 50 us | 11.6 us | ss_cold | bias schematic | met |
-| power at tt | 1.5 uW | 1.11 uW | tt | core extracted | met |
-| trim_reach, code for the kit's Rd (own row) | 0 to 63 | 2.83 and 60.61 | ss_cold, ff_hot | core extracted | met |
+| power at tt | 1.5 uW | 1.13 uW | tt | core extracted | met |
+| trim_reach, code for the kit's Rd (own row) | 0 to 63 | 2.35 and 59.80 | ss_cold, ff_hot | core extracted | met |
 | switch_on, mid-rail gates (own row) | 1 Mohm | 425 kohm | ss_cold | gate schematic | met |
 | switch_off, mid-rail gates (own row) | 40 pA | 5.3 pA | ff_hot | gate schematic | met |
 | drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 401, 220 | | core extracted | stretch, missed |
-| trimmed_frequency, calibration on the model | 0.75% | 0.38% | ss_cold | model | met |
-| calibration_time, cal rise to done | 20 ms | 11.4 ms | ss_cold | model | met |
-| agreement, model against the whole circuit at code 32 | 1% | 0.018% | ff_hot | model, core extracted | met |
+| trimmed_frequency, calibration on the model | 0.75% | 0.42% | ff_hot | model | met |
+| calibration_time, cal rise to done | 20 ms | 13.3 ms | ss_cold | model | met |
+| agreement, model against the whole circuit at code 32 | 1% | 0.0073% | tt | model, core extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus | met |
-| flow_routed, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 8.60 ns, 0.091 ns | slow and fast | routed logic | met |
+| flow_routed, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 8.63 ns, 0.087 ns | slow and fast | routed logic | met |
 
 The core's checks in `signoff/core.toml` end in SIGNOFF PASS (DRC clean in KLayout and
-Magic, LVS match, area 75,959 um2). The raw drift row stays open because ngspice drops the
+Magic, LVS match, area 99,769 um2). The raw drift row stays open because ngspice drops the
 body coefficients of res_xhigh_po, so the simulated Rd carries the uncancelled res_high_po
 coefficient. The drift bench therefore also prints the drift with the kit's coefficients put
-back, and the project's own row `drift_kit` holds that figure to the same limit. The
-calibration logic adds 2.6 nW of leakage at tt to the power row (OpenSTA on the routed
-netlist with the typical library). Three planted faults are caught: the mid-rail pfet at
-minimum length (`switch_off`), the comparator tail at half its units, which moves the model's
-loop delay and noise and fails `jitter_hot_low_supply`, and the bit decision of the logic
-swapped (`logic_bench`).
+back, and the project's own row `drift_kit` holds that figure to the same limit. It also
+prints the drift under the kit's older ngspice library, which gives res_xhigh_po another
+coefficient (145 to 148 ppm/C, see the datasheet). The calibration logic adds 2.6 nW of
+leakage at tt to the power row (OpenSTA on the routed netlist with the typical library).
+Four planted faults are caught: the mid-rail pfet at minimum length (`switch_off`), the
+comparator tail at half its units, which moves the model's loop delay and noise and fails
+`jitter_hot_low_supply`, the two top bank bits swapped in the core's port list, which the
+model's bit weights are fitted from and which fails `trimmed_frequency` (6.6% at tt), and
+the bit decision of the logic swapped (`logic_bench`).
 
-The shortest benches were also run outside CI at the crossings of the corners, process
-against passives included, on the extracted core (`make crossings`, results in
-`doc/crossings.md`). Every block works at every crossing, and every binding row but the function
-rows and `trim_reach` is met there. Two cases stay open in `signoff/pending`. Slow
-transistors with low passives at -40 C and fast transistors with high passives at 85 C
-need codes of 66.97 and -2.41 for the kit's Rd, a span of 69 codes that the 64 codes of the
-map cannot cover in steps of at most 1% (the trim search misses 10 kHz by up to 6.5%
-there). At ff, 1.98 V and -40 C the search on ngspice's Rd ends at code 63, 0.94% off,
-because ngspice drops the xhigh coefficient that raises Rd when cold; the kit's Rd needs
-code 60.88 there.
+The drift bench used to give 97.69 or 98.59 ppm/C at ss_cold for the same content, because
+parallel decks rewrote ngspice's start-up file under each other. The file is now replaced in
+one step and a deck that ran without it fails, so the figure repeats.
 
-The CI run on a clean clone (tests, the drawn core, both configurations whole and the list
-of open items) took 22 to 24 minutes in two runs on 8 cores, most of it in the trim, drift, calibrate,
-agreement and period benches on the extracted core and in the OpenROAD flow.
+### Crossings
+
+`signoff/crossings.toml` holds the crossings of the corners in CI, with rows of our own on a
+short trim search (`benches/reach.py`: two estimates through the map and the nearer
+neighbour, two to four transients). Its corners are the process against the passives (ss
+transistors with low passives at -40 C, ff transistors with high passives at 85 C, each at
+1.62 and 1.98 V) and the locked corners with their supply or temperature moved to the other
+end.
+
+| Crossing | Kit's code (row trim_reach, 0 to 63) | Code found | Error of the search |
+|---|---|---|---|
+| ss, low passives, 1.62 V, -40 C | 62.52 | 63 | 2.44% (open, tool) |
+| ss, low passives, 1.98 V, -40 C | 62.66 | 63 | 2.57% (open, tool) |
+| ff, high passives, 1.62 V, 85 C | 0.23 | 0 | 2.24% (open, tool) |
+| ff, high passives, 1.98 V, 85 C | 0.31 | 0 | 2.17% (open, tool) |
+| ss_cold at 1.98 V | 2.38 | 6 | 0.08% |
+| ff_hot at 1.62 V | 59.67 | 57 | 0.33% |
+| ss_cold at 85 C | 2.96 | 0 | 0.20% |
+| ff_hot at -40 C | 60.07 | 63 | 0.06% |
+
+With the kit's Rd every crossing lies inside the range, and the locked corners keep 2.35 and
+3.20 codes from its ends. The map spans a Cd ratio of 1.7922 at tt, 1.8102 at the high and
+1.7746 at the low cap corner (`benches/trim_map.spice`). At the four process-against-passives
+crossings the search on ngspice's Rd still ends at code 0 or 63, because ngspice drops the
+res_xhigh_po coefficient, which moves Rd by about 2.7% between 27 C and -40 C or 85 C. That
+row stays open with its tool reason in `signoff/pending`. The shortest benches of every block
+were also run at the same crossings outside CI (`make crossings`, `doc/crossings.md`, 6 minutes
+on 8 cores). Every row is met there but the function rows at those four crossings, for the
+same reason (worst jitter 280 ppm at ff with high passives, 1.62 V, 85 C).
+
+CI_TIME_PARAGRAPH
 
 ## Using it
 
@@ -155,23 +201,23 @@ through `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scrip
 `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 (pytest and matplotlib
 come from `requirements.txt`). Only a run that ends in `SIGNOFF PASS` is signed off. The run
 of `signoff/slow_ebb.toml` ends in `SIGNOFF OPEN`, because the raw drift row is open with
-its tool reason in `signoff/pending`.
+its tool reason in `signoff/pending`, and so does the run of `signoff/crossings.toml`, whose
+search row is open with its tool reason.
 
-Three commands do all set-up on a fresh machine:
+Two commands do all set-up on a fresh machine, one for the main job and one for the tests:
 
 ```
-make layout   # the drawn core, build/gds/core.gds
-make sim      # the whole circuit at tt, with the extracted core: the trim search through the trim map
+make sim      # draws the core, then runs the whole circuit at tt with the extracted core: the trim search through the trim map
 make check    # the Python tests (pytest in a local virtual environment)
 ```
 
-`make signoff` runs both configurations whole. `make logic` runs the logic bench and reset
+`make signoff` runs every configuration whole. `make logic` runs the logic bench and reset
 test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the model at the
 three corners for the logic bench (`tb/params/`), and `make plots` redraws the datasheet
 curves from the last sign-off run. `make crossings` runs the shortest benches at
 the crossings of the corners (see `doc/crossings.md`), `make layout-png` redraws the picture
-of the core, and `make bank-weights` refits the bank's bit weights to the bank bench at the
-three corners and regenerates the trim map. `.ci/run` is what CI runs: the tests, the
+of the core, and `make bank-weights` scans every bank value of the extracted core at the
+three corners, refits the bank and regenerates the trim map. `.ci/run` is what CI runs: the tests, the
 drawn core, every configuration in `signoff/` whole and the list of open items.
 
 ## Ports
@@ -186,7 +232,7 @@ drawn core, every configuration in `signoff/` whole and the list of open items.
 | done | output | High once a calibration has finished |
 | trim[5:0] | output | Trim code, 32 after reset |
 
-Inside, the analog top `slow_ebb_osc` takes the bank code b0 to b8 from the logic's trim
+Inside, the analog top `slow_ebb_osc` takes the bank code b0 to b9 from the logic's trim
 map and gives the logic its clock and the bias ready flag.
 
 The comparator and the phase generator are enabled by ready, so both branches stay
@@ -200,18 +246,18 @@ high.
 |---|---|
 | cells/ | One SPICE block a file: branches, trim_bank, comparator, schmitt_nol, bias, core and the analog top slow_ebb_osc |
 | layout/ | `core.py`, the klayout.db script of the drawn core |
-| benches/ | ngspice decks and the command benches (trim search, drift, calibrate, agreement) |
+| benches/ | ngspice decks and the command benches (trim search, short search at the crossings, drift, calibrate, agreement) |
 | model/ | Real-number SystemVerilog model of the analog top |
 | rtl/ | Calibration logic and its generated trim map include |
 | tb/ | Logic bench, reset test and the harnesses of the calibrate and agreement benches, with fitted model parameters |
 | flow/ | The OpenROAD flow of the logic and its report |
 | scripts/ | Measurement code, the model fit, the kit's Rd replica, the trim map generator and the bank fit, the deck post-processing, the crossings runner and the pictures |
-| signoff/ | The two configurations (`slow_ebb.toml`, `core.toml`), the locked limits copy and the open items |
+| signoff/ | The configurations (`slow_ebb.toml`, `core.toml`, `crossings.toml`), the locked limits copy and the open items |
 | tests/ | pytest, with its inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | Datasheet and its curves, design review table, design failure notes, crossings record and the core picture |
 
 The trim map in `benches/trim_map.spice` and its include `rtl/slow_ebb_trim_map.svh` are
-generated by `scripts/trim_map.py` (`make trim-map`) from the bank's bit weights in
-`scripts/bank_weights.py`, which `scripts/bank_fit.py` generates from bank bench runs on the
-extracted core (`make bank-weights`). The model parameters in `tb/params/` are generated by
+generated by `scripts/trim_map.py` (`make trim-map`) from the bank's fit in
+`scripts/bank_weights.py`, which `scripts/bank_fit.py` generates from scans of every bank
+value on the extracted core (`benches/bank_scan.sp`, `make bank-weights`). The model parameters in `tb/params/` are generated by
 `scripts/model_fit.py` through `make model-params`. A test fails when either committed file differs from the generator's output.

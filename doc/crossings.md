@@ -21,17 +21,17 @@ which pushes the code to the bottom.
 
 | Row | Result |
 |---|---|
-| function_tt | met on the schematic: 0.3237 % (at most 0.75) at ss_cold vdd=1.98 |
-| function | met on the schematic: 0.3237 % (at most 0.75) at ss_cold vdd=1.98 |
-| trim_step | met: 0.954818 % (at most 1) at ss_cold vdd=1.98 |
-| supply | met on the schematic: 0.0485 % (at most 0.5) at ss_cold vdd=1.98 |
-| jitter | met on the schematic: 172.4 ppm (at most 300) at ss_cold vdd=1.98 |
-| jitter_stretch | missed on the schematic: 172.4 ppm (at most 100) at ss_cold vdd=1.98 |
+| function_tt | met on the schematic: 0.0776 % (at most 0.75) at ss_cold vdd=1.98 |
+| function | met on the schematic: 0.0776 % (at most 0.75) at ss_cold vdd=1.98 |
+| trim_step | met: 0.989379 % (at most 1) at ss_cold vdd=1.98 |
+| supply | met on the schematic: 0.0541 % (at most 0.5) at ss_cold vdd=1.98 |
+| jitter | met on the schematic: 172.5 ppm (at most 300) at ss_cold vdd=1.98 |
+| jitter_stretch | missed on the schematic: 172.5 ppm (at most 100) at ss_cold vdd=1.98 |
 | startup | met on the schematic: 0.128 (at most 2) at ss_cold vdd=1.98 |
 | bias_startup | met on the schematic: 10.9753 us (at most 50) at ss_cold vdd=1.98 |
-| trim_reach | met on the schematic: 2.84 (at least 0, at most 63) at ss_cold vdd=1.98 |
-| startup_ramp | met on the schematic: 0.613 (at most 2) at ss_cold vdd=1.98 |
-| jitter_hot_low_supply | met on the schematic: 215.3 ppm (at most 300) at ss_cold temp=85 vdd=1.98 |
+| trim_reach | met on the schematic: 2.38 (at least 0, at most 63) at ss_cold vdd=1.98 |
+| startup_ramp | met on the schematic: 0.608 (at most 2) at ss_cold vdd=1.98 |
+| jitter_hot_low_supply | met on the schematic: 215.4 ppm (at most 300) at ss_cold temp=85 vdd=1.98 |
 | switch_on | met: 18.7559 kohm (at most 1000) at ss_cold vdd=1.98 |
 | switch_off | met: 0.990152 pA (at most 40) at ss_cold vdd=1.98 |
 
@@ -39,17 +39,17 @@ which pushes the code to the bottom.
 
 | Row | Result |
 |---|---|
-| function_tt | met on the schematic: 0.0316 % (at most 0.75) at ff_hot vdd=1.62 |
-| function | met on the schematic: 0.0316 % (at most 0.75) at ff_hot vdd=1.62 |
-| trim_step | met: 0.967544 % (at most 1) at ff_hot vdd=1.62 |
-| supply | met on the schematic: 0.124 % (at most 0.5) at ff_hot vdd=1.62 |
-| jitter | met on the schematic: 263.6 ppm (at most 300) at ff_hot vdd=1.62 |
-| jitter_stretch | missed on the schematic: 263.6 ppm (at most 100) at ff_hot vdd=1.62 |
-| startup | met on the schematic: 0.184 (at most 2) at ff_hot vdd=1.62 |
+| function_tt | met on the schematic: 0.3344 % (at most 0.75) at ff_hot vdd=1.62 |
+| function | met on the schematic: 0.3344 % (at most 0.75) at ff_hot vdd=1.62 |
+| trim_step | met: 0.979786 % (at most 1) at ff_hot vdd=1.62 |
+| supply | met on the schematic: 0.1251 % (at most 0.5) at ff_hot vdd=1.62 |
+| jitter | met on the schematic: 263.7 ppm (at most 300) at ff_hot vdd=1.62 |
+| jitter_stretch | missed on the schematic: 263.7 ppm (at most 100) at ff_hot vdd=1.62 |
+| startup | met on the schematic: 0.185 (at most 2) at ff_hot vdd=1.62 |
 | bias_startup | met on the schematic: 8.55452 us (at most 50) at ff_hot vdd=1.62 |
-| trim_reach | met on the schematic: 60.48 (at least 0, at most 63) at ff_hot vdd=1.62 |
-| startup_ramp | met on the schematic: 0.773 (at most 2) at ff_hot vdd=1.62 |
-| jitter_hot_low_supply | met on the schematic: 263.6 ppm (at most 300) at ff_hot temp=85 vdd=1.62 |
+| trim_reach | met on the schematic: 59.67 (at least 0, at most 63) at ff_hot vdd=1.62 |
+| startup_ramp | met on the schematic: 0.772 (at most 2) at ff_hot vdd=1.62 |
+| jitter_hot_low_supply | met on the schematic: 263.7 ppm (at most 300) at ff_hot temp=85 vdd=1.62 |
 | switch_on | met: 28.455 kohm (at most 1000) at ff_hot vdd=1.62 |
 | switch_off | met: 4.96672 pA (at most 40) at ff_hot vdd=1.62 |
 
@@ -57,17 +57,17 @@ which pushes the code to the bottom.
 
 | Row | Result |
 |---|---|
-| function_tt | met on the schematic: 0.079 % (at most 0.75) at ss_cold temp=85.0 |
-| function | met on the schematic: 0.079 % (at most 0.75) at ss_cold temp=85.0 |
-| trim_step | met: 0.954068 % (at most 1) at ss_cold temp=85.0 |
-| supply | met on the schematic: 0.0411 % (at most 0.5) at ss_cold temp=85.0 |
-| jitter | met on the schematic: 269.8 ppm (at most 300) at ss_cold temp=85.0 |
-| jitter_stretch | missed on the schematic: 269.8 ppm (at most 100) at ss_cold temp=85.0 |
-| startup | met on the schematic: 0.446 (at most 2) at ss_cold temp=85.0 |
+| function_tt | met on the schematic: 0.1959 % (at most 0.75) at ss_cold temp=85.0 |
+| function | met on the schematic: 0.1959 % (at most 0.75) at ss_cold temp=85.0 |
+| trim_step | met: 0.988294 % (at most 1) at ss_cold temp=85.0 |
+| supply | met on the schematic: 0.0434 % (at most 0.5) at ss_cold temp=85.0 |
+| jitter | met on the schematic: 269.9 ppm (at most 300) at ss_cold temp=85.0 |
+| jitter_stretch | missed on the schematic: 269.9 ppm (at most 100) at ss_cold temp=85.0 |
+| startup | met on the schematic: 0.447 (at most 2) at ss_cold temp=85.0 |
 | bias_startup | met on the schematic: 9.6971 us (at most 50) at ss_cold temp=85.0 |
-| trim_reach | met on the schematic: 3.85 (at least 0, at most 63) at ss_cold temp=85.0 |
-| startup_ramp | met on the schematic: 0.457 (at most 2) at ss_cold temp=85.0 |
-| jitter_hot_low_supply | met on the schematic: 269.8 ppm (at most 300) at ss_cold temp=85.0 vdd=1.62 |
+| trim_reach | met on the schematic: 2.96 (at least 0, at most 63) at ss_cold temp=85.0 |
+| startup_ramp | met on the schematic: 0.458 (at most 2) at ss_cold temp=85.0 |
+| jitter_hot_low_supply | met on the schematic: 269.9 ppm (at most 300) at ss_cold temp=85.0 vdd=1.62 |
 | switch_on | met: 63.5867 kohm (at most 1000) at ss_cold temp=85.0 |
 | switch_off | met: 2.52607 pA (at most 40) at ss_cold temp=85.0 |
 
@@ -75,16 +75,16 @@ which pushes the code to the bottom.
 
 | Row | Result |
 |---|---|
-| function_tt | missed on the schematic: 0.9365 % (at most 0.75) at ff_hot temp=-40.0 |
-| function | missed on the schematic: 0.9365 % (at most 0.75) at ff_hot temp=-40.0 |
-| trim_step | met: 0.965172 % (at most 1) at ff_hot temp=-40.0 |
-| supply | met on the schematic: 0.0526 % (at most 0.5) at ff_hot temp=-40.0 |
+| function_tt | met on the schematic: 0.0629 % (at most 0.75) at ff_hot temp=-40.0 |
+| function | met on the schematic: 0.0629 % (at most 0.75) at ff_hot temp=-40.0 |
+| trim_step | met: 0.977036 % (at most 1) at ff_hot temp=-40.0 |
+| supply | met on the schematic: 0.0571 % (at most 0.5) at ff_hot temp=-40.0 |
 | jitter | met on the schematic: 178.7 ppm (at most 300) at ff_hot temp=-40.0 |
 | jitter_stretch | missed on the schematic: 178.7 ppm (at most 100) at ff_hot temp=-40.0 |
 | startup | met on the schematic: 0.137 (at most 2) at ff_hot temp=-40.0 |
 | bias_startup | met on the schematic: 9.5309 us (at most 50) at ff_hot temp=-40.0 |
-| trim_reach | met on the schematic: 60.88 (at least 0, at most 63) at ff_hot temp=-40.0 |
-| startup_ramp | met on the schematic: 0.658 (at most 2) at ff_hot temp=-40.0 |
+| trim_reach | met on the schematic: 60.07 (at least 0, at most 63) at ff_hot temp=-40.0 |
+| startup_ramp | met on the schematic: 0.656 (at most 2) at ff_hot temp=-40.0 |
 | jitter_hot_low_supply | met on the schematic: 226.7 ppm (at most 300) at ff_hot temp=-40.0 vdd=1.62 |
 | switch_on | met: 9.02727 kohm (at most 1000) at ff_hot temp=-40.0 |
 | switch_off | met: 0.990668 pA (at most 40) at ff_hot temp=-40.0 |
@@ -93,16 +93,16 @@ which pushes the code to the bottom.
 
 | Row | Result |
 |---|---|
-| function_tt | missed on the schematic: 6.4147 % (at most 0.75) at ss_low_1v62_m40 |
-| function | missed on the schematic: 6.4147 % (at most 0.75) at ss_low_1v62_m40 |
-| trim_step | met: 0.965674 % (at most 1) at ss_low_1v62_m40 |
-| supply | met on the schematic: 0.1204 % (at most 0.5) at ss_low_1v62_m40 |
+| function_tt | missed on the schematic: 2.442 % (at most 0.75) at ss_low_1v62_m40 |
+| function | missed on the schematic: 2.442 % (at most 0.75) at ss_low_1v62_m40 |
+| trim_step | met: 0.978597 % (at most 1) at ss_low_1v62_m40 |
+| supply | met on the schematic: 0.1247 % (at most 0.5) at ss_low_1v62_m40 |
 | jitter | met on the schematic: 213 ppm (at most 300) at ss_low_1v62_m40 |
 | jitter_stretch | missed on the schematic: 213 ppm (at most 100) at ss_low_1v62_m40 |
-| startup | met on the schematic: 0.09 (at most 2) at ss_low_1v62_m40 |
+| startup | met on the schematic: 0.086 (at most 2) at ss_low_1v62_m40 |
 | bias_startup | met on the schematic: 9.28891 us (at most 50) at ss_low_1v62_m40 |
-| trim_reach | missed on the schematic: 66.83 (at least 0, at most 63) at ss_low_1v62_m40 |
-| startup_ramp | met on the schematic: 0.726 (at most 2) at ss_low_1v62_m40 |
+| trim_reach | met on the schematic: 62.52 (at least 0, at most 63) at ss_low_1v62_m40 |
+| startup_ramp | met on the schematic: 0.731 (at most 2) at ss_low_1v62_m40 |
 | jitter_hot_low_supply | met on the schematic: 252.7 ppm (at most 300) at ss_low_1v62_m40 temp=85 vdd=1.62 |
 | switch_on | met: 424.685 kohm (at most 1000) at ss_low_1v62_m40 |
 | switch_off | met: 0.810144 pA (at most 40) at ss_low_1v62_m40 |
@@ -111,16 +111,16 @@ which pushes the code to the bottom.
 
 | Row | Result |
 |---|---|
-| function_tt | missed on the schematic: 6.5432 % (at most 0.75) at ss_low_1v98_m40 |
-| function | missed on the schematic: 6.5432 % (at most 0.75) at ss_low_1v98_m40 |
-| trim_step | met: 0.965576 % (at most 1) at ss_low_1v98_m40 |
-| supply | met on the schematic: 0.1204 % (at most 0.5) at ss_low_1v98_m40 |
+| function_tt | missed on the schematic: 2.5699 % (at most 0.75) at ss_low_1v98_m40 |
+| function | missed on the schematic: 2.5699 % (at most 0.75) at ss_low_1v98_m40 |
+| trim_step | met: 0.978543 % (at most 1) at ss_low_1v98_m40 |
+| supply | met on the schematic: 0.1247 % (at most 0.5) at ss_low_1v98_m40 |
 | jitter | met on the schematic: 168 ppm (at most 300) at ss_low_1v98_m40 |
 | jitter_stretch | missed on the schematic: 168 ppm (at most 100) at ss_low_1v98_m40 |
-| startup | met on the schematic: 0.084 (at most 2) at ss_low_1v98_m40 |
+| startup | met on the schematic: 0.081 (at most 2) at ss_low_1v98_m40 |
 | bias_startup | met on the schematic: 9.45286 us (at most 50) at ss_low_1v98_m40 |
-| trim_reach | missed on the schematic: 66.97 (at least 0, at most 63) at ss_low_1v98_m40 |
-| startup_ramp | met on the schematic: 0.558 (at most 2) at ss_low_1v98_m40 |
+| trim_reach | met on the schematic: 62.66 (at least 0, at most 63) at ss_low_1v98_m40 |
+| startup_ramp | met on the schematic: 0.566 (at most 2) at ss_low_1v98_m40 |
 | jitter_hot_low_supply | met on the schematic: 252.7 ppm (at most 300) at ss_low_1v98_m40 temp=85 vdd=1.62 |
 | switch_on | met: 18.7559 kohm (at most 1000) at ss_low_1v98_m40 |
 | switch_off | met: 0.990152 pA (at most 40) at ss_low_1v98_m40 |
@@ -129,17 +129,17 @@ which pushes the code to the bottom.
 
 | Row | Result |
 |---|---|
-| function_tt | missed on the schematic: 4.5592 % (at most 0.75) at ff_high_1v62_85 |
-| function | missed on the schematic: 4.5592 % (at most 0.75) at ff_high_1v62_85 |
-| trim_step | met: 0.955215 % (at most 1) at ff_high_1v62_85 |
-| supply | met on the schematic: 0.0654 % (at most 0.5) at ff_high_1v62_85 |
-| jitter | met on the schematic: 279.9 ppm (at most 300) at ff_high_1v62_85 |
-| jitter_stretch | missed on the schematic: 279.9 ppm (at most 100) at ff_high_1v62_85 |
-| startup | met on the schematic: 1.307 (at most 2) at ff_high_1v62_85 |
+| function_tt | missed on the schematic: 2.2393 % (at most 0.75) at ff_high_1v62_85 |
+| function | missed on the schematic: 2.2393 % (at most 0.75) at ff_high_1v62_85 |
+| trim_step | met: 0.990103 % (at most 1) at ff_high_1v62_85 |
+| supply | met on the schematic: 0.0693 % (at most 0.5) at ff_high_1v62_85 |
+| jitter | met on the schematic: 280 ppm (at most 300) at ff_high_1v62_85 |
+| jitter_stretch | missed on the schematic: 280 ppm (at most 100) at ff_high_1v62_85 |
+| startup | met on the schematic: 1.315 (at most 2) at ff_high_1v62_85 |
 | bias_startup | met on the schematic: 10.4141 us (at most 50) at ff_high_1v62_85 |
-| trim_reach | missed on the schematic: -2.41 (at least 0, at most 63) at ff_high_1v62_85 |
-| startup_ramp | met on the schematic: 0.961 (at most 2) at ff_high_1v62_85 |
-| jitter_hot_low_supply | met on the schematic: 279.9 ppm (at most 300) at ff_high_1v62_85 temp=85 vdd=1.62 |
+| trim_reach | met on the schematic: 0.23 (at least 0, at most 63) at ff_high_1v62_85 |
+| startup_ramp | met on the schematic: 0.96 (at most 2) at ff_high_1v62_85 |
+| jitter_hot_low_supply | met on the schematic: 280 ppm (at most 300) at ff_high_1v62_85 temp=85 vdd=1.62 |
 | switch_on | met: 28.455 kohm (at most 1000) at ff_high_1v62_85 |
 | switch_off | met: 4.96672 pA (at most 40) at ff_high_1v62_85 |
 
@@ -147,16 +147,16 @@ which pushes the code to the bottom.
 
 | Row | Result |
 |---|---|
-| function_tt | missed on the schematic: 4.4965 % (at most 0.75) at ff_high_1v98_85 |
-| function | missed on the schematic: 4.4965 % (at most 0.75) at ff_high_1v98_85 |
-| trim_step | met: 0.95514 % (at most 1) at ff_high_1v98_85 |
-| supply | met on the schematic: 0.0654 % (at most 0.5) at ff_high_1v98_85 |
+| function_tt | missed on the schematic: 2.1717 % (at most 0.75) at ff_high_1v98_85 |
+| function | missed on the schematic: 2.1717 % (at most 0.75) at ff_high_1v98_85 |
+| trim_step | met: 0.99004 % (at most 1) at ff_high_1v98_85 |
+| supply | met on the schematic: 0.0693 % (at most 0.5) at ff_high_1v98_85 |
 | jitter | met on the schematic: 226.5 ppm (at most 300) at ff_high_1v98_85 |
 | jitter_stretch | missed on the schematic: 226.5 ppm (at most 100) at ff_high_1v98_85 |
-| startup | met on the schematic: 1.285 (at most 2) at ff_high_1v98_85 |
+| startup | met on the schematic: 1.292 (at most 2) at ff_high_1v98_85 |
 | bias_startup | met on the schematic: 10.0893 us (at most 50) at ff_high_1v98_85 |
-| trim_reach | missed on the schematic: -2.34 (at least 0, at most 63) at ff_high_1v98_85 |
-| startup_ramp | met on the schematic: 0.806 (at most 2) at ff_high_1v98_85 |
-| jitter_hot_low_supply | met on the schematic: 279.9 ppm (at most 300) at ff_high_1v98_85 temp=85 vdd=1.62 |
+| trim_reach | met on the schematic: 0.31 (at least 0, at most 63) at ff_high_1v98_85 |
+| startup_ramp | met on the schematic: 0.801 (at most 2) at ff_high_1v98_85 |
+| jitter_hot_low_supply | met on the schematic: 280 ppm (at most 300) at ff_high_1v98_85 temp=85 vdd=1.62 |
 | switch_on | met: 7.10615 kohm (at most 1000) at ff_high_1v98_85 |
 | switch_off | met: 5.27323 pA (at most 40) at ff_high_1v98_85 |

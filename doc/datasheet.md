@@ -2,9 +2,14 @@
 
 slow-ebb is a 10 kHz wake-up timer for SKY130 that needs no bandgap and no crystal. A
 relaxation oscillator of the capacitive-discharging kind runs from the supply, and a small
-block of calibration logic trims it once against the host's 1 MHz reference. After that the
-reference can stop, and the clock holds within 0.75% of 10 kHz from 1.62 to 1.98 V and -40
-to 85 C at the code it was given.
+block of calibration logic trims it against the host's 1 MHz reference. After that the
+reference can stop. At the temperature of the calibration the clock stays within 0.75% of
+10 kHz from 1.62 to 1.98 V at the code it was given. When the temperature moves, the frequency
+moves with it. After one calibration at 27 C the drift bench of the CI run (extracted core)
+shifts it by up to 1.10% at -40 C with the kit's resistor models, and by up to 1.45% at 85 C
+with the older library's coefficient for res_xhigh_po. A host that needs 0.75%
+over -40 to 85 C must therefore calibrate again as the temperature changes (see After a
+calibration: temperature).
 
 In each half-period a capacitor Cd, precharged to one rail, moves through a resistor Rd
 toward a threshold of VDD/2. The threshold is made by sharing charge between two equal
@@ -13,7 +18,7 @@ Two mirror-image branches take turns, one falling toward ground and one rising t
 and one comparator serves both. Its offset therefore lengthens one half as much as it
 shortens the other, and the period keeps only the comparator's delay. Rd is res_xhigh_po in
 series with res_high_po in the ratio that cancels their first-order temperature
-coefficients, and Cd is cap_mim_m3_1 with a 9-bit binary bank behind a 64-entry trim map.
+coefficients, and Cd is cap_mim_m3_1 with a 10-bit binary bank behind a 64-entry trim map.
 
 ## Block diagram
 
@@ -26,9 +31,9 @@ coefficients, and Cd is cap_mim_m3_1 with a 9-bit binary bank behind a 64-entry 
    │   │                 ^                    │               │
    │   │        inp, inn │     pf pfb pr prb  │               │
    │   │           core ─┘ <──────────────────┘               │
-   │   │            ^ b0..b8                                  │
+   │   │            ^ b0..b9                                  │
    └───┼────────────┼─────────────────────────────────────────┘
-       │ ready      │ bank[8:0]               clk_out as osc_clk
+       │ ready      │ bank[9:0]               clk_out as osc_clk
        v            │                                   │
    ┌────────────────┴──── slow_ebb_cal (SystemVerilog) ─v─────┐
    │  reset while en or ready is low, synchronisers,          │<── ref_clk
@@ -42,7 +47,7 @@ their trim banks, drawn by `layout/core.py`), the comparator, the Schmitt trigge
 non-overlapping phase generator, and the bias with its ready flag. The calibration logic
 `slow_ebb_cal` (`rtl/slow_ebb_cal.sv`) runs on ref_clk and drives the bank of the analog top
 through the trim map. The integrator connects the two as drawn: clk_out to osc_clk, ready to
-ready, bank to b0 to b8, and en to both.
+ready, bank to b0 to b9, and en to both.
 
 ## Ports
 
@@ -56,7 +61,7 @@ ready, bank to b0 to b8, and en to both.
 | done | output | High once a calibration has finished. Low during reset and from the rise of cal until that calibration ends |
 | trim[5:0] | output | Trim code, 32 after reset |
 
-Inside, bank[8:0] carries the trim map of trim to the analog top, and ready tells the logic
+Inside, bank[9:0] carries the trim map of trim to the analog top, and ready tells the logic
 that the bias has settled.
 
 ## Power-up and calibration
@@ -64,8 +69,8 @@ that the bias has settled.
 The logic is held in reset while en or ready is low, with trim at 32 and done low. This
 holds also when the supply ramps with en tied high, because ready stays low until the bias
 has settled. ready rises 14 to 23 us after en (the calibrate bench's fit at the three
-corners), and the oscillator starts at once with a full falling half, at code 32, between 8.0 and
-12.5 kHz over the three corners (model).
+corners), and the oscillator starts at once with a full falling half, at code 32, between 7.9 and
+12.5 kHz over the three corners (trim bench, extracted core).
 
 A calibration then goes as follows:
 
@@ -81,7 +86,7 @@ A calibration then goes as follows:
 
 The host must keep cal high until done rises, and keep ref_clk running from the rise of
 cal until done rises. A calibration takes six or seven windows of 18 oscillator periods,
-which is 10.3 to 11.4 ms at the three corners in the calibrate bench and at most 13.7 ms
+which is 12.1 to 13.3 ms at the three corners in the calibrate bench and at most 13.7 ms
 over the cases of the logic bench (a target near code 0). Dropping en, or a loss of ready,
 resets the logic at once, so the host must calibrate again after every enable.
 
@@ -101,37 +106,47 @@ with the calibration logic in Icarus.
 
 | Figure | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| Frequency error after calibration, code held | 0.75% | 0.38% | ss_cold | model | calibrate |
-| Calibration time, cal rise to done | 20 ms | 11.4 ms | ss_cold | model | calibrate |
-| Model against the whole circuit at code 32 | 1% | 0.018% | ff_hot | model, extracted | agreement |
-| Frequency error at the code of a search on transistors | 0.75% | 0.34% | ss_cold | extracted | trim |
-| Largest step of Cd between adjacent codes | 1% | 0.966% | ff_hot | extracted | bank |
-| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.124% | ff_hot | extracted | supply |
-| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 97.7 ppm/C | ss_cold | extracted | drift |
+| Frequency error after calibration, code held | 0.75% | 0.42% | ff_hot | model | calibrate |
+| Calibration time, cal rise to done | 20 ms | 13.3 ms | ss_cold | model | calibrate |
+| Model against the whole circuit at code 32 | 1% | 0.0073% | tt | model, extracted | agreement |
+| Frequency error at the code of a search on transistors | 0.75% | 0.46% | ff_hot | extracted | trim |
+| Largest step of Cd between adjacent codes | 1% | 0.989% | ss_cold | extracted | bank |
+| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.125% | ff_hot | extracted | supply |
+| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 89.6 ppm/C | ss_cold | extracted | drift |
 | Box drift as ngspice simulates it | 250 ppm/C | 401 ppm/C | ff_hot | extracted | drift |
-| Period sigma over mean, 30 mismatch samples | 0.003 | 0.00075 | tt | extracted | period |
-| Duty of clk_out | 48 to 52% | 49.51% | ff_hot | extracted | period |
-| Duty of clk_out, 30 mismatch samples | 48 to 52% | 48.54% | tt | extracted | period |
+| Period sigma over mean, 30 mismatch samples | 0.003 | 0.00051 | tt | extracted | period |
+| Duty of clk_out | 48 to 52% | 49.48% | ff_hot | extracted | period |
+| Duty of clk_out, 30 mismatch samples | 48 to 52% | 48.72% | tt | extracted | period |
 | Cycle-to-cycle jitter, estimate from .noise | 300 ppm | 220 ppm | ss_cold | extracted | jitter |
 | Jitter estimate at 1.62 V and 85 C | 300 ppm | 270 ppm | ss, 1.62 V, 85 C | extracted | jitter |
 | Periods from enable to clean oscillation | 2 | 0.23 | tt | extracted | startup |
 | Periods after a 10 us or 100 us supply ramp, en tied high | 2 | 0.81 | tt | extracted | startup |
 | Bias settling to 5% | 50 us | 11.6 us | ss_cold | schematic | bias |
-| Supply power, oscillating, ref_clk stopped | 1.5 uW | 1.107 uW | tt | extracted | power |
+| Supply power, oscillating, ref_clk stopped | 1.5 uW | 1.127 uW | tt | extracted | power |
 | Leakage of the calibration logic | | 2.6 nW | tt | routed netlist | flow |
 | Failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | RTL | logic |
-| Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 8.60 ns, 0.091 ns | slow and fast | routed layout | flow |
+| Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 8.63 ns, 0.087 ns | slow and fast | routed layout | flow |
 
 The power row is the analog top alone. The logic adds its leakage of 2.6 nW at tt while the
 reference is stopped (OpenSTA on the routed netlist with the typical library only, because
 the flow's own power report mixes its corners). The raw drift row is open because ngspice
 drops the body coefficients of res_xhigh_po, so the simulated Rd keeps the uncancelled
-coefficient of res_high_po. The drift bench puts the kit's coefficients back, and that figure
-is the one to design with. The stretch goals of 100 ppm/C and 100 ppm are missed (97.7 ppm/C
-with the kit's coefficients and 401 ppm/C raw, 220 ppm).
+coefficient of res_high_po. The drift bench puts the kit's coefficients back, and the row
+`drift_kit` holds that figure. The kit's older library gives res_xhigh_po another coefficient
+and a different curve (see After a calibration: temperature). The stretch goals of 100 ppm/C
+and 100 ppm are missed (89.6 ppm/C with the kit's coefficients and 401 ppm/C raw, 220 ppm).
 
-The logic occupies 4,954 um2 of cells (649 cells, 64 flip-flops) on sky130_fd_sc_hd in a die
-of 110 by 110 um, and the drawn core 75,959 um2 (427 by 178 um). The setup slack of the logic is
+The trim range covers the whole spread of the kit, not only the corners above. At the
+crossings of process against passives (slow transistors with low passives at -40 C, fast
+transistors with high passives at 85 C, both at 1.62 and 1.98 V) and at the corners above with
+their supply or temperature moved to the other end, the kit's Rd needs codes 0.23 to 62.66
+(`signoff/crossings.toml` in the same CI run, extracted core). At the four crossings of
+process against passives the search on ngspice's Rd ends at code 0 or 63 and misses 10 kHz by
+2.2 to 2.6%, because ngspice drops the res_xhigh_po coefficient, so that figure says nothing
+about a part.
+
+The logic occupies 5,001 um2 of cells (670 cells) on sky130_fd_sc_hd in a die of 111 by
+111 um, and the drawn core 99,769 um2 (427 by 234 um). The setup slack of the logic is
 set by the 10 ns bound that its constraints put on the asynchronous inputs (cal, osc_clk, en
 and ready) up to their first registers, because every path from register to register has
 more than 895 ns to spare at 1 MHz.
@@ -148,29 +163,61 @@ more than 895 ns to spare at 1 MHz.
 
 The curves are drawn by `scripts/datasheet_plots.py` (`make plots`) from the drift, supply
 and bank benches of the CI run above, with the extracted core. The supply curve shows Rd as
-ngspice simulates it, while the temperature curve has the kit's coefficients of res_xhigh_po
-put back. Each corner holds the code that a one-step estimate gives at its own temperature,
-so the three curves do not meet at 10 kHz.
+ngspice simulates it, and each corner holds the code that a one-step estimate gives at its
+own temperature, so its three curves do not meet at 10 kHz. The temperature curve shows the
+shift from
+the frequency at 27 C with the code held, solid with the kit's models and dashed with the
+older library's coefficient, against a grey band of 0.75%.
 
 ## After a calibration: temperature
 
-The specification's 0.75% holds where the calibration is made. Over temperature the code
-stays where it was set, so the frequency follows the temperature curve. With the code set
-at 27 C, the drift bench's periods with the kit's resistor coefficients give these shifts:
+The calibration sets the code at one temperature, and the code then stays where it was set.
+At that temperature the frequency is within 0.42% of 10 kHz on the model (calibrate bench)
+and within 0.46% at the code of a search on transistors (trim bench, extracted core), both
+from the CI run. Away from it the frequency follows the temperature curve.
 
-| Corner | Shift at -40 C | Shift at 85 C |
-|---|---|---|
-| tt, 1.8 V | -0.80% | -0.45% |
-| ss_cold process and passives, 1.62 V | -1.17% | -0.19% |
-| ff_hot process and passives, 1.98 V | -0.52% | -0.67% |
+Rd is res_xhigh_po and res_high_po in series in the ratio 1 to 4.8, which cancels the first
+order as the kit's combined models give the coefficients (the models that signoff loads).
+There the body of res_xhigh_po has a tc1 of -1.47e-3 - 5e-7 Rsheet with tnom 25 C, which is
+-2.47e-3 at typical passives and -2.62e-3 at high. The kit's older ngspice library (SkyWater
+sky130 model library, model sky130_fd_pr__res_xhigh_po) gives the body -1.47e-3 at every
+corner, referred to 27 C, and ngspice applies it. A W=0.69 L=377.6 piece on the older library
+reads 1.323, 1.191 and 1.101 Mohm at -40, 27 and 85 C. With that coefficient the string keeps
+a positive coefficient, so the frequency falls as the die warms. Because ngspice drops the
+body coefficients of the combined models, the drift bench scales every simulated period by
+the Rd of each model set, from the same runs.
 
-The curve is flat near room temperature and bends down at both ends, and the cold end
-moves most. On top of the shift comes the error left by the calibration, up to 0.38% (the
-calibrate bench). A host that must stay within 0.75% should therefore calibrate again once
-the temperature has moved by about 30 C from the last calibration, and whenever it falls
-below 0 C after a calibration near room temperature, because the ss_cold curve is already
-0.45% low at -10 C. A host that can accept 2% may calibrate once at power-up. Supply moves the
-frequency by at most 0.124% over the whole range, so it needs no recalibration.
+The table comes from the drift bench of the CI run, on the extracted core with the comparator,
+Schmitt trigger and bias as schematics. Each shift is taken against the frequency at 27 C
+with the code held.
+
+| Corner | Code held | Kit models: box drift | Shift at -40 C | Shift at 85 C | Older library: box drift | Shift at -40 C | Shift at 85 C |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | 30 | 63.2 ppm/C | -0.79% | -0.47% | 145.4 ppm/C | +0.35% | -1.44% |
+| ss_cold process and passives, 1.62 V | 7 | 89.6 ppm/C | -1.10% | -0.25% | 138.8 ppm/C | +0.23% | -1.40% |
+| ff_hot process and passives, 1.98 V | 56 | 51.2 ppm/C | -0.56% | -0.64% | 147.9 ppm/C | +0.40% | -1.45% |
+
+The bench holds the code of a one-step estimate at the corner's own temperature. A
+calibration at 27 C would pick a code a few steps away, and we have not run the bench at that
+code. The shift changes with the code only through the part of the period that does not
+scale with Cd, mainly the comparator delay.
+
+With the kit's models the curve is flat near room temperature and bends down at both ends,
+and the cold end moves most. With the older library's coefficient the frequency rises by 0.2
+to 0.4% toward -40 C and falls by up to 1.45% toward 85 C. The two model sets lie 0.8 to 1.3%
+apart at the ends of the range. Until silicon shows which set holds, a later temperature trim
+must cover both curves.
+
+On top of the shift comes the error left by the calibration, up to 0.42%, which leaves 0.33%
+for the shift. The steepest stretch between the bench's temperatures moves the frequency by
+0.87% in 30 C (older library, tt, 55 to 85 C), which reaches 0.33% after about 11 C when
+interpolated linearly. With the kit's models alone the steepest is 0.69% (ss_cold, -40 to
+-10 C), about 14 C. A host that must stay within 0.75% should therefore calibrate again
+whenever the temperature has moved by about 10 C since the last calibration. A host that can
+accept 2% may calibrate once near 27 C, because neither set shifts by more than 1.45% from
+there. A calibration at one end of the range and use at the other can move the frequency by
+up to 1.84% (older library, ff_hot), 2.3% with the calibration error. Supply moves the
+frequency by at most 0.125% over the whole range, so it needs no recalibration.
 
 ## Special cases
 
@@ -178,6 +225,6 @@ Outside the interface, the logic bench records what happens (`tb/logic.py`):
 
 | Case | Result |
 |---|---|
-| cal pulse of 200 ns | missed by the synchroniser, no calibration runs, trim stays 32 (1.2% off at tt) |
+| cal pulse of 200 ns | missed by the synchroniser, no calibration runs, trim stays 32 (1.9% off at tt) |
 | ref_clk stopped for 1 ms in the first window (tt) | the window pauses and the search ends on the best code |
-| ref_clk stopped for 1 ms at 4.5 ms (ss_cold) | the restart lands inside an oscillator period and one decision flips, so the result is code 9 for the best 6, 2.1% off |
+| ref_clk stopped for 1 ms at 4.5 ms (ss_cold) | the search ends on the best code 6 in this run, but a restart inside an oscillator period can flip a decision: on an earlier core the same case ended on code 9 for the best 6, 2.1% off |
