@@ -73,6 +73,14 @@ def required(figures, name, path):
     return figures[name]
 
 
+def frequency_khz(figures, name, path):
+    """Frequency in kHz from a printed period in us, which must be positive."""
+    period = required(figures, name, path)
+    if period <= 0:
+        raise PlotError(f"{path}: {name} is {period}")
+    return 1000 / period
+
+
 def read_drift(spec):
     """Per corner and coefficient set: shift from 27 C in % at each temperature, and the box drift."""
     result = {}
@@ -83,10 +91,7 @@ def read_drift(spec):
         for model in MODELS:
             frequency, shift = {}, {}
             for label, temperature in TEMPERATURES.items():
-                period = required(figures, f"{model}_period_{label}_us", path)
-                if period <= 0:
-                    raise PlotError(f"{path}: {model}_period_{label}_us is {period}")
-                frequency[temperature] = 1000 / period
+                frequency[temperature] = frequency_khz(figures, f"{model}_period_{label}_us", path)
                 shift[temperature] = required(figures, f"{model}_shift_{label}_pct", path)
 
             # The shift is printed to 1e-4 % and the period to 1e-4 us, so 1e-3 % covers the rounding.
@@ -110,10 +115,7 @@ def read_supply(spec):
         figures = read_figures(path)
         result[corner] = {}
         for label, vdd in SUPPLIES.items():
-            period = required(figures, f"period_{label}_us", path)
-            if period <= 0:
-                raise PlotError(f"{path}: period_{label}_us is {period}")
-            result[corner][vdd] = 1000 / period
+            result[corner][vdd] = frequency_khz(figures, f"period_{label}_us", path)
     return result
 
 
