@@ -17,7 +17,8 @@ let vhalf = vdd_set / 2
 meas tran trim_rise3 when v(clk_out)=$&vhalf rise=3
 meas tran trim_rise4 when v(clk_out)=$&vhalf rise=4
 
-* In units of the least bank bit, Cd is 1280 plus the bank value, so the period scales with that sum
+* In mean bank steps (the bank's range over 1023), Cd is about 1280 plus the bank value
+* (1237 to 1294 over the three corners), so the period scales with that sum
 let wanted = (1280 + trim_bank) * 100e-6 / (trim_rise4 - trim_rise3) - 1280
 let trim_code = 0
 let k = 1
