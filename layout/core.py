@@ -740,8 +740,10 @@ def draw_site(cell, column, row, bottom, top, size, slots):
     # Two via3 at the left edge of the top plate, reached by a short met4 arm. Magic counts
     # met4 over capm as met4-to-met3 overlap on top of the MIM device, so a full via field
     # would add about 9 fF to every 16-unit plate and 1.7 fF to a unit plate.
-    rows = ROWS - 2 if size == "tall" else 1
-    middles = [y0 + 1.405 + PLATE / 2 + PITCH * step for step in range(rows)] if rows > 1 else [(cy0 + cy1) / 2]
+    if size == "tall":
+        middles = [y0 + 1.405 + PLATE / 2 + PITCH * step for step in range(ROWS - 2)]
+    else:
+        middles = [(cy0 + cy1) / 2]
     for middle, offset in itertools.product(middles, (-0.3, 0.1)):
         rect(cell, "via3", cx0 + 0.14, middle + offset, cx0 + 0.34, middle + offset + 0.2)
 
