@@ -202,7 +202,7 @@ the drift figures included.
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last
 line is the verdict), ngspice 45, Magic, netgen, KLayout with its Python module (found
 through `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
-`$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 (pytest and matplotlib
+`$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 (pytest, matplotlib and pillow
 come from `requirements.txt`). Only a run that ends in `SIGNOFF PASS` is signed off. The run
 of `signoff/slow_ebb.toml` ends in `SIGNOFF OPEN`, because the raw drift row is open with
 its tool reason in `signoff/pending`, and so does the run of `signoff/crossings.toml`, whose
