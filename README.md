@@ -192,10 +192,10 @@ on 8 cores). Every row is met there but the function rows at those four crossing
 same reason (worst jitter 280 ppm at ff with high passives, 1.62 V, 85 C).
 
 The CI run on a clean clone (tests, the drawn core, the three configurations whole and the list
-of open items) took 10 minutes 37 seconds on 8 cores, most of it in the benches of
-`signoff/slow_ebb.toml` (7 minutes, with the OpenROAD flow) and its four planted faults (1.5
-minutes). Its figures equal, digit for digit, those of an earlier whole run of the same design,
-the drift figures included.
+of open items) took 10 minutes 37 seconds and 11 minutes 2 seconds in two runs on 8 cores, most
+of it in the benches of `signoff/slow_ebb.toml` (7 minutes, with the OpenROAD flow) and its four
+planted faults (1.5 minutes). The two runs and an earlier whole run of the same design gave the
+same figures digit for digit, the drift figures included.
 
 ## Using it
 
