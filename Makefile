@@ -31,11 +31,18 @@ layout-png: build/gds/core.gds
 # map. The scan runs through a configuration written here, which adds its deck to the core's.
 SCAN_CONFIG := build/bank_scan/core.toml
 
+# The 1 kHz map also needs the Rd string's share of Cd, from whole-oscillator periods at the
+# empty and the full bank.
+SHARE_CONFIG := build/share/slow_ebb.toml
+
 bank-weights: layout
-	mkdir -p $(dir $(SCAN_CONFIG))
+	mkdir -p $(dir $(SCAN_CONFIG)) $(dir $(SHARE_CONFIG))
 	printf 'include = "signoff/core.toml"\n\n[[bench]]\nname = "scan"\ndeck = "benches/bank_scan.sp"\n' > $(SCAN_CONFIG)
 	signoff sim $(SCAN_CONFIG) scan -j 3 --out build/bank_scan/runs
 	$(PYTHON) scripts/bank_fit.py $(foreach c,tt ss_cold ff_hot,$(c)=build/bank_scan/runs/spec/scan/$(c))
+	printf 'include = "signoff/slow_ebb.toml"\n\n[[bench]]\nname = "share"\ncommand = "python3 benches/share.py"\ncell = ["core", "comparator", "schmitt_nol", "bias", "range_latch"]\nminutes = 20\n' > $(SHARE_CONFIG)
+	signoff sim $(SHARE_CONFIG) share -j 3 --out build/share/runs
+	$(PYTHON) scripts/share_fit.py $(foreach c,tt ss_cold ff_hot,$(c)=build/share/runs/spec/share/$(c))
 	$(PYTHON) scripts/trim_map.py
 
 # model parameters fitted at the three corners, for the logic bench

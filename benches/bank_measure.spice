@@ -44,7 +44,7 @@ Rb7 bank_drive7 b7 1k
 Rb8 bank_drive8 b8 1k
 Rb9 bank_drive9 b9 1k
 
-Xdut vdd 0 pf pfb pr prb inp inn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 core
+Xdut vdd 0 pf pfb pr prb inp inn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 0 vdd core
 
 * Every operating point is checked on the Rd strings, because the behavioural xhigh body
 * turns negative above about 2 kV and admits a false solution.

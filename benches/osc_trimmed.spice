@@ -4,7 +4,7 @@
 
 .control
 let trim_code = 32
-let trim_bank = trim_map[trim_code]
+let trim_bank = trim_table[trim_code]
 foreach bit 0 1 2 3 4 5 6 7 8 9
   let level = floor(trim_bank / 2^$bit) - 2 * floor(trim_bank / 2^($bit + 1))
   alter vbit$bit dc = $&level
@@ -12,23 +12,25 @@ end
 * Every oscillator transient starts from uic. The behavioural body of res_xhigh_po turns
 * negative above about 2 kV, so an operating point can settle with kilovolts across Rd.
 save v(clk_out)
-tran 50n 450u 0 200n uic
+let stop = 450u * tscale
+let largest_step = 200n * tscale
+tran 50n $&stop 0 $&largest_step uic
 let vhalf = vdd_set / 2
 meas tran trim_rise3 when v(clk_out)=$&vhalf rise=3
 meas tran trim_rise4 when v(clk_out)=$&vhalf rise=4
 
-* In mean bank steps (the bank's range over 1023), Cd is about 1280 plus the bank value
-* (1237 to 1294 over the three corners), so the period scales with that sum
-let wanted = (1280 + trim_bank) * 100e-6 / (trim_rise4 - trim_rise3) - 1280
+* In mean bank steps (the bank's range over 1023), Cd is about cd_base plus the bank value,
+* so the period scales with that sum
+let wanted = (cd_base + trim_bank) * 100e-6 * tscale / (trim_rise4 - trim_rise3) - cd_base
 let trim_code = 0
 let k = 1
 while k < 64
-  if abs(trim_map[k] - wanted) < abs(trim_map[trim_code] - wanted)
+  if abs(trim_table[k] - wanted) < abs(trim_table[trim_code] - wanted)
     let trim_code = k
   end
   let k = k + 1
 end
-let trim_bank = trim_map[trim_code]
+let trim_bank = trim_table[trim_code]
 foreach bit 0 1 2 3 4 5 6 7 8 9
   let level = floor(trim_bank / 2^$bit) - 2 * floor(trim_bank / 2^($bit + 1))
   alter vbit$bit dc = $&level

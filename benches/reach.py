@@ -22,7 +22,7 @@ def checked(periods_of, code):
     return period
 
 
-def search(periods_of, estimate, codes=trim_map.CODES):
+def search(periods_of, estimate, codes=trim_map.CODES, target=oscsim.TARGET_PERIOD):
     """Code nearest the target period, from START in at most two estimates and one neighbour."""
     code = START
     for _ in range(ESTIMATES):
@@ -33,23 +33,24 @@ def search(periods_of, estimate, codes=trim_map.CODES):
 
     # A short period wants more Cd, so the neighbour toward the target is the next code up.
     # Past either end of the map there is no neighbour, and the error stays as it is.
-    neighbour = code + 1 if checked(periods_of, code) < oscsim.TARGET_PERIOD else code - 1
+    neighbour = code + 1 if checked(periods_of, code) < target else code - 1
     if not 0 <= neighbour < codes:
         return code
     checked(periods_of, neighbour)
-    return trim.nearest(periods_of, [code, neighbour])
+    return trim.nearest(periods_of, [code, neighbour], target)
 
 
 def main():
     env = oscsim.environment()
-    table = trim_map.read_spice()
+    table = trim_map.read_spice(range_1k=env["range_1k"])
     cap = trim.cap_corner(env)
+    target = oscsim.target_period(env)
     periods_of, cache = trim.cached_periods(env, table)
 
     def estimate(code, period):
-        return oscsim.estimate_code(table, code, period, cap=cap)
+        return oscsim.estimate_code(table, code, period, target, cap, env["range_1k"])
 
-    code = search(periods_of, estimate, len(table))
+    code = search(periods_of, estimate, len(table), target)
     trim.report(env, table, code, cache[code], len(cache))
     return 0
 

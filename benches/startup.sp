@@ -1,25 +1,52 @@
-slow-ebb startup bench: from an enable step, and from supply ramps with en tied high
+slow-ebb startup bench: from an enable step, from supply ramps with en tied high, and a range change
 
 .include ../cells/slow_ebb_osc.spice
 .include osc_trimmed.spice
 
+* Each tran starts a new plot, so the vectors a run needs are set just before it.
 .control
 save v(clk_out)
-tran 50n 400u 0 200n uic
+let largest_step = 200n * tscale
+let stop = 400u * tscale
+tran 50n $&stop 0 $&largest_step uic
 wrdata startup_enable.txt v(clk_out)
 
 * ramp from 0 V with every capacitor discharged and en following the supply
 let ramp_top = vdd_set
+let largest_step = 200n * tscale
+let stop = 10u + 400u * tscale
 alter @vdd[pwl] = [ 0 0 10u $&ramp_top 1 $&ramp_top ]
 alter @ven_step[pwl] = [ 0 1 1 1 ]
-tran 50n 410u 0 200n uic
+tran 50n $&stop 0 $&largest_step uic
 wrdata startup_ramp.txt v(clk_out)
 
 * slow ramp, where the ready flag rises before the supply has settled
 let ramp_top = vdd_set
+let largest_step = 200n * tscale
+let stop = 100u + 400u * tscale
 alter @vdd[pwl] = [ 0 0 100u $&ramp_top 1 $&ramp_top ]
-tran 50n 500u 0 200n uic
+tran 50n $&stop 0 $&largest_step uic
 wrdata startup_slow_ramp.txt v(clk_out)
+
+* range_1k flips while running, which must wait for the next enable; en then drops for 20 us
+let ramp_top = vdd_set
+let period = 100u * tscale
+let other = 100u * (11 - tscale)
+let flip = 3.3 * period
+let off = 6.2 * period
+let on = off + 20u
+let stop = on + 5.5 * other
+let largest_step = 200n * min(tscale, 11 - tscale)
+let other_level = 1 - range_set
+let off_end = off + 5n
+let on_end = on + 5n
+let flip_end = flip + 5n
+echo "$&flip $&off $&on $&period $&other" > startup_range_times.txt
+alter @vdd[pwl] = [ 0 $&ramp_top 1 $&ramp_top ]
+alter @ven_step[pwl] = [ 0 0 1u 0 1.005u 1 $&off 1 $&off_end 0 $&on 0 $&on_end 1 ]
+alter @vrange_step[pwl] = [ 0 $&range_set $&flip $&range_set $&flip_end $&other_level ]
+tran 50n $&stop 0 $&largest_step uic
+wrdata startup_range.txt v(clk_out)
 .endc
 
 .end

@@ -17,17 +17,17 @@ def cap_corner(env):
     return CAP_CORNER.get(env["cap"], "nom")
 
 
-def nearest(periods_of, candidates):
-    return min(candidates, key=lambda k: abs(periods_of(k) - oscsim.TARGET_PERIOD))
+def nearest(periods_of, candidates, target=oscsim.TARGET_PERIOD):
+    return min(candidates, key=lambda k: abs(periods_of(k) - target))
 
 
-def search(periods_of):
+def search(periods_of, target=oscsim.TARGET_PERIOD):
     code = 0
     for bit in reversed(range(6)):
         trial = code | 1 << bit
-        if periods_of(trial) <= oscsim.TARGET_PERIOD:
+        if periods_of(trial) <= target:
             code = trial
-    return nearest(periods_of, [code] + ([code + 1] if code < 63 else []))
+    return nearest(periods_of, [code] + ([code + 1] if code < 63 else []), target)
 
 
 def cached_periods(env, table):
@@ -44,11 +44,13 @@ def cached_periods(env, table):
 
 
 def report(env, table, code, period, simulations):
-    error = abs(1 / period - 1 / oscsim.TARGET_PERIOD) * oscsim.TARGET_PERIOD * 100
+    target = oscsim.target_period(env)
+    error = abs(1 / period - 1 / target) * target * 100
     rd_total, xhigh_body = rd_replica(env)
     sheet = SHEET_OHMS.get(env["res"], 2000.0)
     temperature = float(env["temp"])
-    needed = kit_code(table, code, period, rd_total, xhigh_body, temperature, sheet, cap_corner(env))
+    needed = kit_code(table, code, period, rd_total, xhigh_body, temperature, sheet, cap_corner(env),
+                      target, env.get("range_1k", 0))
     print(f"code = {code}")
     print(f"period_us = {period * 1e6:.4f}")
     print(f"error_pct = {error:.4f}")
@@ -58,9 +60,9 @@ def report(env, table, code, period, simulations):
 
 def main():
     env = oscsim.environment()
-    table = trim_map.read_spice()
+    table = trim_map.read_spice(range_1k=env["range_1k"])
     periods_of, cache = cached_periods(env, table)
-    code = search(periods_of)
+    code = search(periods_of, oscsim.target_period(env))
     report(env, table, code, cache[code], len(cache))
     return 0
 

@@ -211,3 +211,130 @@ the switch strip. LVS of the core then found gf1 joined to vdd and vss, because 
 the strip pins to the bus-bar lines landed on the met2 slots of the array's column buses,
 which the 12 um site grid keeps clear only at multiples of 12 um. The drivers stay on the
 24 um pitch, the rising branch group moved 24 um to the right, and the strip is 396 um wide.
+
+Width of the 1 kHz extension
+----------------------------
+
+The extension carries nine tenths of the 1 kHz Rd, so its width sets how far that range
+spreads. Two effects pull in opposite directions. For a given resistance the poly-to-substrate
+capacitance grows as the square of the width (0.106 fF/um2 of body in the kit's model), and
+this capacitance is not trimmed by the bank and moves 19% over the cap corners against 11.5%
+for the MIM. The FET corner's poly CD moves a W=0.35 high_po piece by 3.4% and a W=0.69 piece
+by 1.6%. We estimated both at the start:
+
+- W=0.69: about 6 pF of line a branch, acting as roughly 2.4 pF of fixed Cd. The bank's reach
+  would fall from 1.81 to about 1.66, and the fox cap alone would move the period by about 4%
+  over the cap corners.
+- W=0.35: about 1.5 pF of line a branch. The CD adds about 1.3% of Rd at each process end on
+  top of what the 10 kHz string has, and the fox cap about 1%.
+
+The extension is W=0.35. The measured share on the extracted core turned out larger than the
+estimate, because in the 1 kHz range the 10 kHz string (W=0.69, about 0.9 pF) sits at the top
+of the voltage profile and counts almost whole. The share bench (``benches/share.py``) reads
+1.48 to 2.18 pF (1.78 pF at tt), including the fixed delays, against 7.5 pF of Cd at bank 0. At the locked
+corners the CD works against the passives (ss comes with high and ff with low passives), so
+the 1 kHz range needs fewer codes there than the 10 kHz range.
+
+Big bank plates leave gaps in the 10 kHz map
+--------------------------------------------
+
+The bank needs a reach of about 1.95 in total capacitance for the 1 kHz range. The first
+attempt grew only the plates of bits 5 to 9 from 9.65 to 10.5 um. The bits below then summed
+43 fF short of one big plate, and on the scan of the drawn bank the 10 kHz map spanned 1.728
+instead of 1.792. The small plates then grew by the same area (half 1.74, unit 2.5, eight 7.33
+um), which gave 1.776. A dynamic-programming search over all 1024 bank values found the same
+top code as the greedy map, so the span was set by how differently small and big plates move
+over the cap corners, not by the map. Raising the step limit from 0.99% to 0.995% gives 1.7915
+back, still 0.005% under the 1% row with a fit that reproduces the scan within 4 aF.
+
+Big plates against the met3 tab above
+-------------------------------------
+
+Drawn at 10.5 um on the 12 um grid, a big plate ended 0.9 um below the met3 tab of the site
+above, and Magic's capm rules asked for 1.34 um (85 errors). The layout keeps the grid and the
+x positions and lifts the contents of a site by 0.44 um for each big plate below it in its
+column (2.64 um at most). The falling and rising centroids of every bit still coincide.
+
+Range latch flipped by a timestep
+---------------------------------
+
+The share bench at ss_cold, bank 0, ran four periods at 1 kHz and then at 10 kHz. The range
+latch went from 1 to 0 in a single 2.6 ns timestep at a comparator decision, with both its
+storage node and its output moving at once and the latch closed. This is the bistable's
+second solution accepted by Newton after a long timestep, not a disturbance. A 5 fF and a
+10 fF wire load on the storage node and the inner output, as the drawn latch will have, keep
+it in the same run.
+
+Comparator too fast at an eighth of its current
+-----------------------------------------------
+
+With the tail at two units and the second stage at about half a unit, the 1 kHz delay was
+about 3.7 us, and the jitter estimate at 1.62 V and 85 C read 303 ppm at tt, over the 300 ppm
+row. The input noise is integrated up to 1/(2 t_d), so a shorter delay lets in more of it. A
+53 fF MIM load on the first stage's output, switched in only in the 1 kHz range, stretches
+the delay to 6.3 us at tt (8.4 us at ss_cold, 5.1 us at ff_hot), and the estimate falls to
+258 ppm there (jitter bench, schematic comparator, ``signoff sim`` at each corner).
+
+Off current of the threshold switches at ff_hot
+-----------------------------------------------
+
+The 1 kHz range asks for 4 pA at most from every switch on a threshold or Cd node. The
+mid-rail gate read 5.3 pA and the Cc pulldown 5.3 pA on the switch bench at ff_hot. A longer
+nfet in the gate does not help here, because the kit's nfet leaks less at L=0.18 than at 0.25
+or 0.5 (2.0, 3.0 and 6.0 pA with 0.9 VDD across). The gate's nfet is W=1 L=0.18 and its pfet
+L=0.5 (3.51 pA, of which about 1.6 pA is ngspice's gmin across the junctions). A single W=0.42
+L=8 Cc pulldown leaked little, but its channel charge pulled the shared threshold down at
+turn-off and moved the duty at tt from 49.62% to 50.37%. It is a stack of two W=0.42 L=0.18
+(2.48 pA). The Cd pulldown is W=0.42 L=8 (2.78 pA), which still settles 14 pF in 10 us at
+ss_cold. The bypass switches are a stack of two W=0.42 L=0.18 nfets (2.48 pA, 5.6 kohm at
+ss_cold) and a W=2 L=1 pfet (2.02 pA, 11.7 kohm).
+
+The bank's plate switches are not in that list, and they are the largest leak onto the Cd
+nodes: an unselected plate floats near mid-rail, where a rising-bank nfet leaks 5.3 pA at
+ff_hot, about 0.21 nA for the 40 plates of a branch, or 1.3% of the 1 kHz discharge current.
+The switch bench prints it (``bank_rise_pa``, ``bank_branch_na``). The calibration removes it
+at the calibration temperature; what it adds over supply shows in the ``supply_1k`` row at
+ff_hot.
+
+The extension swings in the 10 kHz range
+----------------------------------------
+
+The power bench at tt read 1.24 uW in the 10 kHz range against 1.13 uW before the extension.
+The bypass ties the junction to the rail only while its branch is active. During the
+precharge half the hold switch pulls the far end of the extension to the rail that Cd is
+precharged to, so the whole extension (about 1.5 pF of line a branch) is charged and
+discharged once a period, about 0.1 uW at 10 kHz. The row still holds. Keeping the extension
+still in the 10 kHz range needs a series switch between the string and the extension, which
+is not the topology of the range's plan.
+
+10 kHz crossing moved out by the junction
+-----------------------------------------
+
+With the extension drawn, the short search at the crossing of fast transistors with high
+passives at 1.62 V and 85 C needed the kit's code -0.10, and slow with low passives at -40 C
+needed 61.91 (``signoff sim`` of the reach bench at those two crossings). Before, they needed
+0.23 and 62.52. The junction's wiring (about 52 fF where the chain crosses the strip), the
+bypass and the bigger plates lengthened the period at bank 0 by about half a code. Both
+10 kHz string bodies are 0.55% shorter (394.66 and 381.53 um), which moves every 10 kHz code
+up by about 0.6.
+
+1 kHz trim reach at the crossings
+---------------------------------
+
+The crossings of process against passives spread the 1 kHz range further than the map
+reaches. Runs of the reach bench in ``signoff/crossings.toml`` with range_1k set, kit's codes
+at the two crossings at 1.62 V:
+
+1. Extension of 205 um bodies, centred on the locked corners: -0.62 at fast transistors with
+   high passives (85 C), 64.18 at slow transistors with low passives (-40 C), a spread of
+   64.8 codes.
+2. Extension of 205.8 um bodies, with the 10 kHz string 0.55% shorter, centred between the
+   two crossings: -0.90 and 63.87, the same spread, now 0.9 codes past either end.
+
+The 1 kHz map already uses the whole bank, because the string's share (1.48 to 2.18 pF over
+the corners) is fixed capacitance that shrinks the bank's relative reach from 1.95 to 1.77.
+The bank cannot grow on the 12 um grid (the big plates already lift the sites above them),
+and a W=0.69 extension would roughly quadruple its line capacitance while halving its poly CD
+share, which loses more reach than it saves spread. The locked corners need codes of about
+4 and 59 in the 1 kHz range. The crossings stay open in ``signoff/pending`` with the best
+figures. A coarse seventh trim bit would cover them, but that changes the interface.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""slow-ebb core layout: the common-centroid MIM array, the Rd strings above it and the switch strip below."""
+"""slow-ebb core layout: the common-centroid MIM array, the Rd strings above it, the 1 kHz extensions beside it and the switch strip below."""
 
 import itertools
 import math
@@ -43,6 +43,10 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
         rect(cell, layer, x, y, x + size, y + size)
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 # switch strip outline, um (the array sits above y = 0)
 STRIP_WIDTH = 396.0
 RISING_X = 324.0
@@ -64,6 +68,24 @@ VSS_Y = -8.55
 
 TGATE_REACH = 0.4
 PIN_WIDTH = 0.4
+
+# switch sizes as the schematic has them: (w, l) of the transmission gate halves and
+# (w, l, devices in series) of the precharge and bypass switches
+MIDRAIL_N = (1.0, 0.18)
+MIDRAIL_P = (0.42, 0.5)
+CD_PULLUP = (1.0, 1.0, 1)
+CD_PULLDOWN = (0.42, 8.0, 1)
+CC_PULLUP = (0.42, 0.5, 1)
+CC_PULLDOWN = (0.42, 0.18, 2)
+BYPASS_PULLDOWN = (0.42, 0.18, 2)
+BYPASS_PULLUP = (2.0, 1.0, 1)
+GATE = (0.42, 0.5)
+
+# widest device that fits a row; a wider one is folded into parallel fingers
+FINGER = 1.0
+
+# pfb and rngb gates of the bypass logic, in from the strip ends
+BYPASS_LOGIC_X = 3.0
 
 Mos = namedtuple("Mos", "kind gate left right w l edge")
 
@@ -113,9 +135,12 @@ def row_y(kind):
     return P_ROW if kind == "p" else N_ROW
 
 
+def rail_y(kind):
+    return VDD_Y if kind == "p" else VSS_Y
+
+
 def tie(cell, dev, x):
-    rail = VDD_Y if dev.kind == "p" else VSS_Y
-    rect(cell, "li", x - 0.085, row_y(dev.kind), x + 0.085, rail)
+    rect(cell, "li", x - 0.085, row_y(dev.kind), x + 0.085, rail_y(dev.kind))
 
 
 def li_column(cell, x, y1, y2):
@@ -146,6 +171,14 @@ def stack(cell, x, y):
     via(cell, x, y)
 
 
+def via_up(cell, x, y):
+    """met2 to met4 at one point."""
+    square(cell, "met2", x, y, 0.5)
+    square(cell, "via2", x, y, 0.2)
+    square(cell, "met3", x, y, 0.6)
+    square(cell, "via3", x, y, 0.2)
+
+
 def top_pin(cell, pins, net, x, y):
     rect(cell, "met2", x - PIN_WIDTH / 2, 0, x + PIN_WIDTH / 2, y - 0.2)
     pins.setdefault(net, []).append(x)
@@ -161,8 +194,8 @@ def bottom_pin(cell, pins, net, x, y):
 # composite devices
 
 def inverter(cell, x, y, metal=False):
-    pfet = mos(cell, "p", x, 0.42, 0.5)
-    nfet = mos(cell, "n", x, 0.42, 0.5)
+    pfet = mos(cell, "p", x, *GATE)
+    nfet = mos(cell, "n", x, *GATE)
     gate(cell, pfet, y, metal=metal)
     gate(cell, nfet, y, pad=False)
     tie(cell, pfet, pfet.left)
@@ -174,8 +207,9 @@ def inverter(cell, x, y, metal=False):
 def transmission_gate(cell, x, on, onb):
     """Mid-rail switch with both halves stacked; returns the left and right node columns."""
     # contacts sit further out than usual so the node columns clear the gate pads
-    pfet = mos(cell, "p", x, 0.42, 0.3, TGATE_REACH)
-    nfet = mos(cell, "n", x, 1.0, 0.25, TGATE_REACH)
+    span = max(TGATE_REACH, reach(max(MIDRAIL_N[1], MIDRAIL_P[1])))
+    pfet = mos(cell, "p", x, *MIDRAIL_P, span)
+    nfet = mos(cell, "n", x, *MIDRAIL_N, span)
     gate(cell, pfet, onb, metal=True)
     gate(cell, nfet, on, metal=True)
     for column in (pfet.left, pfet.right):
@@ -188,6 +222,34 @@ def switch(cell, kind, drain, w, l, y, metal=True):
     gate(cell, dev, y, metal=metal)
     tie(cell, dev, dev.left)
     return dev
+
+
+def fingers(cell, kind, left, w, l, count, y):
+    """`count` gates in one diffusion from the contact at `left`, all joined by one poly bar
+    at y with its contact in the middle; returns the contact x's and the bar's contact x."""
+    step = 2 * reach(l)
+    devices = [mos(cell, kind, left + reach(l) + i * step, w, l) for i in range(count)]
+    for dev in devices:
+        gate(cell, dev, y, pad=False)
+    x = (devices[0].gate + devices[-1].gate) / 2
+    rect(cell, "poly", devices[0].gate - max(l, 0.27) / 2, y - 0.165, devices[-1].gate + max(l, 0.27) / 2, y + 0.165)
+    square(cell, "licon", x, y, 0.17)
+    square(cell, "npc", x, y, 0.37)
+    rect(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    return [left + i * step for i in range(count + 1)], x
+
+
+def chain_switch(cell, kind, drain, size, y, side=-1, metal=True):
+    """A switch of `size` from its drain contact at `drain` to its source on `side` (-1 left,
+    +1 right), the source tied to the rail; returns the x of its gate contact."""
+    w, l, count = size
+    length = 2 * count * reach(l)
+    contacts, pad = fingers(cell, kind, drain if side > 0 else drain - length, w, l, count, y)
+    source = contacts[-1] if side > 0 else contacts[0]
+    rect(cell, "li", source - 0.085, row_y(kind), source + 0.085, rail_y(kind))
+    if metal:
+        mcon(cell, pad, y)
+    return pad
 
 
 # rails, taps, wells and implants
@@ -209,11 +271,78 @@ def rows(cell):
     rect(cell, "nwell", 0, -2.8, STRIP_WIDTH, -0.3)
 
 
+# extension bypass at the left strip end: fby = nor(pfb, rng) drives the nfet stack from fj to vss
+
+def falling_bypass(cell, top, bottom, x):
+    step = 2 * reach(GATE[1])
+    series = [mos(cell, "p", x + i * step, *GATE) for i in range(2)]
+    parallel = [mos(cell, "n", x + i * step, *GATE) for i in range(2)]
+    for pfet, nfet, y in zip(series, parallel, (T_ONB, T_INP)):
+        gate(cell, pfet, y, metal=True)
+        gate(cell, nfet, y, pad=False)
+    tie(cell, series[0], series[0].left)
+    tie(cell, parallel[0], parallel[0].left)
+    tie(cell, parallel[1], parallel[1].right)
+
+    # fby from the end of the series pair and the middle of the parallel pair
+    li_column(cell, series[1].right, P_ROW, T_ON)
+    li_column(cell, parallel[0].right, T_ON, N_ROW)
+
+    # the bypass, vss at its left end and fj at its right
+    _, l, count = BYPASS_PULLDOWN
+    drain = x + 2.0 + 2 * count * reach(l)
+    pad = chain_switch(cell, "n", drain, BYPASS_PULLDOWN, T_ON, metal=False)
+    li_bar(cell, parallel[0].right, pad, T_ON)
+    stack(cell, drain, N_ROW)
+    top_pin(cell, top, "fj", drain, N_ROW)
+
+    bottom_pin(cell, bottom, "rng", x - 1.2, T_INP)
+    m1_bar(cell, x - 1.2, series[1].gate, T_INP)
+
+
+# the same at the right strip end: rby = nand(pr, rngb) drives the pfet from rj to vdd
+
+def rising_bypass(cell, top, bottom, x):
+    """Returns the pr gate x."""
+    step = 2 * reach(GATE[1])
+    parallel = [mos(cell, "p", x - i * step, *GATE) for i in range(2)]
+    series = [mos(cell, "n", x - i * step, *GATE) for i in range(2)]
+    for pfet, nfet, y in zip(parallel, series, (T_INP, T_ON)):
+        gate(cell, pfet, y, metal=True)
+        gate(cell, nfet, y, pad=False)
+    tie(cell, parallel[0], parallel[0].right)
+    tie(cell, parallel[1], parallel[1].left)
+    tie(cell, series[0], series[0].right)
+
+    # rby from the middle of the parallel pair and the end of the series pair
+    li_column(cell, parallel[0].left, P_ROW, T_INN)
+    li_column(cell, series[1].left, T_INN, N_ROW)
+
+    # the bypass pfet in parallel fingers, rj on every other contact and vdd on the rest
+    w, l, stacked = BYPASS_PULLUP
+    assert stacked == 1
+    count = math.ceil(w / FINGER - 1e-6)
+    width = 2 * count * reach(l)
+    contacts, pad = fingers(cell, "p", x - 2.0 - width, w / count, l, count, T_INN)
+    li_bar(cell, parallel[0].left, pad, T_INN)
+    for index, contact in enumerate(contacts):
+        if index % 2 == count % 2:
+            li_column(cell, contact, P_ROW, VDD_Y)
+        else:
+            stack(cell, contact, P_ROW)
+            top_pin(cell, top, "rj", contact, P_ROW)
+
+    bottom_pin(cell, bottom, "rngb", x + 1.2, T_INP)
+    m1_bar(cell, x + 1.2, parallel[0].gate, T_INP)
+    return parallel[1].gate
+
+
 # falling branch group, slots 1 to 6
 
 def falling_group(cell, top, bottom):
     top_pin(cell, top, "vss", 12, VSS_Y)
     via(cell, 12, VSS_Y)
+    falling_bypass(cell, top, bottom, BYPASS_LOGIC_X)
 
     # Rd switch and hold share the pf gate
     hold = switch(cell, "p", 24, 0.42, 0.5, T_ON)
@@ -225,7 +354,7 @@ def falling_group(cell, top, bottom):
     top_pin(cell, top, "fend", 24, N_ROW)
 
     # Cd precharge and comparator input
-    switch(cell, "p", 36, 1.0, 1.0, T_ON)
+    chain_switch(cell, "p", 36, CD_PULLUP, T_ON)
     stack(cell, 36, P_ROW)
     top_pin(cell, top, "nf", 36, P_ROW)
     node, inp = transmission_gate(cell, 38, T_ON, T_ONB)
@@ -234,7 +363,7 @@ def falling_group(cell, top, bottom):
     mcon(cell, inp, T_INP)
 
     # Cc precharge and sharing
-    switch(cell, "p", 48, 0.42, 0.5, T_ON)
+    chain_switch(cell, "p", 48, CC_PULLUP, T_ON)
     stack(cell, 48, P_ROW)
     top_pin(cell, top, "c1f", 48, P_ROW)
     c1, c2 = transmission_gate(cell, 54, T_ON, T_ONB)
@@ -242,14 +371,16 @@ def falling_group(cell, top, bottom):
     mcon(cell, c2, P_ROW)
     m1_bar(cell, 48, c1, P_ROW)
 
-    switch(cell, "n", 60, 0.42, 0.5, T_ONB)
-    via(cell, 60, P_ROW)
-    stack(cell, 60, N_ROW)
-    top_pin(cell, top, "c2f", 60, N_ROW)
     node, inn = transmission_gate(cell, 62, T_ON, T_ONB)
     mcon(cell, node, P_ROW)
-    m1_bar(cell, c2, node, P_ROW)
     mcon(cell, inn, T_INN)
+
+    # Cc2 pulldown right of the inn gate, where a long channel has room too
+    down = chain_switch(cell, "n", 64, CC_PULLDOWN, T_ONB, side=1)
+    via(cell, 64, P_ROW)
+    stack(cell, 64, N_ROW)
+    top_pin(cell, top, "c2f", 64, N_ROW)
+    m1_bar(cell, c2, 64, P_ROW)
 
     top_pin(cell, top, "vdd", 72, VDD_Y)
     via(cell, 72, VDD_Y)
@@ -257,7 +388,7 @@ def falling_group(cell, top, bottom):
     bottom_pin(cell, bottom, "pf", 28, T_ON)
     bottom_pin(cell, bottom, "pfb", 32, T_ONB)
     m1_bar(cell, hold.gate, 62, T_ON)
-    m1_bar(cell, 32, 62, T_ONB)
+    m1_bar(cell, BYPASS_LOGIC_X, down, T_ONB)
     return inp, inn
 
 
@@ -268,14 +399,14 @@ def rising_group(cell, top, bottom, x=RISING_X):
     via(cell, x, VDD_Y)
 
     # Cc precharge and sharing
-    down = switch(cell, "n", x + 12, 0.42, 0.5, T_ONB)
+    down = chain_switch(cell, "n", x + 12, CC_PULLDOWN, T_ONB)
     stack(cell, x + 12, N_ROW)
     top_pin(cell, top, "c2r", x + 12, N_ROW)
     c2, c1 = transmission_gate(cell, x + 18, T_ON, T_ONB)
     mcon(cell, c2, N_ROW)
     m1_bar(cell, x + 12, c2, N_ROW)
 
-    switch(cell, "p", x + 24, 0.42, 0.5, T_ON)
+    chain_switch(cell, "p", x + 24, CC_PULLUP, T_ON)
     stack(cell, x + 24, P_ROW)
     top_pin(cell, top, "c1r", x + 24, P_ROW)
     node, inn = transmission_gate(cell, x + 26, T_ON, T_ONB)
@@ -285,7 +416,7 @@ def rising_group(cell, top, bottom, x=RISING_X):
     mcon(cell, inn, T_INN)
 
     # Cd precharge and comparator input
-    switch(cell, "n", x + 36, 1.0, 1.0, T_ONB)
+    chain_switch(cell, "n", x + 36, CD_PULLDOWN, T_ONB)
     stack(cell, x + 36, N_ROW)
     top_pin(cell, top, "nr", x + 36, N_ROW)
     node, inp = transmission_gate(cell, x + 38, T_ON, T_ONB)
@@ -304,11 +435,12 @@ def rising_group(cell, top, bottom, x=RISING_X):
 
     top_pin(cell, top, "vss", x + 60, VSS_Y)
     via(cell, x + 60, VSS_Y)
+    pr_end = rising_bypass(cell, top, bottom, STRIP_WIDTH - BYPASS_LOGIC_X)
 
     bottom_pin(cell, bottom, "pr", x + 30, T_ON)
     bottom_pin(cell, bottom, "prb", x + 42, T_ONB)
-    m1_bar(cell, x + 18, x + 38, T_ON)
-    m1_bar(cell, down.gate, rd.gate, T_ONB)
+    m1_bar(cell, x + 18, pr_end, T_ON)
+    m1_bar(cell, down, rd.gate, T_ONB)
     return inp, inn
 
 
@@ -358,11 +490,11 @@ def draw_periphery(cell):
 PITCH = 12.0
 COLUMNS = 34
 ROWS = 8
-ARRAY_Y = 33.0
 PLATE = 9.65     # 16-unit plate
-UNIT = 2.3
-HALF = 1.6
-EIGHT = 6.78
+BIG = 10.5       # big bank plate, grown to the right and up in its site
+UNIT = 2.5
+HALF = 1.74
+EIGHT = 7.33
 
 # Data columns between the dummy columns, left to right. F and R are Cd columns of the falling
 # and rising branches in a common-centroid order, f and r hold their Cc1/Cc2 plates.
@@ -370,7 +502,7 @@ ORDER = "FRRFFRRFFRRFFR" + "frrf" + "RFFRRFFRRFFRRF"
 
 # bank bits, in plates of their own size
 BANK = {0: ("half", 1), 1: ("unit", 1), 2: ("unit", 2), 3: ("unit", 4), 4: ("eight", 1),
-        5: ("plate", 1), 6: ("plate", 2), 7: ("plate", 4), 8: ("plate", 8), 9: ("plate", 16)}
+        5: ("big", 1), 6: ("big", 2), 7: ("big", 4), 8: ("big", 8), 9: ("big", 16)}
 FIXED_PLATES = 4
 
 # Most of the fixed part of Cd is one tall plate over a column pair and the six inner rows,
@@ -385,15 +517,20 @@ CC_PLATES = 5
 # met2 bus slots under each column, x offsets from the column's left edge
 SLOTS = [2.2 + 1.2 * slot for slot in range(6)]
 
+# Magic keeps a plate 1.34 from any other plate's met3 (capm.11). A big plate reaches within
+# 0.9 of the tab of the site above, so that site is lifted by the difference.
+CAPM_MET3 = 1.34
+TAB_BOTTOM = 0.805
+
 
 # Rd strings
 
 # Body lengths are the 66/13 marker between the heads, which is exactly the l
 # that Magic extracts (it takes 0.08 of each end into the head, then adds 0.16).
-# They give Rd of 7.02 Mohm at tt, 27 C with the xhigh to high_po body ratio of 1 to 4.8,
+# They give Rd of 6.98 Mohm at tt, 27 C with the xhigh to high_po body ratio of 1 to 4.8,
 # counting the head resistance that the model gives every piece.
-HIGH_LENGTH = 396.84
-XHIGH_LENGTH = 383.64
+HIGH_LENGTH = 394.66
+XHIGH_LENGTH = 381.53
 HIGH_WIDTH = 0.69
 XHIGH_WIDTH = 0.69
 HIGH_PIECES = 31
@@ -417,10 +554,6 @@ STAGGER = 2.5
 HIGH_BOTTOM = 2.0
 GROUP_GAP = 1.65
 JOG = (0.6, 0.45)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def draw_line(cell, left, bottom, length, width):
@@ -527,12 +660,12 @@ def draw_rd_strings(cell, origin_x, origin_y):
     rect(cell, "psdm", high_f - 0.11, high_y[0] - 0.11, poly_right + 0.11, top + 0.11)
     rect(cell, "npc", high_f - 0.095, high_y[0] - 0.095, poly_right + 0.095, top + 0.095)
 
-    # pins
+    # pins; each string ends at its junction with the extension
     pins = {
         "nf": draw_pin(cell, xhigh_f, xhigh_y[1], XHIGH_WIDTH, x0),
-        "fend": draw_pin(cell, high_f, f_high[HIGH_PIECES], HIGH_WIDTH, x0),
+        "fj": draw_pin(cell, high_f, f_high[HIGH_PIECES], HIGH_WIDTH, x0),
         "nr": draw_pin(cell, xhigh_r + xhigh_span - HEAD_LI, xhigh_y[2], XHIGH_WIDTH, x_end),
-        "rtop": draw_pin(cell, r_right[0], r_high[HIGH_PIECES], HIGH_WIDTH, x_end),
+        "rj": draw_pin(cell, r_right[0], r_high[HIGH_PIECES], HIGH_WIDTH, x_end),
     }
     for step in range(5):
         x = x0 + 0.2 + step * MCON_PITCH
@@ -540,6 +673,196 @@ def draw_rd_strings(cell, origin_x, origin_y):
     pins["vss"] = db.DBox(x0, y0 + 0.2, x0 + 2.0, y0 + STRIP - 0.2)
     cell.shapes(cell.layout().layer(*LAYERS["met1"])).insert(pins["vss"])
     return pins
+
+
+# 1 kHz extensions: one block of vertical lines on each side of the array, mirror images
+# about its centre line, each with three groups of each branch, F and R lines alternating
+
+EXT_LENGTH = 205.8
+EXT_WIDTH = 0.35
+EXT_HIGH_LINES = 35
+EXT_GROUPS = 3
+EXT_PITCH = 0.9
+EXT_GAP = 12.5          # array edge to the centre of the first line
+
+# rpm and urpm enclose their poly by 0.2 and are kept 0.84 apart where they meet
+IMPLANT_ENCLOSURE = 0.2
+IMPLANT_SPACE = 0.84
+
+# the block's low end, with its li ring, sits on the strip's bottom edge
+EXT_BOTTOM = BOTTOM + 0.17 + RAIL
+
+# met4 from one block to the other, narrow because it hangs on the middle of the extension
+CROSSING_WIDTH = 0.4
+
+
+def ext_chain_lines():
+    return EXT_GROUPS * (EXT_HIGH_LINES + 1)
+
+
+def ext_lines():
+    """[(chain, index)] from the array side out; chain None marks a dummy."""
+    count = ext_chain_lines()
+    lines = [(None, 0)]
+    for index in range(count):
+        lines += [("F", index), ("R", index)]
+    return lines + [(None, 1)]
+
+
+def ext_kinds(lines):
+    kinds = ["xhigh" if chain and index % (EXT_HIGH_LINES + 1) == 0 else "high" for chain, index in lines]
+    kinds[0], kinds[-1] = kinds[1], kinds[-2]
+    return kinds
+
+
+def ext_centres(kinds):
+    """Line centres across the block; where the implant changes, the gap opens to fit both."""
+    wide = 2 * IMPLANT_ENCLOSURE + IMPLANT_SPACE + EXT_WIDTH
+    centres = [0.0]
+    for before, after in zip(kinds, kinds[1:]):
+        centres.append(snap(centres[-1] + (EXT_PITCH if before == after else max(EXT_PITCH, wide))))
+    return centres
+
+
+def ext_heads():
+    """Head li spans along the line, [chain][end], end 0 at the low end."""
+    span = EXT_LENGTH + 2 * HEAD
+    return {"F": [(STAGGER, STAGGER + HEAD_LI), (STAGGER + span - HEAD_LI, STAGGER + span)],
+            "R": [(0.0, HEAD_LI), (span - HEAD_LI, span)]}
+
+
+def draw_ext_block(cell, entries):
+    """One block in its own frame: lines along x, the array side at y = 0. `entries` gives the
+    end (0 low, 1 high) where each chain comes in. Returns {(chain, 'in' | 'out'): head DBox}."""
+    lines = ext_lines()
+    kinds = ext_kinds(lines)
+    centres = ext_centres(kinds)
+    heads = ext_heads()
+    span = EXT_LENGTH + 2 * HEAD
+    length = STAGGER + span
+    half = EXT_WIDTH / 2
+    count = ext_chain_lines()
+
+    # lines; a dummy reaches from the low R heads to the high F heads
+    places = {}
+    for (chain, index), centre in zip(lines, centres):
+        bottom = centre - half
+        if chain is None:
+            draw_line(cell, 0.0, bottom, EXT_LENGTH + STAGGER, EXT_WIDTH)
+            rect(cell, "li", -0.17 - RAIL, bottom, HEAD_LI, bottom + EXT_WIDTH)
+            rect(cell, "li", length - HEAD_LI, bottom, length + 0.17 + RAIL, bottom + EXT_WIDTH)
+            continue
+        draw_line(cell, heads[chain][0][0], bottom, EXT_LENGTH, EXT_WIDTH)
+        places[chain, index] = bottom
+
+    # U-turns, alternating ends from where the chain comes in
+    pins = {}
+    for chain, entry in entries.items():
+        for index in range(count - 1):
+            end = 1 - entry if index % 2 == 0 else entry
+            x1, x2 = heads[chain][end]
+            rect(cell, "li", x1, places[chain, index], x2, places[chain, index + 1] + EXT_WIDTH)
+        exit_end = 1 - entry if (count - 1) % 2 == 0 else entry
+        for side, index, end in (("in", 0, entry), ("out", count - 1, exit_end)):
+            head = heads[chain][end][0]
+            pins[chain, side] = draw_pin(cell, head, places[chain, index], EXT_WIDTH, head)
+
+    # li ring for the dummies
+    low, high = centres[0] - half - 0.17, centres[-1] + half + 0.17
+    rect(cell, "li", -0.17 - RAIL, low - RAIL, length + 0.17 + RAIL, low)
+    rect(cell, "li", -0.17 - RAIL, high, length + 0.17 + RAIL, high + RAIL)
+    rect(cell, "li", -0.17 - RAIL, low - RAIL, -0.17, high + RAIL)
+    rect(cell, "li", length + 0.17, low - RAIL, length + 0.17 + RAIL, high + RAIL)
+
+    # implants, one RPM or URPM for each run of one kind
+    start = 0
+    for stop in range(1, len(kinds) + 1):
+        if stop < len(kinds) and kinds[stop] == kinds[start]:
+            continue
+        layer = "urpm" if kinds[start] == "xhigh" else "rpm"
+        rect(cell, layer, -IMPLANT_ENCLOSURE, centres[start] - half - IMPLANT_ENCLOSURE,
+             length + IMPLANT_ENCLOSURE, centres[stop - 1] + half + IMPLANT_ENCLOSURE)
+        start = stop
+    rect(cell, "psdm", -0.11, centres[0] - half - 0.11, length + 0.11, centres[-1] + half + 0.11)
+    rect(cell, "npc", -0.095, centres[0] - half - 0.095, length + 0.095, centres[-1] + half + 0.095)
+    return pins
+
+
+def ext_ring_x(side):
+    """Global x of the middle of a block's inner ring rail."""
+    offset = EXT_WIDTH / 2 + 0.17 + RAIL / 2
+    return -EXT_GAP + offset if side == "left" else PITCH * COLUMNS + EXT_GAP - offset
+
+
+def draw_extensions(cell):
+    """Both blocks as subcells; returns {side: {(chain, 'in' | 'out'): global head DBox}}.
+
+    F runs fj, left block, right block, fend and R runs rj, right block, left block, rtop,
+    each from the array side out. The ends that meet the strip are at the low end, so with an
+    odd number of lines per block the crossing from one block to the other is at the top.
+    """
+    layout = cell.layout()
+    crossing = 0 if ext_chain_lines() % 2 == 0 else 1
+    entries = {"left": {"F": 0, "R": crossing}, "right": {"F": crossing, "R": 0}}
+    blocks = {}
+    for side in ("left", "right"):
+        block = layout.create_cell(f"rd_extension_{side}")
+        pins = draw_ext_block(block, entries[side])
+        x = -EXT_GAP if side == "left" else PITCH * COLUMNS + EXT_GAP
+        trans = db.DTrans(1, side == "right", x, EXT_BOTTOM)
+        cell.insert(db.DCellInstArray(block.cell_index(), trans))
+        blocks[side] = {key: trans * box for key, box in pins.items()}
+    return blocks
+
+
+def ext_top():
+    return EXT_BOTTOM + STAGGER + EXT_LENGTH + 2 * HEAD + 0.17 + RAIL
+
+
+def crossing_tracks(top):
+    """y of the met4 tracks that carry F and R from one block to the other."""
+    if ext_chain_lines() % 2 == 0:
+        # over the strip's rails, where nothing below them switches
+        return {"F": VDD_Y, "R": VSS_Y}
+    return {"R": top + 1.0, "F": top + 3.0}
+
+
+def draw_crossings(cell, blocks, top):
+    """met4 from the out pin of a chain's first block to the in pin of its second one."""
+    tracks = crossing_tracks(top)
+    for chain, first, second in (("F", "left", "right"), ("R", "right", "left")):
+        y = tracks[chain]
+        ends = []
+        for side, key in ((first, "out"), (second, "in")):
+            box = blocks[side][chain, key]
+            x = box.center().x
+            rect(cell, "met1", box.left, min(box.bottom, y - 0.3), box.right, max(box.top, y + 0.3))
+            via(cell, x, y)
+            via_up(cell, x, y)
+            ends.append(x)
+        rect(cell, "met4", min(ends) - 0.3, y - CROSSING_WIDTH / 2, max(ends) + 0.3, y + CROSSING_WIDTH / 2)
+
+
+def draw_ext_ends(cell, blocks, lines):
+    """met2 from the junction and rail-end pins up to their bus-bar lines; returns {net: x}."""
+    ends = {"fj": ("left", "F", "in"), "rtop": ("left", "R", "out"),
+            "rj": ("right", "R", "in"), "fend": ("right", "F", "out")}
+    spans = {}
+    for net, (side, chain, key) in ends.items():
+        box = blocks[side][chain, key]
+        x, y = box.center().x, box.center().y
+        via(cell, x, y)
+        rect(cell, "met2", x - 0.2, y, x + 0.2, lines[net] + 0.25)
+        square(cell, "via2", x, lines[net], 0.2)
+        spans[net] = x
+
+    # the dummies' li rings tie to vss at the inner rails
+    for side in ("left", "right"):
+        x = ext_ring_x(side)
+        stack(cell, x, lines["vss"])
+        square(cell, "met2", x, lines["vss"], 0.4)
+        square(cell, "via2", x, lines["vss"], 0.2)
+    return spans
 
 
 # site assignment
@@ -645,23 +968,51 @@ def check_counts(sites):
 
 # array drawing
 
-SPINE = (-0.55, 0.75)
+# A spine stays off the big plate to its left, and a dummy's met4 keeps the 0.4 that wide met4
+# needs from the spine, so its two via3 sit a little further in.
+SPINE = (-0.3, 0.9)
+DUMMY_MET4 = 1.3
+DUMMY_VIA3_INSET = 0.2
 STRAPS = {"nf": 2, "vdd": 3, "vss": 4, "nr": 5}   # met5 strap row of each top-plate net
 STRAP_WIDTH = 3.2
 LINE_PITCH = 1.0
 LINE_WIDTH = 0.5
 
+LINES = ["vdd", "vss", "c1f", "c2f", "c1r", "c2r", *(f"gf{bit}" for bit in BANK),
+         *(f"gr{bit}" for bit in BANK), "nf", "fj", "fend", "nr", "rj", "rtop"]
+LINE_BASE = 2.0
+ARRAY_Y = LINE_BASE + LINE_PITCH * len(LINES) + 1.0
 
-def site_origin(column, row):
-    return PITCH * column, ARRAY_Y + PITCH * row
+
+def site_origin(column, row, lift=0.0):
+    return PITCH * column, ARRAY_Y + PITCH * row + lift
 
 
-def capm_box(column, row, size):
-    x0, y0 = site_origin(column, row)
+def capm_box(column, row, size, lift=0.0):
+    x0, y0 = site_origin(column, row, lift)
     if size == "tall":
         return x0 + 1.175, y0 + 1.405, x0 + 1.175 + TALL_WIDTH, y0 + 1.405 + TALL_HEIGHT
-    side = {"plate": PLATE, "unit": UNIT, "half": HALF, "eight": EIGHT}[size]
+    side = {"plate": PLATE, "big": BIG, "unit": UNIT, "half": HALF, "eight": EIGHT}[size]
     return x0 + 1.175, y0 + 1.405, x0 + 1.175 + side, y0 + 1.405 + side
+
+
+def plate_lifts(sites):
+    """{(column, row): lift} so that every tab clears the plate below it by CAPM_MET3."""
+    lifts = {}
+    for column in range(COLUMNS):
+        ceiling = None
+        for row in range(ROWS):
+            size = sites[column, row][2]
+            if size == "covered":
+                lifts[column, row] = 0.0
+                tall = column if sites[column, 1][2] == "tall" else column - 1
+                ceiling = capm_box(tall, 1, "tall", lifts[tall, 1])[3]
+                continue
+            floor = site_origin(column, row)[1] + TAB_BOTTOM
+            lift = 0.0 if ceiling is None else max(0.0, snap(ceiling + CAPM_MET3 - floor))
+            lifts[column, row] = lift
+            ceiling = capm_box(column, row, size, lift)[3]
+    return lifts
 
 
 def bank_gate(bottom):
@@ -712,30 +1063,31 @@ def plate_switch(cell, x0, y0, kind, gate_x, rail_x):
     mcon(cell, x0 + gate_x, y0 + 0.61)
     via(cell, x0 + gate_x, y0 + 0.61)
 
-    # source and tap to the rail
-    tap_x, rail_y = x0 + 0.6, y0 - 0.45
-    square(cell, "licon", x, y0 + 0.22, 0.17)
+    # Source and tap to the rail, with the tap beside the device: nothing of the switch may
+    # reach under the plate below, which can be a big one (capm.10).
+    tap_x, rail_y = x0 + 0.6, y0 + 0.22
+    square(cell, "licon", x, rail_y, 0.17)
     rect(cell, "li", x - 0.085, rail_y - 0.085, x + 0.085, y0 + 0.385)
-    rect(cell, "tap", tap_x - 0.145, y0 - 0.655, tap_x + 0.145, y0 - 0.245)
-    rect(cell, well, tap_x - 0.27, y0 - 0.78, tap_x + 0.27, y0 - 0.12)
+    rect(cell, "tap", tap_x - 0.145, rail_y - 0.205, tap_x + 0.145, rail_y + 0.205)
+    rect(cell, well, tap_x - 0.27, rail_y - 0.33, tap_x + 0.27, rail_y + 0.33)
     square(cell, "licon", tap_x, rail_y, 0.17)
     rect(cell, "li", tap_x - 0.165, rail_y - 0.085, x0 + rail_x + 0.085, rail_y + 0.085)
     mcon(cell, x0 + rail_x, rail_y)
     via(cell, x0 + rail_x, rail_y)
     if kind == "p":
-        rect(cell, "nwell", x0 + 0.275, y0 - 0.835, x0 + 1.89, y0 + 1.325)
+        rect(cell, "nwell", x0 + 0.275, rail_y - 0.385, x0 + 1.89, y0 + 1.325)
 
 
-def draw_site(cell, column, row, bottom, top, size, slots):
+def draw_site(cell, column, row, bottom, top, size, slots, lift):
     if size == "covered":
         return
-    x0, y0 = site_origin(column, row)
-    cx0, cy0, cx1, cy1 = capm_box(column, row, size)
+    x0, y0 = site_origin(column, row, lift)
+    cx0, cy0, cx1, cy1 = capm_box(column, row, size, lift)
     gate = bank_gate(bottom)
     via_x = 1.5 if gate else slots[bottom]
     rect(cell, "capm", cx0, cy0, cx1, cy1)
     rect(cell, "met3", cx0 - 0.14, cy0 - 0.14, cx1 + 0.14, cy1 + 0.14)
-    rect(cell, "met3", min(cx0 - 0.14, x0 + via_x - 0.185), y0 + 0.805, max(cx1 + 0.14, x0 + via_x + 0.185), cy0)
+    rect(cell, "met3", min(cx0 - 0.14, x0 + via_x - 0.185), y0 + TAB_BOTTOM, max(cx1 + 0.14, x0 + via_x + 0.185), cy0)
 
     # Two via3 at the left edge of the top plate, reached by a short met4 arm. Magic counts
     # met4 over capm as met4-to-met3 overlap on top of the MIM device, so a full via field
@@ -744,8 +1096,9 @@ def draw_site(cell, column, row, bottom, top, size, slots):
         middles = [y0 + 1.405 + PLATE / 2 + PITCH * step for step in range(ROWS - 2)]
     else:
         middles = [(cy0 + cy1) / 2]
+    inset = 0.14 if top else DUMMY_VIA3_INSET
     for middle, offset in itertools.product(middles, (-0.3, 0.1)):
-        rect(cell, "via3", cx0 + 0.14, middle + offset, cx0 + 0.34, middle + offset + 0.2)
+        rect(cell, "via3", cx0 + inset, middle + offset, cx0 + inset + 0.2, middle + offset + 0.2)
 
     # bottom plate: its own switch on a bank plate, else the column bus
     if gate:
@@ -758,23 +1111,23 @@ def draw_site(cell, column, row, bottom, top, size, slots):
         return
 
     # dummy: both plates on the bottom net
-    rect(cell, "met4", x0 + 1.25, y0 + 0.805, x0 + 10.965, y0 + 11.195)
+    rect(cell, "met4", x0 + DUMMY_MET4, y0 + 0.805, x0 + 10.965, y0 + 11.195)
     for x in (2.5, 8.5):
         rect(cell, "via3", x0 + x, y0 + 0.905, x0 + x + 0.2, y0 + 1.105)
 
 
-def draw_array(cell, sites, lines):
+def draw_array(cell, sites, lines, lifts):
     """The MIM array and its met2 buses down to the bus-bar lines; returns the spine x of each top net."""
     buses = column_buses(sites)
     for (column, row), (bottom, top, size) in sites.items():
         slots = dict(zip(buses[column], SLOTS))
-        draw_site(cell, column, row, bottom, top, size, slots)
+        draw_site(cell, column, row, bottom, top, size, slots, lifts[column, row])
 
     for column, nets in buses.items():
         x0, _ = site_origin(column, 0)
         for net, slot in zip(nets, SLOTS):
             rows = [row for row in range(ROWS) if net in (sites[column, row][0], bank_gate(sites[column, row][0]))]
-            top_y = site_origin(column, max(rows))[1] + 1.205
+            top_y = site_origin(column, max(rows), lifts[column, max(rows)])[1] + 1.205
             rect(cell, "met2", x0 + slot - 0.2, lines[net] - 0.25, x0 + slot + 0.2, top_y)
             rect(cell, "via2", x0 + slot - 0.1, lines[net] - 0.1, x0 + slot + 0.1, lines[net] + 0.1)
 
@@ -784,8 +1137,8 @@ def draw_array(cell, sites, lines):
         if all(sites[column, row][2] == "covered" or not sites[column, row][1] for row in range(1, ROWS - 1)):
             continue
         x0, _ = site_origin(column, 0)
-        rect(cell, "met4", x0 + SPINE[0], site_origin(column, 1)[1] + 0.805,
-             x0 + SPINE[1], site_origin(column, ROWS - 2)[1] + 11.195)
+        rect(cell, "met4", x0 + SPINE[0], site_origin(column, 1, lifts[column, 1])[1] + 0.805,
+             x0 + SPINE[1], site_origin(column, ROWS - 2, lifts[column, ROWS - 2])[1] + 11.195)
         spines.setdefault(top_net(sites, column), []).append(x0 + sum(SPINE) / 2)
     return spines
 
@@ -794,15 +1147,12 @@ def strap_centre(net):
     return site_origin(0, STRAPS[net])[1] + 6.0
 
 
-LINES = ["vdd", "vss", "c1f", "c2f", "c1r", "c2r", *(f"gf{bit}" for bit in BANK),
-         *(f"gr{bit}" for bit in BANK), "nf", "fend", "nr", "rtop"]
-
 # met4 risers beside the array, from a bus-bar line up to a strap or a string end
-MARGIN = {"fend": -8.6, "nf": -6.0, "vdd": -3.2, "vss": PITCH * COLUMNS + 3.2,
-          "nr": PITCH * COLUMNS + 6.0, "rtop": PITCH * COLUMNS + 8.6}
+MARGIN = {"fj": -8.6, "nf": -6.0, "vdd": -3.2, "vss": PITCH * COLUMNS + 3.2,
+          "nr": PITCH * COLUMNS + 6.0, "rj": PITCH * COLUMNS + 8.6}
 
 # Rd strings above the array, so that the plate switches have the substrate under it
-RD_ORIGIN = (8.55, ARRAY_Y + PITCH * ROWS + 1.0)
+RD_X = 8.55
 
 
 def draw_riser(cell, lines, net, top_y):
@@ -828,8 +1178,8 @@ def draw_string_ends(cell, ends):
     # the dummies' vss, taken from the strings' right li rail
     y, right_rail = ends["vss"].center().y, ends["nr"].right - RAIL / 2
     mcon(cell, right_rail, y)
-    points = {net: (ends[net].left + 0.45, ends[net].center().y) for net in ("nf", "fend")}
-    points.update({net: (ends[net].right - 1.45, ends[net].center().y) for net in ("nr", "rtop")})
+    points = {net: (ends[net].left + 0.45, ends[net].center().y) for net in ("nf", "fj")}
+    points.update({net: (ends[net].right - 1.45, ends[net].center().y) for net in ("nr", "rj")})
     points["vss"] = (right_rail, y)
     for net, (x, y) in points.items():
         via(cell, x, y)
@@ -862,15 +1212,23 @@ def build(path):
     cell = layout.create_cell("core")
     sites = assignment()
     check_counts(sites)
-    lines = {net: 2.0 + LINE_PITCH * index for index, net in enumerate(LINES)}
+    lifts = plate_lifts(sites)
+    lines = {net: LINE_BASE + LINE_PITCH * index for index, net in enumerate(LINES)}
 
     pins, ports = draw_periphery(cell)
-    spines = draw_array(cell, sites, lines)
+    spines = draw_array(cell, sites, lines, lifts)
     draw_straps(cell, lines, spines)
     draw_drops(cell, lines, pins)
-    tops = draw_string_ends(cell, draw_rd_strings(cell, *RD_ORIGIN))
+
+    # the strings clear the top dummy row however far it was lifted
+    rd_y = snap(max(site_origin(column, ROWS, lifts[column, ROWS - 1])[1] for column in range(COLUMNS)) + 1.0)
+    tops = draw_string_ends(cell, draw_rd_strings(cell, RD_X, rd_y))
     for net in MARGIN:
         draw_riser(cell, lines, net, max(tops.get(net, 0.0), strap_centre(net) + 1.4 if net in spines else 0.0))
+
+    blocks = draw_extensions(cell)
+    ends = draw_ext_ends(cell, blocks, lines)
+    draw_crossings(cell, blocks, max(cell.dbbox().top, ext_top()))
 
     spans = {net: list(xs) for net, xs in pins.items()}
     for column, nets in column_buses(sites).items():
@@ -878,6 +1236,9 @@ def build(path):
             spans.setdefault(net, []).append(site_origin(column, 0)[0] + slot)
     for net, x in MARGIN.items():
         spans[net].append(x)
+    for net, x in ends.items():
+        spans[net].append(x)
+    spans["vss"] += [ext_ring_x(side) for side in ("left", "right")]
     draw_lines(cell, lines, spans)
 
     # ports

@@ -88,8 +88,13 @@ def subcircuits(text):
     return found
 
 
-def falling_string(text):
-    """Pieces of Rd in series from the falling Cd node (nf) to the far end, in order."""
+def falling_string(text, through_bypass=False):
+    """Pieces of Rd in series from the falling Cd node (nf) to the far end, in order.
+
+    In the 10 kHz range the string ends at the first node that a transistor also reaches (the
+    junction with the 1 kHz extension, where the bypass closes); through_bypass follows the
+    extension on to the Rd switch.
+    """
     starts = []
     for name, (ports, elements) in subcircuits(text).items():
         pieces = [e for e in elements if e.name.startswith("x") and RESISTOR.match(e.model)]
@@ -103,8 +108,11 @@ def falling_string(text):
     _, node, ports, elements, pieces = starts[0]
 
     # Bounded by the piece count, so a loop in the string cannot run on.
+    transistors = [e for e in elements if e.name.startswith("x") and "fet_" in e.model]
     string, previous = [], None
     for _ in range(len(pieces) + 1):
+        if string and not through_bypass and any(node in t.nodes[:3] for t in transistors):
+            break
         onward = [p for p in pieces if p is not previous and node in p.nodes[:2]]
         if len(onward) > 1:
             names = ", ".join(p.name for p in onward)
@@ -130,6 +138,11 @@ def falling_string(text):
     if wires:
         raise oscsim.SimError(f"Rd meets wire resistors {', '.join(wires)} at {node}; trace it on a "
                               "capacitance-only extraction")
+    if through_bypass:
+        nested = [e.name for e in onward if e.name.startswith("x") and "sky130_fd_pr__" not in e.model]
+        if nested:
+            raise oscsim.SimError(f"Rd goes on into subcircuit {', '.join(nested)} at {node}; trace the "
+                                  "1 kHz string on the flat extracted netlist")
     if not any(piece.xhigh for piece in string):
         raise oscsim.SimError(f"Rd from {string[0].near} to {node} has no res_xhigh_po piece")
     return string
@@ -175,7 +188,7 @@ def read_replica(log):
             except (IndexError, ValueError):
                 raise oscsim.SimError(f"{log}: garbled replica line {line!r}") from None
             # a false operating point of the xhigh body shows as an absurd resistance
-            if not (1e6 < rd_total < 3e7 and 1e5 < xhigh < rd_total):
+            if not (1e6 < rd_total < 2e8 and 1e5 < xhigh < rd_total):
                 raise oscsim.SimError(f"replica gave Rd {rd_total:g} and xhigh {xhigh:g} ohm")
             return rd_total, xhigh
     raise oscsim.SimError(f"no replica figures in {log}")
@@ -187,18 +200,19 @@ def rd_replica(env):
     if not path.is_file():
         raise oscsim.SimError(f"netlist {path} is missing")
     try:
-        string = falling_string(path.read_text())
+        string = falling_string(path.read_text(), through_bypass=bool(env.get("range_1k", 0)))
     except oscsim.SimError as error:
         raise oscsim.SimError(f"{path}: {error}") from None
     deck = replica_deck(string, env["header"], env["temp"])
     return read_replica(oscsim.run_deck(deck, "rd_replica", env["dir"]))
 
 
-def kit_code(table, code, period, rd_total, xhigh_body, temperature, sheet, cap):
+def kit_code(table, code, period, rd_total, xhigh_body, temperature, sheet, cap,
+             target=oscsim.TARGET_PERIOD, range_1k=0):
     """Fractional code that the kit's Rd (xhigh coefficients restored) would need for the target."""
     kit = measure.kit_period(period, rd_total, xhigh_body, temperature, sheet)
-    wanted = trim_map.cd_ff(table[code], cap) * oscsim.TARGET_PERIOD / kit
-    caps = [trim_map.cd_ff(b, cap) for b in table]
+    wanted = trim_map.cd_ff(table[code], cap, "fall", range_1k) * target / kit
+    caps = [trim_map.cd_ff(b, cap, "fall", range_1k) for b in table]
     if wanted <= caps[0]:
         return -math.log(caps[0] / wanted) / math.log(caps[1] / caps[0])
     if wanted >= caps[-1]:

@@ -133,7 +133,7 @@ Vdd vdd 0 {vdd}
 Vprobe xdut.{PROBE[branch]} 0 dc {vdd / 2} ac 1
 Vthreshold inn 0 {vdd / 2}
 {sources}
-Xdut vdd 0 pf pfb pr prb inp inn {bits} core
+Xdut vdd 0 pf pfb pr prb inp inn {bits} 0 vdd core
 .control
 let cd = vector({len(banks)})
 {body}
@@ -176,7 +176,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Xbias vdd 0 en vbp ready bias
 Vinp_noise inp_noise 0 dc {vdd / 2} ac 1
-Xnoise vdd 0 inp_noise inn_noise vbp ready cmp_noise comparator
+Xnoise vdd 0 inp_noise inn_noise vbp ready 0 cmp_noise comparator
 Xnoise_load vdd 0 cmp_noise ready clk_noise pf_noise pfb_noise pr_noise prb_noise schmitt_nol
 Lhold cmp_noise inn_noise 1e6
 Chold inn_noise 0 1
@@ -184,7 +184,7 @@ Vpf pf 0 dc {vdd} ac 1
 Vpfb pfb 0 0
 Vpr pr 0 0
 Vprb prb 0 {vdd}
-Xcore vdd 0 pf pfb pr prb core_inp core_inn {levels} core
+Xcore vdd 0 pf pfb pr prb core_inp core_inn {levels} 0 vdd core
 Cinput core_inp 0 20f
 .control
 op

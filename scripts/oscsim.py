@@ -13,6 +13,8 @@ import trim_map
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "slow_ebb_osc.spice"
 TARGET_PERIOD = 100e-6
+# target period of each range, by range_1k
+TARGET_PERIODS = {0: 100e-6, 1: 1000e-6}
 BANK_BITS = len(trim_map.BANK_BITS)
 
 SPICEINIT = """set num_threads=1
@@ -34,7 +36,24 @@ def environment():
     missing = [n for n in names if not os.environ.get(n)]
     if missing:
         raise SimError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {n[len("SIGNOFF_"):].lower(): os.environ[n] for n in names}
+    env = {n[len("SIGNOFF_"):].lower(): os.environ[n] for n in names}
+    env["range_1k"] = parse_range(os.environ.get("SIGNOFF_RANGE_1K", "0"))
+    return env
+
+
+def parse_range(text):
+    """range_1k from signoff's copy of the parameter: 0 for the 10 kHz range, 1 for 1 kHz."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimError(f"range_1k is '{text}', not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise SimError(f"range_1k is '{text}', not 0 or 1")
+    return int(value)
+
+
+def target_period(env):
+    return TARGET_PERIODS[env.get("range_1k", 0)]
 
 
 def top_subcircuit():
@@ -66,6 +85,8 @@ def bank_sources(schedule, vdd):
 def oscillator_deck(env, schedule, vdd, temperature, stop, waves):
     """Whole oscillator with en rising at 1 us; waves maps each wrdata file to its vector."""
     bits = " ".join(f"b{bit}" for bit in range(BANK_BITS))
+    range_1k = env.get("range_1k", 0)
+    largest_step = 200e-9 * target_period(env) / TARGET_PERIOD
     saves = " ".join(sorted({v for expression in waves.values() for v in re.findall(r"v\([^)]*\)", expression)}))
     writes = "\n".join(f"wrdata {name} {vector}" for name, vector in waves.items())
     return f"""slow-ebb oscillator at bank {' then '.join(str(b) for _, b in schedule)}
@@ -76,12 +97,14 @@ def oscillator_deck(env, schedule, vdd, temperature, stop, waves):
 Vdd vdd 0 {vdd}
 Ven en_drive 0 pwl(0 0 1u 0 1.005u {vdd})
 Ren en_drive en 1k
+Vrange range_drive 0 {vdd * range_1k}
+Rrange range_drive range_in 1k
 {bank_sources(schedule, vdd)}
-Xosc vdd 0 en {bits} clk_out ready slow_ebb_osc
+Xosc vdd 0 en range_in {bits} clk_out ready range_q slow_ebb_osc
 Cload clk_out 0 20f
 .control
 save {saves}
-tran 50n {stop} 0 200n uic
+tran 50n {stop} 0 {largest_step:.6g} uic
 {writes}
 .endc
 .end
@@ -129,8 +152,8 @@ def period(env, bank, vdd=None, temperature=None, periods=2, stop=None):
     """Settled period of the whole oscillator at one bank value, in seconds."""
     vdd = float(env["vdd"]) if vdd is None else vdd
     temperature = float(env["temp"]) if temperature is None else temperature
-    stop = stop or 6.5 * TARGET_PERIOD
-    tag = f"osc_b{bank}_v{vdd:g}_t{temperature:g}".replace("-", "m").replace(".", "p")
+    stop = stop or 6.5 * target_period(env)
+    tag = f"osc_r{env.get('range_1k', 0)}_b{bank}_v{vdd:g}_t{temperature:g}".replace("-", "m").replace(".", "p")
     wave = f"{tag}.txt"
     run_deck(oscillator_deck(env, [(0.0, bank)], vdd, temperature, stop, {wave: "v(clk_out)"}),
              tag, env["dir"])
@@ -139,10 +162,10 @@ def period(env, bank, vdd=None, temperature=None, periods=2, stop=None):
     return value
 
 
-def estimate_code(table, code, measured, target=TARGET_PERIOD, cap="nom"):
+def estimate_code(table, code, measured, target=TARGET_PERIOD, cap="nom", range_1k=0):
     """One-step trim estimate: the code whose Cd scales the measured period closest to target."""
-    wanted = trim_map.cd_ff(table[code], cap) * target / measured
-    return min(range(len(table)), key=lambda k: abs(trim_map.cd_ff(table[k], cap) - wanted))
+    wanted = trim_map.cd_ff(table[code], cap, "fall", range_1k) * target / measured
+    return min(range(len(table)), key=lambda k: abs(trim_map.cd_ff(table[k], cap, "fall", range_1k) - wanted))
 
 
 def main_guard(function):

@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import trim_map  # noqa: E402
 
-TARGET_PERIOD = 100e-6
+# target period of each range, by the deck parameter range_1k
+TARGET_PERIODS = {0: 100e-6, 1: 1000e-6}
 SETTLED_TOLERANCE = 0.01
 BOLTZMANN = 1.380649e-23
 
@@ -31,6 +32,22 @@ def corner_vdd():
     if not value:
         raise measure.MeasureError("SIGNOFF_VDD is unset")
     return float(value)
+
+
+def range_1k():
+    """The range a run was made in, from signoff's copy of the deck parameter (absent: 10 kHz)."""
+    text = os.environ.get("SIGNOFF_RANGE_1K", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_RANGE_1K is '{text}', not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise measure.MeasureError(f"SIGNOFF_RANGE_1K is '{text}', not 0 or 1")
+    return int(value)
+
+
+def target_period():
+    return TARGET_PERIODS[range_1k()]
 
 
 def cap_corner():
@@ -81,7 +98,7 @@ def startup_periods(path, vdd, event):
     times, values = measure.read_wrdata(path)
     halves = measure.half_periods(times, values, vdd)
     rising, _ = measure.edges(times, values, 0.3 * vdd, 0.7 * vdd)
-    span = (times[-1] - event) / TARGET_PERIOD
+    span = (times[-1] - event) / target_period()
     if len(halves) < 2:
         # no settled reference: the clock never ran cleanly, so the whole run is the figure
         print(f"{path.name}: {len(halves)} whole cycles, no clean oscillation", file=sys.stderr)
@@ -99,6 +116,52 @@ def startup_periods(path, vdd, event):
     return (rising[first_clean] - event) / settled_period
 
 
+def range_change(folder, vdd):
+    """Faults of the run where range_1k flips while running and en then drops and rises again.
+
+    The clock must keep its period until en drops, run the other range after en rises, and show
+    no short or missing half-period on the way.
+    """
+    fields = (folder / "startup_range_times.txt").read_text().split()
+    if len(fields) != 5:
+        raise measure.MeasureError(f"startup_range_times.txt holds {len(fields)} values, expected 5")
+    flip, off, on, period, other = (float(f) for f in fields)
+    times, values = measure.read_wrdata(folder / "startup_range.txt")
+    rising, falling = measure.edges(times, values, 0.3 * vdd, 0.7 * vdd)
+
+    def cycles(start, end):
+        marks = [t for t in rising if start <= t <= end]
+        return [b - a for a, b in zip(marks, marks[1:])]
+
+    before = cycles(flip - 2.2 * period, flip)
+    held = cycles(flip, off)
+    after = cycles(times[-1] - 3.2 * other, times[-1])
+    if not before or not held or not after:
+        raise measure.MeasureError(f"too few cycles: {len(before)} before the flip, {len(held)} "
+                                   f"while held, {len(after)} after the next enable")
+    reference = before[-1]
+    hold_pct = max(abs(cycle / reference - 1) for cycle in held) * 100
+    new_ratio = (after[-1] / reference) / (other / period)
+
+    # every half-period while enabled, past the first cycle after each enable, away from the drop
+    marks = sorted(rising + falling)
+    short = 0
+    longest = 0.0
+    for start, end, expected in ((1.005e-6 + period, off, period), (on + other, times[-1], other)):
+        inside = [t for t in marks if start <= t <= end]
+        halves = [b - a for a, b in zip(inside, inside[1:])]
+        short += sum(1 for half in halves if half < 0.3 * expected / 2)
+        gaps = [inside[0] - start] + halves + [end - inside[-1]] if inside else [end - start]
+        longest = max(longest, max(gaps) / (expected / 2))
+    stuck = 1 if longest > 1.6 else 0
+    faults = (hold_pct > 0.1) + (not 0.5 < new_ratio < 2) + short + stuck
+    print(f"range_hold_pct = {hold_pct:.4f}")
+    print(f"range_new_ratio = {new_ratio:.3f}")
+    print(f"range_short_halves = {short}")
+    print(f"range_longest_half = {longest:.3f}")
+    print(f"range_faults = {faults}")
+
+
 def startup(folder):
     vdd = corner_vdd()
     enable = startup_periods(folder / "startup_enable.txt", vdd, 1.005e-6)
@@ -108,6 +171,7 @@ def startup(folder):
     print(f"fast_ramp_periods = {fast:.3f}")
     print(f"slow_ramp_periods = {slow:.3f}")
     print(f"ramp_periods = {max(fast, slow):.3f}")
+    range_change(folder, vdd)
 
 
 def crossing_noise(comparator_file, node_file, delay, temperature, cap):
@@ -115,7 +179,7 @@ def crossing_noise(comparator_file, node_file, delay, temperature, cap):
 
     The comparator's input noise and the Cd node noise are integrated up to 1/(2 delay).
     """
-    if not 0 < delay < 10e-6:
+    if not 0 < delay < 0.1 * target_period():
         raise measure.MeasureError(f"comparator delay {delay} s is out of range")
     upper = 1 / (2 * delay)
     frequencies, density = measure.read_wrdata(comparator_file)
@@ -136,12 +200,12 @@ def jitter(folder):
     terms = crossing_noise(folder / "jitter_comparator.txt", folder / "jitter_cd.txt", delay,
                            temperature, cap_corner())
     total = math.sqrt(sum(term * term for term in terms))
-    slope = vdd * math.log(2) / TARGET_PERIOD
+    slope = vdd * math.log(2) / target_period()
     print(f"delay_us = {delay * 1e6:.4f}")
     for name, term in zip(("comparator", "cd_node", "threshold"), terms):
         print(f"{name}_uv = {term * 1e6:.2f}")
     print(f"total_uv = {total * 1e6:.2f}")
-    print(f"ppm = {measure.jitter_ppm(total, slope, TARGET_PERIOD):.1f}")
+    print(f"ppm = {measure.jitter_ppm(total, slope, target_period()):.1f}")
 
 
 BENCHES = {"supply": supply, "period": period, "power": power, "startup": startup, "jitter": jitter}

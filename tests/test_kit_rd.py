@@ -32,8 +32,36 @@ def test_replica_keeps_each_piece_orientation():
 def test_schematic_string():
     text = "\n".join((ROOT / "cells" / name).read_text() for name in ("branches.spice", "core.spice"))
     string = kit_rd.falling_string(text)
-    assert string[0].near == "nf" and string[-1].far == "fend"
+    assert string[0].near == "nf" and string[-1].far == "fj"
     assert [piece.xhigh for piece in string] == [True] + [False] * (len(string) - 1)
+
+
+def test_schematic_string_of_the_1k_range_needs_the_flat_netlist():
+    text = "\n".join((ROOT / "cells" / name).read_text() for name in ("branches.spice", "core.spice"))
+    with pytest.raises(oscsim.SimError, match="flat extracted"):
+        kit_rd.falling_string(text, through_bypass=True)
+
+
+def with_extension():
+    """The case with a bypass at the string's end and a two-piece extension on to the Rd switch."""
+    text = CASE.read_text()
+    for old in ("X5 xbranches_fend", "X7 xbranches_fend"):
+        text = text.replace(old, old + "2")
+    extension = ("X30 xbranches_fend by vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18\n"
+                 "X31 xbranches_fend xbranches_e1 vss sky130_fd_pr__res_xhigh_po_0p35 l=205\n"
+                 "X32 xbranches_e1 xbranches_fend2 vss sky130_fd_pr__res_high_po_0p35 l=205\n")
+    return text.replace("C0 ", extension + "C0 ")
+
+
+def test_bypass_ends_the_10k_string():
+    string = kit_rd.falling_string(with_extension())
+    assert string[-1].far == "xbranches_fend" and len(string) == 4
+
+
+def test_1k_string_runs_through_the_extension():
+    string = kit_rd.falling_string(with_extension(), through_bypass=True)
+    assert [piece.element.name for piece in string][-2:] == ["x31", "x32"]
+    assert string[-1].far == "xbranches_fend2"
 
 
 SPUR = "X20 xbranches_fh1 xbranches_spur vss sky130_fd_pr__res_high_po_0p35 l=10\n"

@@ -1,11 +1,13 @@
 # slow-ebb
 
-slow-ebb is a 10 kHz wake-up timer IP for SKY130. It is a reference-free relaxation
-oscillator of the capacitive-discharging kind: in each half-period a precharged Cd moves
-through Rd toward a threshold of VDD/2 made by charge sharing between two equal
-capacitors, so the period is 2 Rd Cd ln 2 with no supply term. At power-up it is trimmed
-against the host's 1 MHz reference and then holds 0.75% from 1.62 to 1.98 V and -40 to
-85 C, with no bandgap beside it. The datasheet, for an integrator, is
+slow-ebb is a 10 kHz wake-up timer IP for SKY130, with a 1 kHz range for lower power. It is
+a reference-free relaxation oscillator of the capacitive-discharging kind: in each
+half-period a precharged Cd moves through Rd toward a threshold of VDD/2 made by charge
+sharing between two equal capacitors, so the period is 2 Rd Cd ln 2 with no supply term. At
+power-up it is trimmed against the host's 1 MHz reference, with no bandgap beside it. At the
+temperature of the calibration it then holds 0.75% from 1.62 to 1.98 V. Over -40 to 85 C
+the frequency moves with the resistors' temperature coefficients, by up to about 1.1% after
+one calibration at 27 C (see the datasheet). The datasheet, for an integrator, is
 [doc/datasheet.md](doc/datasheet.md).
 
 ```
@@ -51,6 +53,37 @@ ones. Three things make those crossings fit in 64 codes of at most 1%:
 
 With the kit's Rd the crossings then need codes 0.23 to 62.66 (see Results). The attempts that
 led here are in `doc/failures.rst` ("Trim reach over the process spread").
+
+## The 1 kHz range
+
+The level range_1k selects the 1 kHz range, for a node that sleeps for seconds. Cd, the bank
+and the threshold networks stay as they are, and Rd grows about ninefold: each branch's string
+goes on into an extension of the same two materials (six groups of one res_xhigh_po line and
+35 res_high_po lines, W=0.35, 205.8 um bodies, about 52 Mohm), which sits between the string
+and the Rd switch. In the 10 kHz range a bypass switch ties the junction to the rail while
+the branch is active (a two-nfet stack on the falling branch, a W=2 pfet on the rising one),
+driven by the phase and the range. The comparator's tail runs from 2 of its 16 bias units and
+its second stage from about half a unit in the 1 kHz range, with a 53 fF load switched onto
+its first stage that stretches the delay to about 6 us, so the jitter estimate stays under
+its row.
+
+The extension's own capacitance (1.5 pF of line a branch) cannot be trimmed, and the 10 kHz
+string now counts almost whole as well, so in the 1 kHz range about 1.8 pF adds to the fixed
+part of Cd at tt. The bank therefore reaches about 1.95 times Cd0 (the plates of bits 5 to 9
+are 10.5 um and the small plates grew by the same area), and the 1 kHz range has its own
+64-entry map. It is built like the 10 kHz map from the fit of the drawn bank, with the share
+of the string counted as fixed capacitance. That share comes from whole-circuit periods at
+the empty and full bank at each corner (`benches/share.py`, `scripts/share_fit.py`, written to
+`scripts/string_share.py` by `make bank-weights`). The 1 kHz map uses the whole bank.
+
+range_1k is taken through one latch in the analog top (`cells/range_latch.spice`), which is
+transparent while en or the bias ready flag is low and holds while the timer runs. A change
+while running therefore takes effect at the next enable, and a supply ramp with en tied high
+picks the range up before ready rises. The latched level is an output of the analog top
+(range_q), for the calibration logic. The logic does not take the range yet, so it calibrates
+the 10 kHz range only. The trim searches on transistors work in both ranges.
+
+The widths, plate sizes and switch sizes that this took are in `doc/failures.rst`.
 
 ## Calibration
 
@@ -232,12 +265,13 @@ drawn core, every configuration in `signoff/` whole and the list of open items.
 | en | input | High runs the oscillator. Low powers down bias and comparator, holds both branches precharged and resets the logic |
 | ref_clk | input | 1 MHz reference, running from the rise of cal until done rises |
 | cal | input | Calibrate request, a level held until done rises |
-| clk_out | output | 10 kHz clock, 50% duty, high during the falling half, load 20 fF |
+| range_1k | input | Range, a level: low for 10 kHz, high for 1 kHz. It is latched while the timer runs, so a change takes effect at the next enable. The logic does not calibrate the 1 kHz range yet |
+| clk_out | output | 10 kHz or 1 kHz clock, 50% duty, high during the falling half, load 20 fF |
 | done | output | High once a calibration has finished |
 | trim[5:0] | output | Trim code, 32 after reset |
 
 Inside, the analog top `slow_ebb_osc` takes the bank code b0 to b9 from the logic's trim
-map and gives the logic its clock and the bias ready flag.
+map and gives the logic its clock, the bias ready flag and the latched range (range_q).
 
 The comparator and the phase generator are enabled by ready, so both branches stay
 precharged and the comparator output is held high until the bias has settled. The first
@@ -248,7 +282,7 @@ high.
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE block a file: branches, trim_bank, comparator, schmitt_nol, bias, core and the analog top slow_ebb_osc |
+| cells/ | One SPICE block a file: branches, trim_bank, comparator, schmitt_nol, bias, range_latch, core and the analog top slow_ebb_osc |
 | layout/ | `core.py`, the klayout.db script of the drawn core |
 | benches/ | ngspice decks and the command benches (trim search, short search at the crossings, drift, calibrate, agreement) |
 | model/ | Real-number SystemVerilog model of the analog top |

@@ -57,12 +57,13 @@ ready, bank to b0 to b9, and en to both.
 | en | input | High runs the oscillator. Low powers down bias and comparator, holds both branches precharged and resets the logic |
 | ref_clk | input | 1 MHz reference. It must run from the calibrate request until done rises, and may stop otherwise |
 | cal | input | Calibrate request, a level, raised while ref_clk runs and held until done rises |
-| clk_out | output | 10 kHz clock, 50% duty, high during the falling half, load 20 fF |
+| range_1k | input | Range, a level: low for 10 kHz, high for 1 kHz. It is latched while en or ready is low and held while the timer runs, so a change takes effect at the next enable. The logic does not calibrate the 1 kHz range yet |
+| clk_out | output | 10 kHz or 1 kHz clock, 50% duty, high during the falling half, load 20 fF |
 | done | output | High once a calibration has finished. Low during reset and from the rise of cal until that calibration ends |
 | trim[5:0] | output | Trim code, 32 after reset |
 
-Inside, bank[9:0] carries the trim map of trim to the analog top, and ready tells the logic
-that the bias has settled.
+Inside, bank[9:0] carries the trim map of trim to the analog top, ready tells the logic
+that the bias has settled, and range_q is the latched range, which the logic will read.
 
 ## Power-up and calibration
 
