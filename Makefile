@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIG := signoff/slow_ebb.toml
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim check signoff trim-map bank-weights model-params logic flow plots crossings layout layout-png clean
+.PHONY: all sim check signoff long trim-map bank-weights model-params logic flow plots crossings layout layout-png clean
 
 all: check
 
@@ -73,6 +73,11 @@ signoff: layout
 	signoff run signoff/core.toml
 	signoff run signoff/crossings.toml
 	signoff run $(CONFIG)
+
+# The longest rows of the 1 kHz range, outside CI (the README records their last results)
+long: layout
+	signoff run signoff/long/slow_ebb_1k.toml
+	signoff run signoff/long/crossings_1k.toml
 
 clean:
 	rm -rf build

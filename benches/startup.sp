@@ -36,7 +36,7 @@ let flip = 3.3 * period
 let off = 6.2 * period
 let on = off + 20u
 let stop = on + 5.5 * other
-let largest_step = 200n * min(tscale, 11 - tscale)
+let largest_step = 200n * max(tscale, 11 - tscale)
 let other_level = 1 - range_set
 let off_end = off + 5n
 let on_end = on + 5n

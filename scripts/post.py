@@ -75,9 +75,10 @@ def power(folder):
     vdd = corner_vdd()
     times, values = measure.read_wrdata(folder / "power_clock.txt")
     rising, _ = measure.edges(times, values, 0.3 * vdd, 0.7 * vdd)
+    # the last whole period, past the first one after enable
     if len(rising) < 3:
         raise measure.MeasureError(f"{len(rising)} rising clock edges, 3 are needed")
-    start, end = rising[-3], rising[-1]
+    start, end = rising[-2], rising[-1]
     current_times, currents = measure.read_wrdata(folder / "power_current.txt")
     charge = 0.0
     for i in range(1, len(current_times)):
