@@ -26,9 +26,10 @@ First review
        and the Cd node, so both halves end early and the period shortens by 1 to 3%.
      - high
      - Comparator input gates, Cc sharing gates and the Cc precharge devices are
-       regular-threshold. The gate's nfet is W=1 L=0.25 and its pfet L=0.3.
-     - Switch bench with rows ``switch_on`` (ss_cold, below 1 Mohm, 425 kohm measured)
-       and ``switch_off`` (ff_hot, below 40 pA, 5.3 pA measured). Planted fault
+       regular-threshold. The gate's nfet was W=1 L=0.25 and its pfet L=0.3; for the
+       1 kHz range (R2 below) they are W=1 L=0.18 and W=0.42 L=0.5.
+     - Switch bench with rows ``switch_on`` (ss_cold, below 1 Mohm, 476.9 kohm in the
+       clean-clone CI run) and ``switch_off`` (ff_hot, below 40 pA, 3.51 pA). Planted fault
        ``short_midrail_pfet``. Supply and drift rows at ff_hot.
    * - 2
      - Jitter at tt: 20 nA per input device and a 0.5 us decision give 190 to 270 uV
@@ -109,7 +110,7 @@ First review
        pauses the window, so it mostly costs nothing: the tt case from 0.5 ms ends on the
        best code. Where the restart falls in the middle of an oscillator period a
        decision can flip, as the ss_cold case from 4.5 ms shows (code 9 for the best 6,
-       2.08% off).
+       2.55% off, ``make logic``).
    * - 10
      - Typical period: 2 x 7.1 Mohm x 10 pF x ln 2 is 98.4 us, not 98.8 us.
      - low
@@ -269,3 +270,123 @@ sets, and ran a clean-clone CI and one res_xhigh_po piece on the kit's older lib
        fails (``doc/failures.rst``, "Drift figure moved between two clean-clone runs").
      - ``tests/test_measure.py`` (start-up file never seen empty, a run without the mode
        fails); the drift figures of two CI runs.
+
+Review of the process-spread landing
+------------------------------------
+
+This review read the changed branch and bank cells, the layout picture, the crossings
+configuration and its short search, the kit-code computation, the datasheet, the README, the
+open list and the CI script, and ran a clean-clone CI, the start-up waveforms at the three
+corners and the crossings' kit codes under the older library's res_xhigh_po coefficient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Under the older library's res_xhigh_po coefficient, fast transistors with high
+       passives at 85 C need kit codes -1.01 and -0.94 (1.62 and 1.98 V), and slow with low
+       passives at -40 C 63.49 and 63.63. The range covers the whole spread under one of the
+       kit's two model sets only.
+     - medium
+     - Not fixed yet; it belongs with the temperature trim that has to cover the
+       disagreement of the two model sets (P4). The 10 kHz string was since shortened by
+       0.55% to centre the 10 kHz map between the crossings (``doc/failures.rst``, "10 kHz
+       crossing moved out by the junction").
+     - No run prints the kit code under the older coefficient at the crossings yet. The
+       drift bench prints the older library's drift and shifts at the locked corners
+       (``old_ppm_per_c``, ``old_shift_*_pct``); row ``trim_reach`` of
+       ``signoff/crossings.toml`` holds the codes under the kit's combined models (0.51 to
+       62.65 in the clean-clone CI run).
+   * - L2
+     - The README's opening said the timer holds 0.75% from -40 to 85 C after calibration.
+     - low
+     - The README now says what the datasheet says: 0.75% over supply at the temperature of
+       the calibration, and up to about 1.1% of shift over temperature after one
+       calibration at 27 C.
+     - README opening, against the drift bench figures in the datasheet.
+   * - L3
+     - Thin margins at the crossings: jitter 280 ppm against 300 (fast with high passives,
+       1.62 V, 85 C), start-up 1.3 periods against 2 there, trim step 0.989% against 1%.
+     - low
+     - No repair; no row fails. With the 1 kHz range built, ``make crossings`` gives jitter
+       281 ppm and start-up 0.30 periods at fast transistors with high passives, 1.62 V, 85 C,
+       and a trim step of 0.9955% at ss_cold with 85 C, where the map's step limit is
+       0.995% on the bank's fit (``doc/failures.rst``, "Big bank plates leave gaps in the
+       10 kHz map").
+     - ``make crossings`` (``doc/crossings.md``), rows ``jitter_hot_low_supply`` and
+       ``trim_step``.
+
+Review of the 1 kHz range plan
+------------------------------
+
+This review read the specification and the plan of the 1 kHz range and worked its cases by
+hand, before the range was built. Every fix below is built; the runs named are of the
+extracted core with the comparator, Schmitt trigger, bias and range latch as schematics.
+``make long`` runs the rows of ``signoff/long/`` outside CI, and the README records its
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A tenfold W=0.35 string carries about 2.4 pF, which lengthens the 1 kHz period by
+       about 10% and, as untrimmed fixed capacitance, shrinks the bank's reach from 1.84 to
+       about 1.64, below the corner spread.
+     - high
+     - Extension at W=0.35 (the trade of capacitance against poly CD share is in
+       ``doc/failures.rst``, "Width of the 1 kHz extension"), its share measured by the
+       share bench and counted as fixed capacitance, bank plates of bits 5 to 9 at 10.5 um
+       for a reach of 1.95, and a second 64-entry map over the whole bank (1.771 at tt).
+     - Rows ``trim_reach_1k`` and ``function_1k`` at the locked corners
+       (``signoff/long/slow_ebb_1k.toml``, ``make long``), and ``trim_reach_1k`` at the
+       crossings (``signoff/long/crossings_1k.toml``), which stays open in
+       ``signoff/pending``: the crossings of process against passives need kit codes -0.90
+       and 63.87 (``doc/failures.rst``, "1 kHz trim reach at the crossings").
+       ``tests/test_trim.py`` checks every step of both maps.
+   * - R2
+     - At ff_hot in the 1 kHz range, 40 pA through an off switch moves a threshold held on
+       1.92 pF by 10 mV in 500 us and follows VDD.
+     - medium
+     - Every switch on a threshold or Cd node, and the bypass, resized to leak at most 4 pA
+       at ff and 85 C (``doc/failures.rst``, "Off current of the threshold switches at
+       ff_hot").
+     - Switch bench, row ``switch_off_1k`` at ff_hot (3.51 pA, CI), and row ``supply_1k``
+       at every corner (``make long``). The bank's plate switches, outside that list, are
+       printed by the same bench (``bank_branch_na``).
+   * - R3
+     - A range latch transparent only while en is low never opens on a supply ramp with en
+       tied high, so the analog top and the logic can power up in different ranges.
+     - high
+     - One latch in the analog top (``cells/range_latch.spice``), transparent while en or
+       ready is low, with its output range_q for the logic.
+     - Start-up bench: row ``range_change`` at every corner (CI; a flip of range_1k while
+       the 10 kHz range runs changes nothing until en drops, then the 1 kHz range runs with
+       no short or stuck half), and rows ``range_change_1k`` (the flip the other way) and
+       ``startup_ramp_1k`` (``make long``). The
+       logic does not read range_q yet, so the logic bench case with a supply ramp in each
+       range is not built; it stands in ``signoff/pending``.
+   * - R4
+     - The extensions (about 0.15 mm2) do not fit under the MIM array.
+     - medium
+     - Extensions beside the array, left and right, interdigitated line by line and
+       symmetric; the core is budgeted at about 0.2 mm2.
+     - ``signoff/core.toml`` in CI: DRC and LVS clean, area 198,303 um2 (832.19 by
+       238.29 um).
+   * - R5
+     - The power budget of the 1 kHz range mixed the planned comparator with the built one.
+     - low
+     - Budget rebuilt from the measured 10 kHz breakdown.
+     - Row ``power_1k`` at tt (0.1726 uW against 0.25 uW, CI), with the planted fault
+       ``range_ports_swapped`` caught by it.

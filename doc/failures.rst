@@ -10,7 +10,8 @@ Mid-rail gate too weak at ss_cold
 The switch bench read 5.2 Mohm at vdd/2 for the first mid-rail transmission gate (nfet
 W=0.42 L=0.15, pfet W=0.42 L=0.3) at ss_cold, against the 1 Mohm row. At 0.81 V the pfet
 is below threshold and the narrow nfet bin has a high threshold with 0.81 V of body bias.
-The nfet is now W=1 L=0.25, which reads 0.42 Mohm at ss_cold and leaks 5 pA at ff_hot.
+The nfet became W=1 L=0.25, which read 0.42 Mohm at ss_cold and leaked 5 pA at ff_hot. The
+1 kHz range later asked for 4 pA (see "Off current of the threshold switches at ff_hot").
 
 Trapezoidal ringing stopped the oscillator
 ------------------------------------------
@@ -330,11 +331,35 @@ at the two crossings at 1.62 V:
    64.8 codes.
 2. Extension of 205.8 um bodies, with the 10 kHz string 0.55% shorter, centred between the
    two crossings: -0.90 and 63.87, the same spread, now 0.9 codes past either end.
+3. A bank with more reach, evaluated in the map generator on the fit of the drawn bank and not
+   drawn: the four 16-unit plates of each branch's fixed part taken out of the fit's base
+   (768 fF at tt), which raises the 1 kHz reach of the whole bank from 1.771 to 1.841. The
+   map then stops before the top of the bank, because 63 steps of at most 0.995% at every
+   cap corner and branch span only 1.801 at tt, 1.803 at the high and 1.795 at the low cap
+   corner. The crossings need about 1.800 (64.8 codes of the present map's 0.907% mean
+   step), so even a perfectly centred Rd would leave one crossing a fraction of a code
+   outside, and the 10 kHz map, which would then have to start at bank value 111, spans only
+   1.779 instead of 1.792, which the 10 kHz crossings need almost whole (1.778).
 
 The 1 kHz map already uses the whole bank, because the string's share (1.48 to 2.18 pF over
 the corners) is fixed capacitance that shrinks the bank's relative reach from 1.95 to 1.77.
-The bank cannot grow on the 12 um grid (the big plates already lift the sites above them),
+The third attempt shows that a larger bank alone does not close the gap: past about 1.80 the
+span is set by the step limit over the cap corners and both branches, where the string's
+share and the plates move differently. The bank cannot grow on the 12 um grid (the big plates already lift the sites above them),
 and a W=0.69 extension would roughly quadruple its line capacitance while halving its poly CD
 share, which loses more reach than it saves spread. The locked corners need codes of about
 4 and 59 in the 1 kHz range. The crossings stay open in ``signoff/pending`` with the best
 figures. A coarse seventh trim bit would cover them, but that changes the interface.
+
+Model parameters of the logic bench left behind the core
+--------------------------------------------------------
+
+The logic bench of the clean-clone CI run after the 1 kHz range was built calibrated ff_hot to
+code 63, 1.99% from 10 kHz, while the calibrate bench of the same run found code 57 at 0.43%.
+The logic bench reads the committed parameters in ``tb/params/``, and those were still fitted
+on the bank before its plates of bits 5 to 9 grew from 9.65 to 10.5 um (bit 5 at 188 fF
+against 224 fF now). The row ``logic_bench`` passed, because it checks that the logic finds
+the best code of the model it is given, not the model. The parameters are now the fit of that
+CI run's calibrate bench at each corner, the same bench as ``make model-params``, and
+``tests/test_model_params.py`` compares their bank weights and Cd0 with the fit of the drawn
+bank that the trim map is built on, which the old file fails by 15%.

@@ -273,26 +273,47 @@ def rows(cell):
 
 # extension bypass at the left strip end: fby = nor(pfb, rng) drives the nfet stack from fj to vss
 
-def falling_bypass(cell, top, bottom, x):
-    step = 2 * reach(GATE[1])
-    series = [mos(cell, "p", x + i * step, *GATE) for i in range(2)]
-    parallel = [mos(cell, "n", x + i * step, *GATE) for i in range(2)]
-    for pfet, nfet, y in zip(series, parallel, (T_ONB, T_INP)):
+def two_input_gate(cell, x, direction, series_kind, rows, out):
+    """A NOR (series_kind "p") or NAND ("n") of two inputs, the second device pair at x +
+    direction times one pitch, with the gates of the pairs at rows and the output at height
+    out. Returns the series pair, the parallel pair and the x of the output column."""
+    step = direction * 2 * reach(GATE[1])
+    parallel_kind = "n" if series_kind == "p" else "p"
+    series = [mos(cell, series_kind, x + i * step, *GATE) for i in range(2)]
+    parallel = [mos(cell, parallel_kind, x + i * step, *GATE) for i in range(2)]
+    pfets, nfets = (series, parallel) if series_kind == "p" else (parallel, series)
+    for pfet, nfet, y in zip(pfets, nfets, rows):
         gate(cell, pfet, y, metal=True)
         gate(cell, nfet, y, pad=False)
-    tie(cell, series[0], series[0].left)
-    tie(cell, parallel[0], parallel[0].left)
-    tie(cell, parallel[1], parallel[1].right)
 
-    # fby from the end of the series pair and the middle of the parallel pair
-    li_column(cell, series[1].right, P_ROW, T_ON)
-    li_column(cell, parallel[0].right, T_ON, N_ROW)
+    def near(dev):
+        return dev.left if direction > 0 else dev.right
+
+    def far(dev):
+        return dev.right if direction > 0 else dev.left
+
+    # rails at the outer end of the series pair and at both ends of the parallel pair
+    tie(cell, series[0], near(series[0]))
+    tie(cell, parallel[0], near(parallel[0]))
+    tie(cell, parallel[1], far(parallel[1]))
+
+    # the output from the end of the series pair and the middle of the parallel pair
+    for dev in (series[1], parallel[0]):
+        if dev.kind == "p":
+            li_column(cell, far(dev), P_ROW, out)
+        else:
+            li_column(cell, far(dev), out, N_ROW)
+    return series, parallel, far(parallel[0])
+
+
+def falling_bypass(cell, top, bottom, x):
+    series, _, output = two_input_gate(cell, x, 1, "p", (T_ONB, T_INP), T_ON)
 
     # the bypass, vss at its left end and fj at its right
     _, l, count = BYPASS_PULLDOWN
     drain = x + 2.0 + 2 * count * reach(l)
     pad = chain_switch(cell, "n", drain, BYPASS_PULLDOWN, T_ON, metal=False)
-    li_bar(cell, parallel[0].right, pad, T_ON)
+    li_bar(cell, output, pad, T_ON)
     stack(cell, drain, N_ROW)
     top_pin(cell, top, "fj", drain, N_ROW)
 
@@ -304,19 +325,7 @@ def falling_bypass(cell, top, bottom, x):
 
 def rising_bypass(cell, top, bottom, x):
     """Returns the pr gate x."""
-    step = 2 * reach(GATE[1])
-    parallel = [mos(cell, "p", x - i * step, *GATE) for i in range(2)]
-    series = [mos(cell, "n", x - i * step, *GATE) for i in range(2)]
-    for pfet, nfet, y in zip(parallel, series, (T_INP, T_ON)):
-        gate(cell, pfet, y, metal=True)
-        gate(cell, nfet, y, pad=False)
-    tie(cell, parallel[0], parallel[0].right)
-    tie(cell, parallel[1], parallel[1].left)
-    tie(cell, series[0], series[0].right)
-
-    # rby from the middle of the parallel pair and the end of the series pair
-    li_column(cell, parallel[0].left, P_ROW, T_INN)
-    li_column(cell, series[1].left, T_INN, N_ROW)
+    _, parallel, output = two_input_gate(cell, x, -1, "n", (T_INP, T_ON), T_INN)
 
     # the bypass pfet in parallel fingers, rj on every other contact and vdd on the rest
     w, l, stacked = BYPASS_PULLUP
@@ -324,7 +333,7 @@ def rising_bypass(cell, top, bottom, x):
     count = math.ceil(w / FINGER - 1e-6)
     width = 2 * count * reach(l)
     contacts, pad = fingers(cell, "p", x - 2.0 - width, w / count, l, count, T_INN)
-    li_bar(cell, parallel[0].left, pad, T_INN)
+    li_bar(cell, output, pad, T_INN)
     for index, contact in enumerate(contacts):
         if index % 2 == count % 2:
             li_column(cell, contact, P_ROW, VDD_Y)

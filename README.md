@@ -42,7 +42,7 @@ wider at ss and narrower at ff. At slow transistors with low passives the lower 
 the low passives, and at fast transistors with high passives the higher Rd adds to the high
 ones. Three things make those crossings fit in 64 codes of at most 1%:
 
-- The high_po body is W=0.69 (31 lines of 396.84 um a branch), where the CD moves a piece by
+- The high_po body is W=0.69 (31 lines of 394.66 um a branch), where the CD moves a piece by
   1.6% instead of 3.4% at W=0.35.
 - The fixed part of Cd is two tall plates over a column pair and six rows of the array, with
   four 16-unit plates. The MIM's dimension offset moves a tall plate 1.2% between the high
@@ -51,7 +51,7 @@ ones. Three things make those crossings fit in 64 codes of at most 1%:
   1024 bank values on the extracted core, with a term for each pair of bits, so its steps
   sit close to the 1% limit at all three corners.
 
-With the kit's Rd the crossings then need codes 0.23 to 62.66 (see Results). The attempts that
+With the kit's Rd the crossings then need codes 0.51 to 62.65 in the 10 kHz range (see Results). The attempts that
 led here are in `doc/failures.rst` ("Trim reach over the process spread").
 
 ## The 1 kHz range
@@ -74,14 +74,17 @@ are 10.5 um and the small plates grew by the same area), and the 1 kHz range has
 64-entry map. It is built like the 10 kHz map from the fit of the drawn bank, with the share
 of the string counted as fixed capacitance. That share comes from whole-circuit periods at
 the empty and full bank at each corner (`benches/share.py`, `scripts/share_fit.py`, written to
-`scripts/string_share.py` by `make bank-weights`). The 1 kHz map uses the whole bank.
+`scripts/string_share.py` by `make bank-weights`). The 1 kHz map uses the whole bank, and it
+covers the locked corners (codes 3.01 to 58.73 for the kit's Rd) but not the crossings of
+process against passives, which need about 0.9 codes more at either end (open, see Results).
 
 range_1k is taken through one latch in the analog top (`cells/range_latch.spice`), which is
 transparent while en or the bias ready flag is low and holds while the timer runs. A change
 while running therefore takes effect at the next enable, and a supply ramp with en tied high
 picks the range up before ready rises. The latched level is an output of the analog top
 (range_q), for the calibration logic. The logic does not take the range yet, so it calibrates
-the 10 kHz range only. The trim searches on transistors work in both ranges.
+the 10 kHz range only, and a calibration with range_1k high would end at code 0 (see the
+datasheet). The trim searches on transistors work in both ranges.
 
 The widths, plate sizes and switch sizes that this took are in `doc/failures.rst`.
 
@@ -116,7 +119,8 @@ corners with a 5% derate) and routes clean in 670 cells.
 
 The core (both branches, both banks and their switches) is drawn by `layout/core.py`, a
 klayout.db script that `make layout` runs into `build/gds/core.gds`. The picture is made
-from that GDS by `make layout-png`. The core measures 427 by 234 um (99,769 um2).
+from that GDS by `make layout-png`. The core measures 832.19 by 238.29 um (198,303 um2), of
+which the two Rd extensions beside the array take about half.
 
 The MIM array has 34 by 8 sites of 12 um. Its outer ring is dummy plates, and the 32 inner
 columns hold the Cd plates of the two branches in the order FRRF repeated, with the Cc1/Cc2
@@ -130,8 +134,13 @@ spine per column and met5 straps over the array. Bottom plates of the fixed and 
 run on met2 buses under their columns to a met3 bus bar. Every bank plate has its own
 W=0.42 switch under it, so that an unselected plate floats with only a few fF. The two Rd
 strings lie above the array as 32 straight lines each (one xhigh line and 31 high_po lines),
-interdigitated line by line with a dummy line at both ends of each group. The gate drivers of the bank and the branch switches
-sit in a strip below the bus bar.
+interdigitated line by line with a dummy line at both ends of each group. The two 1 kHz
+extensions stand left and right of the array as vertical W=0.35 lines of 205.8 um, 218 lines
+a side at a 0.9 um pitch (wider where the implant changes), with a dummy at each edge. Each
+side holds three of each branch's six groups with falling and rising lines alternating, so
+both branches see the same gradient, and the two sides mirror each other about the array's
+centre line. The gate drivers of the bank, the branch switches and the bypasses sit in a
+strip below the bus bar.
 
 `signoff/core.toml` checks the core alone: zero errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match in netgen, the extraction, the bank bench on the core (row
@@ -141,54 +150,92 @@ comparator, Schmitt trigger and bias as schematics.
 
 ## Results
 
-The figures below come from the clean-clone CI run of each configuration on this machine, at
-the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
-passives) and ff_hot (ff, 1.98 V, 85 C, low passives). The core is always the extracted
-layout. Where a row also depends on the comparator, Schmitt trigger or bias, those blocks are
-schematics, which signoff prints as "met on the schematic". Calibration rows come from the
-model with its parameters fitted at the same corner. The worst corner is named.
+The figures below come from the clean-clone CI run of each configuration on this machine and,
+for the rows that CI leaves out, from one `make long` run on a clean clone of the same design.
+Every row runs at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). The core is always the
+extracted layout (Magic, capacitance only), and where a row also depends on the comparator,
+Schmitt trigger, bias or range latch, those blocks are schematics, which signoff prints as
+"met on the schematic". Calibration rows come from the model with its parameters fitted at
+the same corner. The worst corner is named.
+
+### 10 kHz range
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, trim search at tt | 0.75% | 0.19% | tt | core extracted | met |
-| function, trim search at every corner | 0.75% | 0.46% | ff_hot | core extracted | met |
-| trim_step, bank bench | 1.0% | 0.989% | ss_cold | core extracted | met |
-| core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.989% | ss_cold | core extracted | met |
-| drift, raw ngspice | 250 ppm/C | 401 ppm/C | ff_hot | core extracted | open, tool |
-| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 89.6 ppm/C | ss_cold | core extracted | met |
-| supply, 1.62 to 1.98 V | 0.5% | 0.125% | ff_hot | core extracted | met |
-| mismatch, 30 samples at tt | 0.003 | 0.00051 | tt | core extracted | met |
-| duty, every corner (own row) | 48 to 52% | 49.48% | ff_hot | core extracted | met |
-| duty_mismatch, 30 samples at tt (own row) | 48 to 52% | 48.72% | tt, sample 20 | core extracted | met |
-| jitter, estimate from .noise | 300 ppm | 220 ppm | ss_cold | core extracted | met |
-| jitter_hot_low_supply, at 1.62 V and 85 C (own row) | 300 ppm | 270 ppm | ss, 1.62 V, 85 C | core extracted | met |
-| startup, periods from enable | 2 | 0.23 | tt | core extracted | met |
+| function_tt, trim search at tt | 0.75% | 0.125% | tt | core extracted | met |
+| function, trim search at every corner | 0.75% | 0.366% | ff_hot | core extracted | met |
+| trim_step, bank bench | 1.0% | 0.9945% | ss_cold | core extracted | met |
+| core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.9945% | ss_cold | core extracted | met |
+| drift, raw ngspice | 250 ppm/C | 404 ppm/C | ff_hot | core extracted | open, tool |
+| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 88.85 ppm/C | ss_cold | core extracted | met |
+| supply, 1.62 to 1.98 V | 0.5% | 0.105% | ff_hot | core extracted | met |
+| mismatch, 30 samples at tt | 0.003 | 0.00046 | tt | core extracted | met |
+| duty, every corner (own row) | 48 to 52% | 49.56% | ff_hot | core extracted | met |
+| duty_mismatch, 30 samples at tt (own row) | 48 to 52% | 48.57% | tt, sample 15 | core extracted | met |
+| jitter, estimate from .noise | 300 ppm | 222 ppm | ss_cold | core extracted | met |
+| jitter_hot_low_supply, at 1.62 V and 85 C (own row) | 300 ppm | 271 ppm | ss, 1.62 V, 85 C | core extracted | met |
+| startup, periods from enable | 2 | 0.22 | tt | core extracted | met |
 | startup_ramp, 10 us and 100 us ramps with en high (own row) | 2 | 0.81 | tt | core extracted | met |
 | bias_startup | 50 us | 11.6 us | ss_cold | bias schematic | met |
-| power at tt | 1.5 uW | 1.13 uW | tt | core extracted | met |
-| trim_reach, code for the kit's Rd (own row) | 0 to 63 | 2.35 and 59.80 | ss_cold, ff_hot | core extracted | met |
-| switch_on, mid-rail gates (own row) | 1 Mohm | 425 kohm | ss_cold | gate schematic | met |
-| switch_off, mid-rail gates (own row) | 40 pA | 5.3 pA | ff_hot | gate schematic | met |
-| drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 401, 220 | | core extracted | stretch, missed |
-| trimmed_frequency, calibration on the model | 0.75% | 0.42% | ff_hot | model | met |
-| calibration_time, cal rise to done | 20 ms | 13.3 ms | ss_cold | model | met |
-| agreement, model against the whole circuit at code 32 | 1% | 0.0073% | tt | model, core extracted | met |
+| power at tt | 1.5 uW | 1.243 uW | tt | core extracted | met |
+| trim_reach, code for the kit's Rd (own row) | 0 to 63 | 2.72 and 59.73 | ss_cold, ff_hot | core extracted | met |
+| switch_on, mid-rail gates (own row) | 1 Mohm | 477 kohm | ss_cold | gate schematic | met |
+| switch_off, every switch on a threshold or Cd node and the bypass (own row) | 40 pA | 3.51 pA | ff_hot | switch schematic | met |
+| range_change, range_1k raised while running (own row) | 0 faults | 0 | every corner | core extracted | met |
+| drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 404, 222 | | core extracted | stretch, missed |
+| trimmed_frequency, calibration on the model | 0.75% | 0.43% | ff_hot | model | met |
+| calibration_time, cal rise to done | 20 ms | 12.1 ms | ff_hot | model | met |
+| agreement, model against the whole circuit at code 32 | 1% | 0.015% | ss_cold | model, core extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus | met |
-| flow_routed, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 8.63 ns, 0.087 ns | slow and fast | routed logic | met |
+| flow_routed, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 8.59 ns, 0.087 ns | slow and fast | routed logic | met |
+
+### 1 kHz range
+
+All of these are rows of our own. The first four run in CI (`signoff/slow_ebb.toml`); the
+rest are in `signoff/long/slow_ebb_1k.toml` and `signoff/long/crossings_1k.toml`, which
+`make long` runs outside CI because together they take about 11 minutes on 8 cores and would
+take CI past 30 minutes. The trim search is found with the 1 kHz map at code 30 at tt, 7 at
+ss_cold and 56 at ff_hot.
+
+| Row | Limit | Worst | Where | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| jitter_1k, estimate from .noise | 300 ppm | 209 ppm | ff_hot | core extracted | CI | met |
+| duty_1k | 48 to 52% | 49.63% | ff_hot | core extracted | CI | met |
+| power_1k at tt | 0.25 uW | 0.1726 uW | tt | core extracted | CI | met |
+| switch_off_1k, every switch on a threshold or Cd node and the bypass | 4 pA | 3.51 pA | ff_hot | switch schematic | CI | met |
+| function_1k, trim search at every corner | 0.75% | 0.336% | ss_cold | core extracted | `make long` | met |
+| trim_reach_1k, code for the kit's Rd | 0 to 63 | 3.01 and 58.73 | ss_cold, ff_hot | core extracted | `make long` | met |
+| supply_1k, 1.62 to 1.98 V | 0.5% | 0.075% | ss_cold | core extracted | `make long` | met |
+| startup_1k, periods from enable | 2 | 1.01 | tt | core extracted | `make long` | met |
+| startup_ramp_1k, 10 us and 100 us ramps with en high | 2 | 1.02 | tt | core extracted | `make long` | met |
+| range_change_1k, range_1k dropped while running | 0 faults | 0 | every corner | core extracted | `make long` | met |
+| trim_reach_1k at the crossings (`crossings_1k.toml`) | 0 to 63 | -0.90 and 63.87 | see Crossings | core extracted | `make long` | open |
+| trim_step of the 1 kHz map, from the bank's fit | 1% | 0.9938% | every cap corner | bank fit of the extracted core | `tests/test_trim.py` | met |
+
+`signoff/long/slow_ebb_1k.toml` ended in SIGNOFF PASS and `signoff/long/crossings_1k.toml` in
+SIGNOFF OPEN, with its one failing row on the open list. The calibration logic does not take
+the range yet, so the 1 kHz range has no calibrate or agreement rows; that too is on the open
+list.
 
 The core's checks in `signoff/core.toml` end in SIGNOFF PASS (DRC clean in KLayout and
-Magic, LVS match, area 99,769 um2). The raw drift row stays open because ngspice drops the
+Magic, LVS match, area 198,303 um2). The raw drift row stays open because ngspice drops the
 body coefficients of res_xhigh_po, so the simulated Rd carries the uncancelled res_high_po
 coefficient. The drift bench therefore also prints the drift with the kit's coefficients put
 back, and the project's own row `drift_kit` holds that figure to the same limit. It also
 prints the drift under the kit's older ngspice library, which gives res_xhigh_po another
-coefficient (145 to 148 ppm/C, see the datasheet). The calibration logic adds 2.6 nW of
+coefficient (141 to 151 ppm/C, see the datasheet). The calibration logic adds 2.6 nW of
 leakage at tt to the power row (OpenSTA on the routed netlist with the typical library).
-Four planted faults are caught: the mid-rail pfet at minimum length (`switch_off`), the
-comparator tail at half its units, which moves the model's loop delay and noise and fails
-`jitter_hot_low_supply`, the two top bank bits swapped in the core's port list, which the
-model's bit weights are fitted from and which fails `trimmed_frequency` (6.6% at tt), and
-the bit decision of the logic swapped (`logic_bench`).
+The 10 kHz power rose from 1.127 to 1.243 uW with the extension, which swings once a period
+in that range (`doc/failures.rst`, "The extension swings in the 10 kHz range").
+
+Five planted faults are caught: the mid-rail pfet at minimum length (`switch_off`, 3089 pA),
+the comparator tail at half its units, which moves the model's loop delay and noise and fails
+`jitter_hot_low_supply` (339 ppm), the two top bank bits swapped in the core's port list,
+which the model's bit weights are fitted from and which fails `trimmed_frequency` (6.6% at
+tt), the bit decision of the logic swapped (`logic_bench`), and range_1k and its inverse
+swapped at the core, so the 1 kHz range runs with the bypass of the 10 kHz range, which fails
+`power_1k` (0.647 uW).
 
 The drift bench used to give 97.69 or 98.59 ppm/C at ss_cold for the same content, because
 parallel decks rewrote ngspice's start-up file under each other. The file is now replaced in
@@ -201,34 +248,40 @@ short trim search (`benches/reach.py`: two estimates through the map and the nea
 neighbour, two to four transients). Its corners are the process against the passives (ss
 transistors with low passives at -40 C, ff transistors with high passives at 85 C, each at
 1.62 and 1.98 V) and the locked corners with their supply or temperature moved to the other
-end.
+end. `signoff/long/crossings_1k.toml` runs the same search with range_1k set.
 
-| Crossing | Kit's code (row trim_reach, 0 to 63) | Code found | Error of the search |
-|---|---|---|---|
-| ss, low passives, 1.62 V, -40 C | 62.52 | 63 | 2.44% (open, tool) |
-| ss, low passives, 1.98 V, -40 C | 62.66 | 63 | 2.57% (open, tool) |
-| ff, high passives, 1.62 V, 85 C | 0.23 | 0 | 2.24% (open, tool) |
-| ff, high passives, 1.98 V, 85 C | 0.31 | 0 | 2.17% (open, tool) |
-| ss_cold at 1.98 V | 2.38 | 6 | 0.08% |
-| ff_hot at 1.62 V | 59.67 | 57 | 0.33% |
-| ss_cold at 85 C | 2.96 | 0 | 0.20% |
-| ff_hot at -40 C | 60.07 | 63 | 0.06% |
+| Crossing | 10 kHz: kit's code (trim_reach, 0 to 63) | Code found | Error of the search | 1 kHz: kit's code (trim_reach_1k) |
+|---|---|---|---|---|
+| ss, low passives, 1.62 V, -40 C | 62.52 | 63 | 2.45% (open, tool) | 63.87 (open) |
+| ss, low passives, 1.98 V, -40 C | 62.65 | 63 | 2.57% (open, tool) | 63.80 (open) |
+| ff, high passives, 1.62 V, 85 C | 0.51 | 0 | 1.99% (open, tool) | -0.90 (open) |
+| ff, high passives, 1.98 V, 85 C | 0.61 | 0 | 1.90% (open, tool) | -0.87 (open) |
+| ss_cold at 1.98 V | 2.80 | 6 | 0.29% | 2.92 |
+| ff_hot at 1.62 V | 59.61 | 57 | 0.26% | 58.74 |
+| ss_cold at 85 C | 3.38 | 1 | 0.40% | 4.19 |
+| ff_hot at -40 C | 60.04 | 63 | 0.05% | 58.69 |
 
-With the kit's Rd every crossing lies inside the range, and the locked corners keep 2.35 and
-3.20 codes from its ends. The map spans a Cd ratio of 1.7922 at tt, 1.8102 at the high and
-1.7746 at the low cap corner (`benches/trim_map.spice`). At the four process-against-passives
-crossings the search on ngspice's Rd still ends at code 0 or 63, because ngspice drops the
-res_xhigh_po coefficient, which moves Rd by about 2.7% between 27 C and -40 C or 85 C. That
-row stays open with its tool reason in `signoff/pending`. The shortest benches of every block
-were also run at the same crossings outside CI (`make crossings`, `doc/crossings.md`, 6 minutes
-on 8 cores). Every row is met there but the function rows at those four crossings, for the
-same reason (worst jitter 280 ppm at ff with high passives, 1.62 V, 85 C).
+In the 10 kHz range every crossing lies inside the range with the kit's Rd, and the locked
+corners keep 2.72 and 3.27 codes from its ends. The map spans a Cd ratio of 1.7916 at tt
+(`benches/trim_map.spice`). At the four process-against-passives crossings the search on
+ngspice's Rd still ends at code 0 or 63, because ngspice drops the res_xhigh_po coefficient,
+which moves Rd by about 2.7% between 27 C and -40 C or 85 C. That row stays open with its tool
+reason in `signoff/pending`. In the 1 kHz range the same four crossings need about 0.9 codes
+past either end: the map already spans the whole bank (1.771 at tt), because the string's
+share of the period is capacitance the bank cannot trim. The three attempts and why a bigger
+bank alone does not close it are in `doc/failures.rst` ("1 kHz trim reach at the crossings");
+the row stays open. The shortest benches of every block, in both ranges where a row has the
+range set, were also run at the same crossings outside CI (`make crossings`,
+`doc/crossings.md`, 17 minutes on 8 cores). Every row is met there but the 10 kHz function
+rows at the four process-against-passives crossings, for the reason above. The thinnest
+margins are the jitter estimate (281 ppm at ff with high passives, 1.62 V, 85 C; 263 ppm in
+the 1 kHz range at ff_hot with 1.62 V) and the bank step (0.9955% at ss_cold with 85 C).
 
 The CI run on a clean clone (tests, the drawn core, the three configurations whole and the list
-of open items) took 10 minutes 37 seconds and 11 minutes 2 seconds in two runs on 8 cores, most
-of it in the benches of `signoff/slow_ebb.toml` (7 minutes, with the OpenROAD flow) and its four
-planted faults (1.5 minutes). The two runs and an earlier whole run of the same design gave the
-same figures digit for digit, the drift figures included.
+of open items) took 23 minutes on 8 cores: the tests and the core about 2 minutes, the
+crossings 4 minutes, the benches of `signoff/slow_ebb.toml` in both ranges 15 minutes with the
+OpenROAD flow, and its five planted faults 4 minutes. `make long` took 11 minutes on a clean
+clone.
 
 ## Using it
 
@@ -248,7 +301,8 @@ make sim      # draws the core, then runs the whole circuit at tt with the extra
 make check    # the Python tests (pytest in a local virtual environment)
 ```
 
-`make signoff` runs every configuration whole. `make logic` runs the logic bench and reset
+`make signoff` runs every configuration whole, and `make long` the longest rows of the 1 kHz
+range, which CI leaves out (`signoff/long/`, about 11 minutes; see Results). `make logic` runs the logic bench and reset
 test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the model at the
 three corners for the logic bench (`tb/params/`), and `make plots` redraws the datasheet
 curves from the last sign-off run. `make crossings` runs the shortest benches at
@@ -290,7 +344,7 @@ high.
 | tb/ | Logic bench, reset test and the harnesses of the calibrate and agreement benches, with fitted model parameters |
 | flow/ | The OpenROAD flow of the logic and its report |
 | scripts/ | Measurement code, the model fit, the kit's Rd replica, the trim map generator and the bank fit, the deck post-processing, the crossings runner and the pictures |
-| signoff/ | The configurations (`slow_ebb.toml`, `core.toml`, `crossings.toml`), the locked limits copy and the open items |
+| signoff/ | The configurations (`slow_ebb.toml`, `core.toml`, `crossings.toml`, and in `long/` the rows that `make long` runs), the locked limits copy and the open items |
 | tests/ | pytest, with its inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | Datasheet and its curves, design review table, design failure notes, crossings record and the core picture |
 
@@ -298,4 +352,7 @@ The trim map in `benches/trim_map.spice` and its include `rtl/slow_ebb_trim_map.
 generated by `scripts/trim_map.py` (`make trim-map`) from the bank's fit in
 `scripts/bank_weights.py`, which `scripts/bank_fit.py` generates from scans of every bank
 value on the extracted core (`benches/bank_scan.sp`, `make bank-weights`). The model parameters in `tb/params/` are generated by
-`scripts/model_fit.py` through `make model-params`. A test fails when either committed file differs from the generator's output.
+`scripts/model_fit.py` through `make model-params`. A test fails when the committed trim map or its
+include differs from the generator's output. The model parameters need simulations, so
+`tests/test_model_params.py` compares their bank weights and Cd0 with the fit of the drawn bank
+instead (3%).

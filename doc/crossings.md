@@ -21,142 +21,166 @@ which pushes the code to the bottom.
 
 | Row | Result |
 |---|---|
-| function_tt | met on the schematic: 0.0776 % (at most 0.75) at ss_cold vdd=1.98 |
-| function | met on the schematic: 0.0776 % (at most 0.75) at ss_cold vdd=1.98 |
-| trim_step | met: 0.989379 % (at most 1) at ss_cold vdd=1.98 |
-| supply | met on the schematic: 0.0541 % (at most 0.5) at ss_cold vdd=1.98 |
-| jitter | met on the schematic: 172.5 ppm (at most 300) at ss_cold vdd=1.98 |
-| jitter_stretch | missed on the schematic: 172.5 ppm (at most 100) at ss_cold vdd=1.98 |
-| startup | met on the schematic: 0.128 (at most 2) at ss_cold vdd=1.98 |
+| function_tt | met on the schematic: 0.2883 % (at most 0.75) at ss_cold vdd=1.98 |
+| function | met on the schematic: 0.2883 % (at most 0.75) at ss_cold vdd=1.98 |
+| trim_step | met: 0.994404 % (at most 1) at ss_cold vdd=1.98 |
+| supply | met on the schematic: 0.0844 % (at most 0.5) at ss_cold vdd=1.98 |
+| jitter | met on the schematic: 174 ppm (at most 300) at ss_cold vdd=1.98 |
+| jitter_stretch | missed on the schematic: 174 ppm (at most 100) at ss_cold vdd=1.98 |
+| startup | met on the schematic: 0.123 (at most 2) at ss_cold vdd=1.98 |
 | bias_startup | met on the schematic: 10.9753 us (at most 50) at ss_cold vdd=1.98 |
-| trim_reach | met on the schematic: 2.38 (at least 0, at most 63) at ss_cold vdd=1.98 |
-| startup_ramp | met on the schematic: 0.608 (at most 2) at ss_cold vdd=1.98 |
-| jitter_hot_low_supply | met on the schematic: 215.4 ppm (at most 300) at ss_cold temp=85 vdd=1.98 |
-| switch_on | met: 18.7559 kohm (at most 1000) at ss_cold vdd=1.98 |
-| switch_off | met: 0.990152 pA (at most 40) at ss_cold vdd=1.98 |
+| trim_reach | met on the schematic: 2.8 (at least 0, at most 63) at ss_cold vdd=1.98 |
+| startup_ramp | met on the schematic: 0.604 (at most 2) at ss_cold vdd=1.98 |
+| jitter_hot_low_supply | met on the schematic: 216 ppm (at most 300) at ss_cold temp=85 vdd=1.98 |
+| switch_on | met: 16.8667 kohm (at most 1000) at ss_cold vdd=1.98 |
+| switch_off | met: 2.26169 pA (at most 40) at ss_cold vdd=1.98 |
+| jitter_1k | met on the schematic: 148.4 ppm (at most 300) at ss_cold range_1k=1 vdd=1.98 |
+| switch_off_1k | met: 2.26169 pA (at most 4) at ss_cold vdd=1.98 |
+| range_change | met on the schematic: 0 (at most 0) at ss_cold vdd=1.98 |
 
 ## ff_1v62_85: fast and hot at low supply (ff_hot, vdd=1.62)
 
 | Row | Result |
 |---|---|
-| function_tt | met on the schematic: 0.3344 % (at most 0.75) at ff_hot vdd=1.62 |
-| function | met on the schematic: 0.3344 % (at most 0.75) at ff_hot vdd=1.62 |
-| trim_step | met: 0.979786 % (at most 1) at ff_hot vdd=1.62 |
-| supply | met on the schematic: 0.1251 % (at most 0.5) at ff_hot vdd=1.62 |
-| jitter | met on the schematic: 263.7 ppm (at most 300) at ff_hot vdd=1.62 |
-| jitter_stretch | missed on the schematic: 263.7 ppm (at most 100) at ff_hot vdd=1.62 |
-| startup | met on the schematic: 0.185 (at most 2) at ff_hot vdd=1.62 |
+| function_tt | met on the schematic: 0.261 % (at most 0.75) at ff_hot vdd=1.62 |
+| function | met on the schematic: 0.261 % (at most 0.75) at ff_hot vdd=1.62 |
+| trim_step | met: 0.991093 % (at most 1) at ff_hot vdd=1.62 |
+| supply | met on the schematic: 0.1048 % (at most 0.5) at ff_hot vdd=1.62 |
+| jitter | met on the schematic: 264.4 ppm (at most 300) at ff_hot vdd=1.62 |
+| jitter_stretch | missed on the schematic: 264.4 ppm (at most 100) at ff_hot vdd=1.62 |
+| startup | met on the schematic: 0.178 (at most 2) at ff_hot vdd=1.62 |
 | bias_startup | met on the schematic: 8.55452 us (at most 50) at ff_hot vdd=1.62 |
-| trim_reach | met on the schematic: 59.67 (at least 0, at most 63) at ff_hot vdd=1.62 |
-| startup_ramp | met on the schematic: 0.772 (at most 2) at ff_hot vdd=1.62 |
-| jitter_hot_low_supply | met on the schematic: 263.7 ppm (at most 300) at ff_hot temp=85 vdd=1.62 |
-| switch_on | met: 28.455 kohm (at most 1000) at ff_hot vdd=1.62 |
-| switch_off | met: 4.96672 pA (at most 40) at ff_hot vdd=1.62 |
+| trim_reach | met on the schematic: 59.61 (at least 0, at most 63) at ff_hot vdd=1.62 |
+| startup_ramp | met on the schematic: 0.775 (at most 2) at ff_hot vdd=1.62 |
+| jitter_hot_low_supply | met on the schematic: 264.4 ppm (at most 300) at ff_hot temp=85 vdd=1.62 |
+| switch_on | met: 17.318 kohm (at most 1000) at ff_hot vdd=1.62 |
+| switch_off | met: 2.90721 pA (at most 40) at ff_hot vdd=1.62 |
+| jitter_1k | met on the schematic: 262.9 ppm (at most 300) at ff_hot range_1k=1 vdd=1.62 |
+| switch_off_1k | met: 2.90721 pA (at most 4) at ff_hot vdd=1.62 |
+| range_change | met on the schematic: 0 (at most 0) at ff_hot vdd=1.62 |
 
 ## ss_1v62_85: slow process, high passives, hot (ss_cold, temp=85)
 
 | Row | Result |
 |---|---|
-| function_tt | met on the schematic: 0.1959 % (at most 0.75) at ss_cold temp=85.0 |
-| function | met on the schematic: 0.1959 % (at most 0.75) at ss_cold temp=85.0 |
-| trim_step | met: 0.988294 % (at most 1) at ss_cold temp=85.0 |
-| supply | met on the schematic: 0.0434 % (at most 0.5) at ss_cold temp=85.0 |
-| jitter | met on the schematic: 269.9 ppm (at most 300) at ss_cold temp=85.0 |
-| jitter_stretch | missed on the schematic: 269.9 ppm (at most 100) at ss_cold temp=85.0 |
-| startup | met on the schematic: 0.447 (at most 2) at ss_cold temp=85.0 |
+| function_tt | met on the schematic: 0.4037 % (at most 0.75) at ss_cold temp=85.0 |
+| function | met on the schematic: 0.4037 % (at most 0.75) at ss_cold temp=85.0 |
+| trim_step | met: 0.995478 % (at most 1) at ss_cold temp=85.0 |
+| supply | met on the schematic: 0.0535 % (at most 0.5) at ss_cold temp=85.0 |
+| jitter | met on the schematic: 271.1 ppm (at most 300) at ss_cold temp=85.0 |
+| jitter_stretch | missed on the schematic: 271.1 ppm (at most 100) at ss_cold temp=85.0 |
+| startup | met on the schematic: 0.439 (at most 2) at ss_cold temp=85.0 |
 | bias_startup | met on the schematic: 9.6971 us (at most 50) at ss_cold temp=85.0 |
-| trim_reach | met on the schematic: 2.96 (at least 0, at most 63) at ss_cold temp=85.0 |
-| startup_ramp | met on the schematic: 0.458 (at most 2) at ss_cold temp=85.0 |
-| jitter_hot_low_supply | met on the schematic: 269.9 ppm (at most 300) at ss_cold temp=85.0 vdd=1.62 |
-| switch_on | met: 63.5867 kohm (at most 1000) at ss_cold temp=85.0 |
-| switch_off | met: 2.52607 pA (at most 40) at ss_cold temp=85.0 |
+| trim_reach | met on the schematic: 3.38 (at least 0, at most 63) at ss_cold temp=85.0 |
+| startup_ramp | met on the schematic: 0.454 (at most 2) at ss_cold temp=85.0 |
+| jitter_hot_low_supply | met on the schematic: 271.1 ppm (at most 300) at ss_cold temp=85.0 vdd=1.62 |
+| switch_on | met: 53.8691 kohm (at most 1000) at ss_cold temp=85.0 |
+| switch_off | met: 2.02356 pA (at most 40) at ss_cold temp=85.0 |
+| jitter_1k | met on the schematic: 250.6 ppm (at most 300) at ss_cold range_1k=1 temp=85.0 |
+| switch_off_1k | met: 2.02356 pA (at most 4) at ss_cold temp=85.0 |
+| range_change | met on the schematic: 0 (at most 0) at ss_cold temp=85.0 |
 
 ## ff_1v98_m40: fast process, low passives, cold (ff_hot, temp=-40)
 
 | Row | Result |
 |---|---|
-| function_tt | met on the schematic: 0.0629 % (at most 0.75) at ff_hot temp=-40.0 |
-| function | met on the schematic: 0.0629 % (at most 0.75) at ff_hot temp=-40.0 |
-| trim_step | met: 0.977036 % (at most 1) at ff_hot temp=-40.0 |
-| supply | met on the schematic: 0.0571 % (at most 0.5) at ff_hot temp=-40.0 |
-| jitter | met on the schematic: 178.7 ppm (at most 300) at ff_hot temp=-40.0 |
-| jitter_stretch | missed on the schematic: 178.7 ppm (at most 100) at ff_hot temp=-40.0 |
-| startup | met on the schematic: 0.137 (at most 2) at ff_hot temp=-40.0 |
+| function_tt | met on the schematic: 0.0519 % (at most 0.75) at ff_hot temp=-40.0 |
+| function | met on the schematic: 0.0519 % (at most 0.75) at ff_hot temp=-40.0 |
+| trim_step | met: 0.99142 % (at most 1) at ff_hot temp=-40.0 |
+| supply | met on the schematic: 0.0275 % (at most 0.5) at ff_hot temp=-40.0 |
+| jitter | met on the schematic: 179.8 ppm (at most 300) at ff_hot temp=-40.0 |
+| jitter_stretch | missed on the schematic: 179.8 ppm (at most 100) at ff_hot temp=-40.0 |
+| startup | met on the schematic: 0.129 (at most 2) at ff_hot temp=-40.0 |
 | bias_startup | met on the schematic: 9.5309 us (at most 50) at ff_hot temp=-40.0 |
-| trim_reach | met on the schematic: 60.07 (at least 0, at most 63) at ff_hot temp=-40.0 |
-| startup_ramp | met on the schematic: 0.656 (at most 2) at ff_hot temp=-40.0 |
-| jitter_hot_low_supply | met on the schematic: 226.7 ppm (at most 300) at ff_hot temp=-40.0 vdd=1.62 |
-| switch_on | met: 9.02727 kohm (at most 1000) at ff_hot temp=-40.0 |
-| switch_off | met: 0.990668 pA (at most 40) at ff_hot temp=-40.0 |
+| trim_reach | met on the schematic: 60.04 (at least 0, at most 63) at ff_hot temp=-40.0 |
+| startup_ramp | met on the schematic: 0.652 (at most 2) at ff_hot temp=-40.0 |
+| jitter_hot_low_supply | met on the schematic: 228.4 ppm (at most 300) at ff_hot temp=-40.0 vdd=1.62 |
+| switch_on | met: 5.60537 kohm (at most 1000) at ff_hot temp=-40.0 |
+| switch_off | met: 2.05435 pA (at most 40) at ff_hot temp=-40.0 |
+| jitter_1k | met on the schematic: 158 ppm (at most 300) at ff_hot range_1k=1 temp=-40.0 |
+| switch_off_1k | met: 2.05435 pA (at most 4) at ff_hot temp=-40.0 |
+| range_change | met on the schematic: 0 (at most 0) at ff_hot temp=-40.0 |
 
 ## ss_low_1v62_m40: ss process, low passives (1.62 V, -40 C)
 
 | Row | Result |
 |---|---|
-| function_tt | missed on the schematic: 2.442 % (at most 0.75) at ss_low_1v62_m40 |
-| function | missed on the schematic: 2.442 % (at most 0.75) at ss_low_1v62_m40 |
-| trim_step | met: 0.978597 % (at most 1) at ss_low_1v62_m40 |
-| supply | met on the schematic: 0.1247 % (at most 0.5) at ss_low_1v62_m40 |
-| jitter | met on the schematic: 213 ppm (at most 300) at ss_low_1v62_m40 |
-| jitter_stretch | missed on the schematic: 213 ppm (at most 100) at ss_low_1v62_m40 |
-| startup | met on the schematic: 0.086 (at most 2) at ss_low_1v62_m40 |
+| function_tt | missed on the schematic: 2.4464 % (at most 0.75) at ss_low_1v62_m40 |
+| function | missed on the schematic: 2.4464 % (at most 0.75) at ss_low_1v62_m40 |
+| trim_step | met: 0.991556 % (at most 1) at ss_low_1v62_m40 |
+| supply | met on the schematic: 0.1211 % (at most 0.5) at ss_low_1v62_m40 |
+| jitter | met on the schematic: 214.8 ppm (at most 300) at ss_low_1v62_m40 |
+| jitter_stretch | missed on the schematic: 214.8 ppm (at most 100) at ss_low_1v62_m40 |
+| startup | met on the schematic: 0.083 (at most 2) at ss_low_1v62_m40 |
 | bias_startup | met on the schematic: 9.28891 us (at most 50) at ss_low_1v62_m40 |
 | trim_reach | met on the schematic: 62.52 (at least 0, at most 63) at ss_low_1v62_m40 |
-| startup_ramp | met on the schematic: 0.731 (at most 2) at ss_low_1v62_m40 |
-| jitter_hot_low_supply | met on the schematic: 252.7 ppm (at most 300) at ss_low_1v62_m40 temp=85 vdd=1.62 |
-| switch_on | met: 424.685 kohm (at most 1000) at ss_low_1v62_m40 |
-| switch_off | met: 0.810144 pA (at most 40) at ss_low_1v62_m40 |
+| startup_ramp | met on the schematic: 0.741 (at most 2) at ss_low_1v62_m40 |
+| jitter_hot_low_supply | met on the schematic: 253.9 ppm (at most 300) at ss_low_1v62_m40 temp=85 vdd=1.62 |
+| switch_on | met: 476.857 kohm (at most 1000) at ss_low_1v62_m40 |
+| switch_off | met: 1.49336 pA (at most 40) at ss_low_1v62_m40 |
+| jitter_1k | met on the schematic: 195.4 ppm (at most 300) at ss_low_1v62_m40 range_1k=1 |
+| switch_off_1k | met: 1.49336 pA (at most 4) at ss_low_1v62_m40 |
+| range_change | met on the schematic: 0 (at most 0) at ss_low_1v62_m40 |
 
 ## ss_low_1v98_m40: ss process, low passives (1.98 V, -40 C)
 
 | Row | Result |
 |---|---|
-| function_tt | missed on the schematic: 2.5699 % (at most 0.75) at ss_low_1v98_m40 |
-| function | missed on the schematic: 2.5699 % (at most 0.75) at ss_low_1v98_m40 |
-| trim_step | met: 0.978543 % (at most 1) at ss_low_1v98_m40 |
-| supply | met on the schematic: 0.1247 % (at most 0.5) at ss_low_1v98_m40 |
-| jitter | met on the schematic: 168 ppm (at most 300) at ss_low_1v98_m40 |
-| jitter_stretch | missed on the schematic: 168 ppm (at most 100) at ss_low_1v98_m40 |
-| startup | met on the schematic: 0.081 (at most 2) at ss_low_1v98_m40 |
+| function_tt | missed on the schematic: 2.57 % (at most 0.75) at ss_low_1v98_m40 |
+| function | missed on the schematic: 2.57 % (at most 0.75) at ss_low_1v98_m40 |
+| trim_step | met: 0.991497 % (at most 1) at ss_low_1v98_m40 |
+| supply | met on the schematic: 0.1211 % (at most 0.5) at ss_low_1v98_m40 |
+| jitter | met on the schematic: 169.1 ppm (at most 300) at ss_low_1v98_m40 |
+| jitter_stretch | missed on the schematic: 169.1 ppm (at most 100) at ss_low_1v98_m40 |
+| startup | met on the schematic: 0.077 (at most 2) at ss_low_1v98_m40 |
 | bias_startup | met on the schematic: 9.45286 us (at most 50) at ss_low_1v98_m40 |
-| trim_reach | met on the schematic: 62.66 (at least 0, at most 63) at ss_low_1v98_m40 |
-| startup_ramp | met on the schematic: 0.566 (at most 2) at ss_low_1v98_m40 |
-| jitter_hot_low_supply | met on the schematic: 252.7 ppm (at most 300) at ss_low_1v98_m40 temp=85 vdd=1.62 |
-| switch_on | met: 18.7559 kohm (at most 1000) at ss_low_1v98_m40 |
-| switch_off | met: 0.990152 pA (at most 40) at ss_low_1v98_m40 |
+| trim_reach | met on the schematic: 62.65 (at least 0, at most 63) at ss_low_1v98_m40 |
+| startup_ramp | met on the schematic: 0.565 (at most 2) at ss_low_1v98_m40 |
+| jitter_hot_low_supply | met on the schematic: 253.9 ppm (at most 300) at ss_low_1v98_m40 temp=85 vdd=1.62 |
+| switch_on | met: 16.8667 kohm (at most 1000) at ss_low_1v98_m40 |
+| switch_off | met: 2.26169 pA (at most 40) at ss_low_1v98_m40 |
+| jitter_1k | met on the schematic: 154.7 ppm (at most 300) at ss_low_1v98_m40 range_1k=1 |
+| switch_off_1k | met: 2.26169 pA (at most 4) at ss_low_1v98_m40 |
+| range_change | met on the schematic: 0 (at most 0) at ss_low_1v98_m40 |
 
 ## ff_high_1v62_85: ff process, high passives (1.62 V, 85 C)
 
 | Row | Result |
 |---|---|
-| function_tt | missed on the schematic: 2.2393 % (at most 0.75) at ff_high_1v62_85 |
-| function | missed on the schematic: 2.2393 % (at most 0.75) at ff_high_1v62_85 |
-| trim_step | met: 0.990103 % (at most 1) at ff_high_1v62_85 |
-| supply | met on the schematic: 0.0693 % (at most 0.5) at ff_high_1v62_85 |
-| jitter | met on the schematic: 280 ppm (at most 300) at ff_high_1v62_85 |
-| jitter_stretch | missed on the schematic: 280 ppm (at most 100) at ff_high_1v62_85 |
-| startup | met on the schematic: 1.315 (at most 2) at ff_high_1v62_85 |
+| function_tt | missed on the schematic: 1.9852 % (at most 0.75) at ff_high_1v62_85 |
+| function | missed on the schematic: 1.9852 % (at most 0.75) at ff_high_1v62_85 |
+| trim_step | met: 0.994705 % (at most 1) at ff_high_1v62_85 |
+| supply | met on the schematic: 0.0859 % (at most 0.5) at ff_high_1v62_85 |
+| jitter | met on the schematic: 281.1 ppm (at most 300) at ff_high_1v62_85 |
+| jitter_stretch | missed on the schematic: 281.1 ppm (at most 100) at ff_high_1v62_85 |
+| startup | met on the schematic: 0.3 (at most 2) at ff_high_1v62_85 |
 | bias_startup | met on the schematic: 10.4141 us (at most 50) at ff_high_1v62_85 |
-| trim_reach | met on the schematic: 0.23 (at least 0, at most 63) at ff_high_1v62_85 |
+| trim_reach | met on the schematic: 0.51 (at least 0, at most 63) at ff_high_1v62_85 |
 | startup_ramp | met on the schematic: 0.96 (at most 2) at ff_high_1v62_85 |
-| jitter_hot_low_supply | met on the schematic: 280 ppm (at most 300) at ff_high_1v62_85 temp=85 vdd=1.62 |
-| switch_on | met: 28.455 kohm (at most 1000) at ff_high_1v62_85 |
-| switch_off | met: 4.96672 pA (at most 40) at ff_high_1v62_85 |
+| jitter_hot_low_supply | met on the schematic: 281.1 ppm (at most 300) at ff_high_1v62_85 temp=85 vdd=1.62 |
+| switch_on | met: 17.318 kohm (at most 1000) at ff_high_1v62_85 |
+| switch_off | met: 2.90721 pA (at most 40) at ff_high_1v62_85 |
+| jitter_1k | met on the schematic: 257.1 ppm (at most 300) at ff_high_1v62_85 range_1k=1 |
+| switch_off_1k | met: 2.90721 pA (at most 4) at ff_high_1v62_85 |
+| range_change | met on the schematic: 0 (at most 0) at ff_high_1v62_85 |
 
 ## ff_high_1v98_85: ff process, high passives (1.98 V, 85 C)
 
 | Row | Result |
 |---|---|
-| function_tt | missed on the schematic: 2.1717 % (at most 0.75) at ff_high_1v98_85 |
-| function | missed on the schematic: 2.1717 % (at most 0.75) at ff_high_1v98_85 |
-| trim_step | met: 0.99004 % (at most 1) at ff_high_1v98_85 |
-| supply | met on the schematic: 0.0693 % (at most 0.5) at ff_high_1v98_85 |
-| jitter | met on the schematic: 226.5 ppm (at most 300) at ff_high_1v98_85 |
-| jitter_stretch | missed on the schematic: 226.5 ppm (at most 100) at ff_high_1v98_85 |
-| startup | met on the schematic: 1.292 (at most 2) at ff_high_1v98_85 |
+| function_tt | missed on the schematic: 1.901 % (at most 0.75) at ff_high_1v98_85 |
+| function | missed on the schematic: 1.901 % (at most 0.75) at ff_high_1v98_85 |
+| trim_step | met: 0.995085 % (at most 1) at ff_high_1v98_85 |
+| supply | met on the schematic: 0.0859 % (at most 0.5) at ff_high_1v98_85 |
+| jitter | met on the schematic: 227 ppm (at most 300) at ff_high_1v98_85 |
+| jitter_stretch | missed on the schematic: 227 ppm (at most 100) at ff_high_1v98_85 |
+| startup | met on the schematic: 0.276 (at most 2) at ff_high_1v98_85 |
 | bias_startup | met on the schematic: 10.0893 us (at most 50) at ff_high_1v98_85 |
-| trim_reach | met on the schematic: 0.31 (at least 0, at most 63) at ff_high_1v98_85 |
-| startup_ramp | met on the schematic: 0.801 (at most 2) at ff_high_1v98_85 |
-| jitter_hot_low_supply | met on the schematic: 280 ppm (at most 300) at ff_high_1v98_85 temp=85 vdd=1.62 |
-| switch_on | met: 7.10615 kohm (at most 1000) at ff_high_1v98_85 |
-| switch_off | met: 5.27323 pA (at most 40) at ff_high_1v98_85 |
+| trim_reach | met on the schematic: 0.61 (at least 0, at most 63) at ff_high_1v98_85 |
+| startup_ramp | met on the schematic: 0.8 (at most 2) at ff_high_1v98_85 |
+| jitter_hot_low_supply | met on the schematic: 281.1 ppm (at most 300) at ff_high_1v98_85 temp=85 vdd=1.62 |
+| switch_on | met: 4.66191 kohm (at most 1000) at ff_high_1v98_85 |
+| switch_off | met: 3.51314 pA (at most 40) at ff_high_1v98_85 |
+| jitter_1k | met on the schematic: 202.9 ppm (at most 300) at ff_high_1v98_85 range_1k=1 |
+| switch_off_1k | met: 3.51314 pA (at most 4) at ff_high_1v98_85 |
+| range_change | met on the schematic: 0 (at most 0) at ff_high_1v98_85 |

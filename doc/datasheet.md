@@ -1,12 +1,13 @@
 # slow-ebb datasheet
 
-slow-ebb is a 10 kHz wake-up timer for SKY130 that needs no bandgap and no crystal. A
+slow-ebb is a 10 kHz wake-up timer for SKY130 that needs no bandgap and no crystal, with a
+1 kHz range for lower power (0.17 uW instead of 1.24 uW at tt). A
 relaxation oscillator of the capacitive-discharging kind runs from the supply, and a small
 block of calibration logic trims it against the host's 1 MHz reference. After that the
 reference can stop. At the temperature of the calibration the clock stays within 0.75% of
 10 kHz from 1.62 to 1.98 V at the code it was given. When the temperature moves, the frequency
 moves with it. After one calibration at 27 C the drift bench of the CI run (extracted core)
-shifts it by up to 1.10% at -40 C with the kit's resistor models, and by up to 1.45% at 85 C
+shifts it by up to 1.10% at -40 C with the kit's resistor models, and by up to 1.47% at 85 C
 with the older library's coefficient for res_xhigh_po. A host that needs 0.75%
 over -40 to 85 C must therefore calibrate again as the temperature changes (see After a
 calibration: temperature).
@@ -69,9 +70,9 @@ that the bias has settled, and range_q is the latched range, which the logic wil
 
 The logic is held in reset while en or ready is low, with trim at 32 and done low. This
 holds also when the supply ramps with en tied high, because ready stays low until the bias
-has settled. ready rises 14 to 23 us after en (the calibrate bench's fit at the three
-corners), and the oscillator starts at once with a full falling half, at code 32, between 7.9 and
-12.5 kHz over the three corners (trim bench, extracted core).
+has settled. ready rises 13 to 22 us after en (the calibrate bench's fit at the three
+corners), and the oscillator starts at once with a full falling half, at code 32, between 7.95 and
+12.56 kHz over the three corners (trim bench, extracted core).
 
 A calibration then goes as follows:
 
@@ -87,13 +88,30 @@ A calibration then goes as follows:
 
 The host must keep cal high until done rises, and keep ref_clk running from the rise of
 cal until done rises. A calibration takes six or seven windows of 18 oscillator periods,
-which is 12.1 to 13.3 ms at the three corners in the calibrate bench and at most 13.7 ms
+which is 10.5 to 12.1 ms at the three corners in the calibrate bench and at most 13.7 ms
 over the cases of the logic bench (a target near code 0). Dropping en, or a loss of ready,
 resets the logic at once, so the host must calibrate again after every enable.
 
 A new rise of cal during a calibration starts the search again from code 32. A rise after
 done pulls done low at once, and done stays low until the new calibration has finished, so
 the host never reads the done of an earlier calibration.
+
+## The 1 kHz range
+
+range_1k high selects the 1 kHz range. Each branch's Rd then runs on through an extension about
+nine times its own length, the comparator runs from about an eighth of its current, and the
+analog top draws 0.17 uW at tt instead of 1.24 uW. The range is taken at enable: the latch in
+the analog top follows range_1k while en or ready is low and holds it while the timer runs, so
+the host sets range_1k, then raises en (or changes it while en is low). A change while the
+timer runs has no effect until en has been low (startup bench, row `range_change`). The 1 kHz
+range has its own trim map, and the same code gives 1 kHz within the same trim range.
+
+The calibration logic does not read the range yet: it always counts 16 periods of a 10 kHz
+clock. A calibration in the 1 kHz range would therefore count ten times 1600, clear every bit
+and end at code 0, the fastest, with done high, so the host must not calibrate with range_1k high. The code found in the
+10 kHz range is not the code for 1 kHz either (the two maps differ): at tt, ss_cold and ff_hot
+the trim search on transistors finds codes 30, 7 and 56 in the 1 kHz range against 30, 6 and
+57 in the 10 kHz range.
 
 ## Figures
 
@@ -107,26 +125,46 @@ with the calibration logic in Icarus.
 
 | Figure | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| Frequency error after calibration, code held | 0.75% | 0.42% | ff_hot | model | calibrate |
-| Calibration time, cal rise to done | 20 ms | 13.3 ms | ss_cold | model | calibrate |
-| Model against the whole circuit at code 32 | 1% | 0.0073% | tt | model, extracted | agreement |
-| Frequency error at the code of a search on transistors | 0.75% | 0.46% | ff_hot | extracted | trim |
-| Largest step of Cd between adjacent codes | 1% | 0.989% | ss_cold | extracted | bank |
-| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.125% | ff_hot | extracted | supply |
-| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 89.6 ppm/C | ss_cold | extracted | drift |
-| Box drift as ngspice simulates it | 250 ppm/C | 401 ppm/C | ff_hot | extracted | drift |
-| Period sigma over mean, 30 mismatch samples | 0.003 | 0.00051 | tt | extracted | period |
-| Duty of clk_out | 48 to 52% | 49.48% | ff_hot | extracted | period |
-| Duty of clk_out, 30 mismatch samples | 48 to 52% | 48.72% | tt | extracted | period |
-| Cycle-to-cycle jitter, estimate from .noise | 300 ppm | 220 ppm | ss_cold | extracted | jitter |
-| Jitter estimate at 1.62 V and 85 C | 300 ppm | 270 ppm | ss, 1.62 V, 85 C | extracted | jitter |
-| Periods from enable to clean oscillation | 2 | 0.23 | tt | extracted | startup |
+| Frequency error after calibration, code held | 0.75% | 0.43% | ff_hot | model | calibrate |
+| Calibration time, cal rise to done | 20 ms | 12.1 ms | ff_hot | model | calibrate |
+| Model against the whole circuit at code 32 | 1% | 0.015% | ss_cold | model, extracted | agreement |
+| Frequency error at the code of a search on transistors | 0.75% | 0.37% | ff_hot | extracted | trim |
+| Largest step of Cd between adjacent codes | 1% | 0.9945% | ss_cold | extracted | bank |
+| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.105% | ff_hot | extracted | supply |
+| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 88.9 ppm/C | ss_cold | extracted | drift |
+| Box drift as ngspice simulates it | 250 ppm/C | 404 ppm/C | ff_hot | extracted | drift |
+| Period sigma over mean, 30 mismatch samples | 0.003 | 0.00046 | tt | extracted | period |
+| Duty of clk_out | 48 to 52% | 49.56% | ff_hot | extracted | period |
+| Duty of clk_out, 30 mismatch samples | 48 to 52% | 48.57% | tt | extracted | period |
+| Cycle-to-cycle jitter, estimate from .noise | 300 ppm | 222 ppm | ss_cold | extracted | jitter |
+| Jitter estimate at 1.62 V and 85 C | 300 ppm | 271 ppm | ss, 1.62 V, 85 C | extracted | jitter |
+| Periods from enable to clean oscillation | 2 | 0.22 | tt | extracted | startup |
 | Periods after a 10 us or 100 us supply ramp, en tied high | 2 | 0.81 | tt | extracted | startup |
 | Bias settling to 5% | 50 us | 11.6 us | ss_cold | schematic | bias |
-| Supply power, oscillating, ref_clk stopped | 1.5 uW | 1.127 uW | tt | extracted | power |
+| Supply power, oscillating, ref_clk stopped | 1.5 uW | 1.243 uW | tt | extracted | power |
+| Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | schematic | switch |
+| A change of range_1k while running: wrong, short or stuck halves | 0 | 0 | every corner | extracted | startup |
 | Leakage of the calibration logic | | 2.6 nW | tt | routed netlist | flow |
 | Failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | RTL | logic |
-| Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 8.63 ns, 0.087 ns | slow and fast | routed layout | flow |
+| Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 8.59 ns, 0.087 ns | slow and fast | routed layout | flow |
+
+The 1 kHz range has figures of its own. The first four come from the same CI run; the others
+from `make long` on the same design, because they would take CI past 30 minutes. There is no
+calibration figure for this range yet: the calibration logic does not read the range.
+
+| Figure, 1 kHz range | Limit | Worst | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| Cycle-to-cycle jitter, estimate from .noise | 300 ppm | 209 ppm | ff_hot | extracted | jitter |
+| Duty of clk_out | 48 to 52% | 49.63% | ff_hot | extracted | period |
+| Supply power, oscillating, ref_clk stopped | 0.25 uW | 0.1726 uW | tt | extracted | power |
+| Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | schematic | switch |
+| Frequency error at the code of a search on transistors | 0.75% | 0.34% | ss_cold | extracted | trim (`make long`) |
+| Code the kit's Rd needs at the corners, 0 to 63 | 0 to 63 | 3.01 and 58.73 | ss_cold, ff_hot | extracted | trim (`make long`) |
+| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.075% | ss_cold | extracted | supply (`make long`) |
+| Periods from enable to clean oscillation | 2 | 1.01 | tt | extracted | startup (`make long`) |
+| Periods after a 10 us or 100 us supply ramp, en tied high | 2 | 1.02 | tt | extracted | startup (`make long`) |
+| A change of range_1k while running: wrong, short or stuck halves | 0 | 0 | every corner | extracted | startup (`make long`) |
+| Largest step of Cd between adjacent codes of the 1 kHz map | 1% | 0.9938% | every cap corner | fit of the extracted bank | trim map |
 
 The power row is the analog top alone. The logic adds its leakage of 2.6 nW at tt while the
 reference is stopped (OpenSTA on the routed netlist with the typical library only, because
@@ -135,19 +173,23 @@ drops the body coefficients of res_xhigh_po, so the simulated Rd keeps the uncan
 coefficient of res_high_po. The drift bench puts the kit's coefficients back, and the row
 `drift_kit` holds that figure. The kit's older library gives res_xhigh_po another coefficient
 and a different curve (see After a calibration: temperature). The stretch goals of 100 ppm/C
-and 100 ppm are missed (89.6 ppm/C with the kit's coefficients and 401 ppm/C raw, 220 ppm).
+and 100 ppm are missed (88.9 ppm/C with the kit's coefficients and 404 ppm/C raw, 222 ppm).
 
-The trim range covers the whole spread of the kit, not only the corners above. At the
+In the 10 kHz range the trim range covers the whole spread of the kit, not only the corners above. At the
 crossings of process against passives (slow transistors with low passives at -40 C, fast
 transistors with high passives at 85 C, both at 1.62 and 1.98 V) and at the corners above with
-their supply or temperature moved to the other end, the kit's Rd needs codes 0.23 to 62.66
-(`signoff/crossings.toml` in the same CI run, extracted core). At the four crossings of
-process against passives the search on ngspice's Rd ends at code 0 or 63 and misses 10 kHz by
-2.2 to 2.6%, because ngspice drops the res_xhigh_po coefficient, so that figure says nothing
-about a part.
+their supply or temperature moved to the other end, the kit's Rd needs codes 0.51 to 62.65
+in the 10 kHz range (`signoff/crossings.toml` in the same CI run, extracted core). At the four
+crossings of process against passives the search on ngspice's Rd ends at code 0 or 63 and
+misses 10 kHz by 1.9 to 2.6%, because ngspice drops the res_xhigh_po coefficient, so that
+figure says nothing about a part. The 1 kHz range does not cover those four crossings: the
+kit's Rd needs codes -0.90 to 63.87 there (`make long`), so a part from such a wafer would
+end at code 0 or 63 about 0.8% off in the 1 kHz range. The locked corners and the other four crossings
+need 2.92 to 58.74.
 
 The logic occupies 5,001 um2 of cells (670 cells) on sky130_fd_sc_hd in a die of 111 by
-111 um, and the drawn core 99,769 um2 (427 by 234 um). The setup slack of the logic is
+111 um, and the drawn core 198,303 um2 (832.19 by 238.29 um), about half of it the two 1 kHz
+Rd extensions. The setup slack of the logic is
 set by the 10 ns bound that its constraints put on the asynchronous inputs (cal, osc_clk, en
 and ready) up to their first registers, because every path from register to register has
 more than 895 ns to spare at 1 MHz.
@@ -173,8 +215,8 @@ older library's coefficient, against a grey band of 0.75%.
 ## After a calibration: temperature
 
 The calibration sets the code at one temperature, and the code then stays where it was set.
-At that temperature the frequency is within 0.42% of 10 kHz on the model (calibrate bench)
-and within 0.46% at the code of a search on transistors (trim bench, extracted core), both
+At that temperature the frequency is within 0.43% of 10 kHz on the model (calibrate bench)
+and within 0.37% at the code of a search on transistors (trim bench, extracted core), both
 from the CI run. Away from it the frequency follows the temperature curve.
 
 Rd is res_xhigh_po and res_high_po in series in the ratio 1 to 4.8, which cancels the first
@@ -194,9 +236,9 @@ with the code held.
 
 | Corner | Code held | Kit models: box drift | Shift at -40 C | Shift at 85 C | Older library: box drift | Shift at -40 C | Shift at 85 C |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 30 | 63.2 ppm/C | -0.79% | -0.47% | 145.4 ppm/C | +0.35% | -1.44% |
-| ss_cold process and passives, 1.62 V | 7 | 89.6 ppm/C | -1.10% | -0.25% | 138.8 ppm/C | +0.23% | -1.40% |
-| ff_hot process and passives, 1.98 V | 56 | 51.2 ppm/C | -0.56% | -0.64% | 147.9 ppm/C | +0.40% | -1.45% |
+| tt, 1.8 V | 30 | 61.5 ppm/C | -0.77% | -0.49% | 147.7 ppm/C | +0.37% | -1.45% |
+| ss_cold process and passives, 1.62 V | 7 | 88.8 ppm/C | -1.10% | -0.27% | 140.6 ppm/C | +0.24% | -1.42% |
+| ff_hot process and passives, 1.98 V | 56 | 53.0 ppm/C | -0.54% | -0.66% | 150.8 ppm/C | +0.41% | -1.47% |
 
 The bench holds the code of a one-step estimate at the corner's own temperature. A
 calibration at 27 C would pick a code a few steps away, and we have not run the bench at that
@@ -205,20 +247,20 @@ scale with Cd, mainly the comparator delay.
 
 With the kit's models the curve is flat near room temperature and bends down at both ends,
 and the cold end moves most. With the older library's coefficient the frequency rises by 0.2
-to 0.4% toward -40 C and falls by up to 1.45% toward 85 C. The two model sets lie 0.8 to 1.3%
+to 0.4% toward -40 C and falls by up to 1.47% toward 85 C. The two model sets lie 0.8 to 1.3%
 apart at the ends of the range. Until silicon shows which set holds, a later temperature trim
 must cover both curves.
 
-On top of the shift comes the error left by the calibration, up to 0.42%, which leaves 0.33%
+On top of the shift comes the error left by the calibration, up to 0.43%, which leaves 0.32%
 for the shift. The steepest stretch between the bench's temperatures moves the frequency by
-0.87% in 30 C (older library, tt, 55 to 85 C), which reaches 0.33% after about 11 C when
+0.88% in 30 C (older library, ff_hot, 55 to 85 C), which reaches 0.32% after about 11 C when
 interpolated linearly. With the kit's models alone the steepest is 0.69% (ss_cold, -40 to
 -10 C), about 14 C. A host that must stay within 0.75% should therefore calibrate again
 whenever the temperature has moved by about 10 C since the last calibration. A host that can
-accept 2% may calibrate once near 27 C, because neither set shifts by more than 1.45% from
+accept 2% may calibrate once near 27 C, because neither set shifts by more than 1.47% from
 there. A calibration at one end of the range and use at the other can move the frequency by
-up to 1.84% (older library, ff_hot), 2.3% with the calibration error. Supply moves the
-frequency by at most 0.125% over the whole range, so it needs no recalibration.
+up to 1.88% (older library, ff_hot), 2.3% with the calibration error. Supply moves the
+frequency by at most 0.105% over the whole range, so it needs no recalibration.
 
 ## Special cases
 
@@ -228,4 +270,4 @@ Outside the interface, the logic bench records what happens (`tb/logic.py`):
 |---|---|
 | cal pulse of 200 ns | missed by the synchroniser, no calibration runs, trim stays 32 (1.9% off at tt) |
 | ref_clk stopped for 1 ms in the first window (tt) | the window pauses and the search ends on the best code |
-| ref_clk stopped for 1 ms at 4.5 ms (ss_cold) | the search ends on the best code 6 in this run, but a restart inside an oscillator period can flip a decision: on an earlier core the same case ended on code 9 for the best 6, 2.1% off |
+| ref_clk stopped for 1 ms at 4.5 ms (ss_cold) | a restart inside an oscillator period flips a decision: the search ends on code 9 for the best 6, 2.5% off |
