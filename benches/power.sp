@@ -1,17 +1,12 @@
 slow-ebb power bench: supply power over whole periods, oscillating, reference stopped, code held
 
 .include ../cells/slow_ebb_osc.spice
-.include osc.spice
+.include osc_held.spice
 
 * The row is at tt, where the search finds code 30 in both ranges. Holding it, rather than
 * running the one-step trim estimate first, and one period measured cut the run by four, which
 * matters most where a fault makes the 1 kHz range run at 10 kHz.
 .control
-let hold_bank = trim_table[30]
-foreach bit 0 1 2 3 4 5 6 7 8 9
-  let level = floor(hold_bank / 2^$bit) - 2 * floor(hold_bank / 2^($bit + 1))
-  alter vbit$bit dc = $&level
-end
 let stop = 230u * tscale
 let largest_step = 200n * tscale
 save v(clk_out) i(vdd)

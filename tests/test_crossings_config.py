@@ -1,5 +1,7 @@
 import tomllib
 
+import pytest
+
 import crossings
 from conftest import ROOT
 
@@ -26,9 +28,24 @@ def test_sweep_runs_the_corners_that_ci_holds():
     assert held == swept
 
 
-def test_crossings_simulate_like_the_project():
-    own, project = load("crossings.toml"), load("slow_ebb.toml")
+@pytest.mark.parametrize("name", ["crossings.toml", "long/crossings_1k.toml", "long/slow_ebb_1k.toml"])
+def test_configurations_simulate_like_the_project(name):
+    own, project = load(name), load("slow_ebb.toml")
     assert "include" not in own
     assert own["spice"] == project["spice"]
     assert own["library"] == project["library"]
     assert own["cell"] == project["cell"]
+
+
+def test_long_configurations_hold_the_same_corners():
+    """The 1 kHz crossings are those of CI, and the long rows run at the locked corners."""
+    assert load("long/crossings_1k.toml")["corner"] == load("crossings.toml")["corner"]
+    assert load("long/slow_ebb_1k.toml")["corner"] == load("slow_ebb.limits.toml")["corner"]
+
+
+def test_long_benches_are_the_project_benches():
+    benches = {bench["name"]: bench for bench in load("slow_ebb.toml")["bench"]}
+    for bench in load("long/slow_ebb_1k.toml")["bench"]:
+        assert bench == benches[bench["name"]]
+    reach = load("crossings.toml")["bench"]
+    assert load("long/crossings_1k.toml")["bench"] == reach

@@ -15,9 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import bank_weights  # noqa: E402
-
-# corner of the locked limits to the cap corner of the bank fit
-CAP_CORNER = {"tt": "nom", "ss_cold": "high", "ff_hot": "low"}
+from bank_fit import CAP_OF  # noqa: E402
+from test_logic import read_params  # noqa: E402
 
 # The model's weights are differences of small-signal Cd, the fit's a least-squares fit to
 # whole-circuit scans, so the two differ by about 1.3% at most on one core (bits 0 to 9 and
@@ -25,20 +24,11 @@ CAP_CORNER = {"tt": "nom", "ss_cold": "high", "ff_hot": "low"}
 TOLERANCE = 0.03
 
 
-def read_params(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            name, value = line.split()
-            values[name] = float(value)
-    return values
-
-
-@pytest.mark.parametrize("corner", sorted(CAP_CORNER))
+@pytest.mark.parametrize("corner", sorted(CAP_OF))
 @pytest.mark.parametrize("branch", ["fall", "rise"])
 def test_model_bank_matches_drawn_bank(corner, branch):
     params = read_params(ROOT / "tb" / "params" / f"{corner}.txt")
-    fit = bank_weights.WEIGHTS[CAP_CORNER[corner]][branch]
+    fit = bank_weights.WEIGHTS[CAP_OF[corner]][branch]
     for bit, weight in enumerate(fit["bits"]):
         assert params[f"{branch}_w{bit}_ff"] == pytest.approx(weight, rel=TOLERANCE), f"bit {bit}"
     assert params[f"{branch}_c0_ff"] == pytest.approx(fit["base"], rel=TOLERANCE)
