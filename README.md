@@ -278,11 +278,10 @@ margins are the jitter estimate (281 ppm at ff with high passives, 1.62 V, 85 C;
 the 1 kHz range at ff_hot with 1.62 V) and the bank step (0.9955% at ss_cold with 85 C).
 
 The CI run on a clean clone (tests, the drawn core, the three configurations whole and the list
-of open items) took 1,379 s and 1,433 s (23 and 24 minutes) in two runs on 8 cores, with the
-same figures: the tests and the core about 2 minutes, the crossings 4 minutes, the benches of
-`signoff/slow_ebb.toml` in both ranges 15 minutes with the OpenROAD flow, and its five planted
-faults 4 minutes. `make long` took 11 minutes on a clean
-clone.
+of open items) took 1,379 s, 1,433 s and 1,540 s (23 to 26 minutes) in three runs on 8 cores,
+with the same figures: the tests and the core about 2 minutes, the crossings 4 minutes, the
+benches of `signoff/slow_ebb.toml` in both ranges 15 to 17 minutes with the OpenROAD flow, and
+its five planted faults 4 minutes. `make long` took 11 minutes on a clean clone.
 
 ## Using it
 
