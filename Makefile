@@ -48,7 +48,9 @@ bank-weights: layout
 # model parameters fitted at the three corners, for the logic bench
 model-params: layout
 	signoff sim $(CONFIG) calibrate -j 3 --out build/model_params
+	signoff sim $(CONFIG) calibrate -j 3 --at range_1k=1 --out build/model_params_1k
 	$(foreach c,tt ss_cold ff_hot,cp build/model_params/spec/calibrate/$(c)/osc_params.txt tb/params/$(c).txt;)
+	$(foreach c,tt ss_cold ff_hot,cp build/model_params_1k/spec/calibrate/$(c)_range_1k_1.0/osc_params_1k.txt tb/params/$(c)_1k.txt;)
 
 # logic bench and reset test of the calibration logic in Icarus
 logic:
@@ -58,9 +60,21 @@ logic:
 flow:
 	$(PYTHON) flow/report.py
 
-# datasheet curves from the last sign-off run
-plots: $(VENV)/stamp
-	$(VENV)/bin/python scripts/datasheet_plots.py build/signoff/slow_ebb/spec --out doc
+# Datasheet curves of both ranges. The drift, supply and bank benches run here, each range
+# into its own folder of build/plots (emptied first), then the script draws them into
+# $(PLOTS_DOC). One run at a time, since the drift bench simulates three temperatures at once.
+# signoff sim exits 1 when a row misses (the raw drift row does, a tool problem), so its exit
+# is ignored; the script fails on any run folder or figure that is missing.
+PLOTS := build/plots
+PLOTS_DOC := doc
+LONG_1K := signoff/long/slow_ebb_1k.toml
+
+plots: layout $(VENV)/stamp
+	rm -rf $(PLOTS)/10k $(PLOTS)/1k
+	-signoff sim $(CONFIG) drift supply bank --corner tt,ss_cold,ff_hot -j 1 --out $(PLOTS)/10k
+	-signoff sim $(LONG_1K) drift supply --corner tt,ss_cold,ff_hot --at range_1k=1 -j 1 --out $(PLOTS)/1k
+	$(VENV)/bin/python scripts/datasheet_plots.py --spec-10k $(PLOTS)/10k/spec --spec-1k $(PLOTS)/1k/spec \
+		--out $(PLOTS_DOC)
 
 # whole circuit on transistors at the typical corner: the trim search
 sim: layout

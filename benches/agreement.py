@@ -18,11 +18,13 @@ HELD_CODE = 32
 def main():
     env = oscsim.environment()
     path, _, measured = model_fit.corner_params(env, extra=(HELD_CODE,))
-    bank = trim_map.read_spice()[HELD_CODE]
+    range_1k = env["range_1k"]
+    bank = trim_map.read_spice(range_1k=range_1k)[HELD_CODE]
     rc, delay = measured[HELD_CODE]
     circuit = sum(rc.values()) + sum(delay.values())
     figures = icarus.run("tb/model_tb.sv", [icarus.MODEL], env["dir"],
-                         {"osc_params": path, "bank": bank, "periods": 64})
+                         {model_fit.PLUSARGS[range_1k]: path, "range_1k": range_1k, "bank": bank,
+                          "periods": 64})
     if "period_us" not in figures:
         raise model_fit.measure.MeasureError("model_tb printed no period_us")
     model = figures["period_us"] * 1e-6

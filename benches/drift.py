@@ -34,9 +34,13 @@ def shifts_pct(temperatures, frequencies, reference=CALIBRATION_TEMPERATURE):
 
 def main():
     env = oscsim.environment()
-    table = trim_map.read_spice()
+    table = trim_map.read_spice(range_1k=env["range_1k"])
     start = 32
-    code = oscsim.estimate_code(table, start, oscsim.period(env, table[start]))
+    measured = oscsim.period(env, table[start])
+    print(f"code {start} bank {table[start]}: {measured * 1e6:.4f} us", file=sys.stderr)
+    # The estimate reads Cd from the nominal fit at every corner, so the held codes stay those of
+    # the datasheet's curves (the corner's own fit would hold 57 for 56 at ff_hot in 10 kHz).
+    code = oscsim.estimate_code(table, start, measured, oscsim.target_period(env), "nom", env["range_1k"])
     sheet = SHEET_OHMS.get(env["res"], 2000.0)
 
     # the five temperatures are independent runs, three at a time

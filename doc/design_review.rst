@@ -370,13 +370,19 @@ results.
        tied high, so the analog top and the logic can power up in different ranges.
      - high
      - One latch in the analog top (``cells/range_latch.spice``), transparent while en or
-       ready is low, with its output range_q for the logic.
+       ready is low, whose output range_q sets the core, the comparator and the
+       calibration logic. The model latches range_1k in the same way.
      - Start-up bench: row ``range_change`` at every corner (CI; a flip of range_1k while
        the 10 kHz range runs changes nothing until en drops, then the 1 kHz range runs with
        no short or stuck half), and rows ``range_change_1k`` (the flip the other way) and
-       ``startup_ramp_1k`` (``make long``). The
-       logic does not read range_q yet, so the logic bench case with a supply ramp in each
-       range is not built; it stands in ``signoff/pending``.
+       ``startup_ramp_1k`` (``make long``). Logic bench (row ``logic_bench``, CI): cases
+       ``power_up`` in each range (en tied high from the start, ready late, then a
+       calibration that lands on the best code of that range), ``power_up_range_change``
+       (range_1k flipped before ready, both ways), ``range_change`` (range_1k flipped during
+       a calibration, both ways: range_q, the map and the period hold until en drops, then
+       the logic calibrates in the new range), and the reset test in both ranges (row
+       ``logic_reset``). Rows ``trimmed_frequency_1k`` and ``calibration_time_1k`` with the
+       planted fault ``range_divider_left_out`` caught by the first.
    * - R4
      - The extensions (about 0.15 mm2) do not fit under the MIM array.
      - medium

@@ -19,7 +19,8 @@ set outside [at_mean_arrival ref_clk]
 # logic asynchronously, so each has a bound of 1% of the period to the registers instead
 # of a hold check. cal also pulls done low through a gate. That path is timed as a port
 # path of ref_clk, so done falls less than 900 ns after cal rises.
-set unrelated [get_ports {osc_clk cal en ready}]
+# range_q is quasi-static, because its latch only moves while en or ready holds the logic in reset.
+set unrelated [get_ports {osc_clk cal en ready range_q}]
 set_input_delay {*}$outside 0 $unrelated
 # asynchronous inputs to registers, bounded
 set_max_delay -ignore_clock_latency 10 -from $unrelated -to [all_registers]

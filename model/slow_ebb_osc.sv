@@ -3,56 +3,63 @@
 
 module slow_ebb_osc (
   input  logic       en,
+  input  logic       range_1k,
   input  logic [9:0] bank,
   output logic       clk_out,
-  output logic       ready
+  output logic       ready,
+  output logic       range_q
 );
 
   localparam int FALL = 0;
   localparam int RISE = 1;
   localparam int BITS = $bits(bank);
   localparam real LN2 = 0.6931471805599453;
+  localparam int RANGES = 2;
 
-  // Parameters, from the file named by +osc_params
-  real    vdd;
-  real    ready_us;
-  real    delay_us;
-  real    offset_mv;
-  real    noise_uv;
+  // One parameter set a range, 0 for 10 kHz (+osc_params) and 1 for 1 kHz (+osc_params_1k)
+  real    vdd [RANGES];
+  real    ready_us [RANGES];
+  real    delay_us [RANGES];
+  real    offset_mv [RANGES];
+  real    noise_uv [RANGES];
+  real    r_mohm [RANGES][2];
+  real    cpar_ff [RANGES][2];
+  real    c0_ff [RANGES][2];
+  real    w_ff [RANGES][2][BITS];
+  bit     given [RANGES];
   integer seed;
-  real    r_mohm [2];
-  real    cpar_ff [2];
-  real    c0_ff [2];
-  real    w_ff [2][BITS];
+
+  // the set in use, by the latched range
+  int     active = 0;
 
   logic loaded = 1'b0;
 
   // Branch equations
   function automatic real cd_ff(int branch, logic [BITS-1:0] code);
     real total;
-    total = c0_ff[branch];
+    total = c0_ff[active][branch];
     for (int bit_index = 0; bit_index < BITS; bit_index++)
-      if (code[bit_index]) total += w_ff[branch][bit_index];
+      if (code[bit_index]) total += w_ff[active][branch][bit_index];
     return total;
   endfunction
 
   function automatic real tau_us(int branch, logic [BITS-1:0] code);
     // Mohm times fF is ns
-    return r_mohm[branch] * (cd_ff(branch, code) + cpar_ff[branch]) / 1000.0;
+    return r_mohm[active][branch] * (cd_ff(branch, code) + cpar_ff[active][branch]) / 1000.0;
   endfunction
 
   function automatic real slope_v_per_us(int branch, logic [BITS-1:0] code);
-    return vdd / (2.0 * tau_us(branch, code));
+    return vdd[active] / (2.0 * tau_us(branch, code));
   endfunction
 
   // The offset lengthens the falling half and shortens the rising one.
   function automatic real half_us(int branch, logic [BITS-1:0] code, real noise_v);
     real offset_v;
-    offset_v = offset_mv / 1000.0;
+    offset_v = offset_mv[active] / 1000.0;
     if (branch == FALL)
-      return tau_us(FALL, code) * LN2 + delay_us + (offset_v + noise_v) / slope_v_per_us(FALL, code);
+      return tau_us(FALL, code) * LN2 + delay_us[active] + (offset_v + noise_v) / slope_v_per_us(FALL, code);
     else
-      return tau_us(RISE, code) * LN2 + delay_us - (offset_v - noise_v) / slope_v_per_us(RISE, code);
+      return tau_us(RISE, code) * LN2 + delay_us[active] - (offset_v - noise_v) / slope_v_per_us(RISE, code);
   endfunction
 
   function automatic real period_us(logic [BITS-1:0] code);
@@ -61,7 +68,7 @@ module slow_ebb_osc (
 
   function automatic real draw_noise_v();
     // $dist_normal returns an integer, so draw in millionths of one sigma
-    return noise_uv * 1.0e-6 * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    return noise_uv[active] * 1.0e-6 * $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
   // Parameter file
@@ -128,8 +135,7 @@ module slow_ebb_osc (
     return position == text.len();
   endfunction
 
-  task automatic read_params();
-    string path;
+  task automatic read_params(string path, int range_index);
     string line;
     string name;
     string field;
@@ -140,8 +146,6 @@ module slow_ebb_osc (
     integer found;
     real value;
 
-    if (!$value$plusargs("osc_params=%s", path))
-      $fatal(1, "slow_ebb_osc: no parameter file, give +osc_params=PATH");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "slow_ebb_osc: cannot open parameter file %s", path);
 
@@ -175,36 +179,57 @@ module slow_ebb_osc (
     foreach (key_name[index])
       if (!key_seen[index]) $fatal(1, "slow_ebb_osc: %s: key %s is missing", path, key_name[index]);
 
-    vdd = key_value[0];
-    ready_us = key_value[1];
-    delay_us = key_value[2];
-    offset_mv = key_value[3];
-    noise_uv = key_value[4];
+    vdd[range_index] = key_value[0];
+    ready_us[range_index] = key_value[1];
+    delay_us[range_index] = key_value[2];
+    offset_mv[range_index] = key_value[3];
+    noise_uv[range_index] = key_value[4];
     seed = integer'(key_value[5]);
     for (int branch = FALL; branch <= RISE; branch++) begin
       found = 6 + branch * (3 + BITS);
-      r_mohm[branch] = key_value[found];
-      cpar_ff[branch] = key_value[found + 1];
-      c0_ff[branch] = key_value[found + 2];
+      r_mohm[range_index][branch] = key_value[found];
+      cpar_ff[range_index][branch] = key_value[found + 1];
+      c0_ff[range_index][branch] = key_value[found + 2];
       for (int bit_index = 0; bit_index < BITS; bit_index++)
-        w_ff[branch][bit_index] = key_value[found + 3 + bit_index];
+        w_ff[range_index][branch][bit_index] = key_value[found + 3 + bit_index];
     end
-    void'($value$plusargs("seed=%d", seed));
+    given[range_index] = 1;
 
-    if (vdd <= 0.0 || ready_us < 0.0 || delay_us < 0.0 || noise_uv < 0.0)
+    if (vdd[range_index] <= 0.0 || ready_us[range_index] < 0.0 || delay_us[range_index] < 0.0
+        || noise_uv[range_index] < 0.0)
       $fatal(1, "slow_ebb_osc: %s: vdd must be positive, ready_us, delay_us and noise_uv not negative", path);
     for (int branch = FALL; branch <= RISE; branch++)
-      if (r_mohm[branch] <= 0.0 || tau_us(branch, '0) <= 0.0)
+      if (r_mohm[range_index][branch] <= 0.0 || c0_ff[range_index][branch] + cpar_ff[range_index][branch] <= 0.0)
         $fatal(1, "slow_ebb_osc: %s: Rd and Cd of both branches must be positive", path);
+  endtask
+
+  task automatic read_sets();
+    string path;
+    if ($value$plusargs("osc_params=%s", path)) read_params(path, 0);
+    if ($value$plusargs("osc_params_1k=%s", path)) read_params(path, 1);
+    if (!given[0] && !given[1])
+      $fatal(1, "slow_ebb_osc: no parameter file, give +osc_params=PATH (10 kHz) or +osc_params_1k=PATH (1 kHz)");
+    void'($value$plusargs("seed=%d", seed));
   endtask
 
   // Nonblocking, so that logic waiting on a falling ready sees the edge at time 0
   initial begin
     clk_out <= 1'b0;
     ready <= 1'b0;
-    read_params();
+    read_sets();
     loaded = 1'b1;
   end
+
+  // Range latch, transparent while en or ready is low
+  always @* if (en !== 1'b1 || ready !== 1'b1) range_q = range_1k;
+
+  task automatic choose_set(string when);
+    if ($isunknown(range_q)) $fatal(1, "slow_ebb_osc: the latched range is %b %s", range_q, when);
+    active = range_q;
+    if (!given[active])
+      $fatal(1, "slow_ebb_osc: the %s range runs with no parameter set, give %s=PATH",
+             active ? "1 kHz" : "10 kHz", active ? "+osc_params_1k" : "+osc_params");
+  endtask
 
   // Enable
   always @(en) begin
@@ -220,7 +245,10 @@ module slow_ebb_osc (
     wait (loaded && en === 1'b1);
     begin : run
       real half;
-      #(ready_us * 1000.0) ready = 1'b1;
+      // The bias is the same block in both ranges, so ready_us comes from the range at enable.
+      choose_set("at enable");
+      #(ready_us[active] * 1000.0) ready = 1'b1;
+      choose_set("as ready rises");
       forever begin
         if ($isunknown(bank)) $fatal(1, "slow_ebb_osc: bank is %b at %t", bank, $realtime);
         half = half_us(FALL, bank, draw_noise_v());

@@ -1,9 +1,10 @@
 // Calibration of the slow-ebb oscillator against the 1 MHz reference. A rise of cal starts a
 // successive-approximation search over trim, MSB first: each trial code settles for two
 // oscillator periods, then the reference cycles over 16 periods are counted and the bit is
-// cleared when the count is above 1600. One more window measures the neighbour of the result
-// that has no count yet, the code nearer 1600 is kept and done rises. A new rise of cal pulls
-// done low at once, and done stays low until that calibration ends.
+// cleared when the count is above 1600. One more window measures the neighbour of the result,
+// the code nearer 1600 is kept and done rises. In the 1 kHz range (range_q high) trim goes
+// through the second map and the count advances once every ten reference cycles, so the same
+// target and counter serve both ranges.
 
 `timescale 1ns/1ps
 
@@ -13,6 +14,7 @@ module slow_ebb_cal (
   input  logic       ready,
   input  logic       cal,
   input  logic       osc_clk,
+  input  logic       range_q,
   output logic       done,
   output logic [5:0] trim,
   output logic [9:0] bank
@@ -20,8 +22,8 @@ module slow_ebb_cal (
 
   `include "slow_ebb_trim_map.svh"
 
-  if ($bits(trim_to_bank(6'd0)) != $bits(bank)) begin : map_width
-    $error("slow_ebb_cal: the trim map and the bank port differ in width");
+  if ($bits(trim_to_bank(6'd0)) != $bits(bank) || $bits(trim_to_bank_1k(6'd0)) != $bits(bank)) begin : map_width
+    $error("slow_ebb_cal: a trim map and the bank port differ in width");
   end
 
   localparam logic [11:0] TARGET = 12'd1600;
@@ -30,6 +32,7 @@ module slow_ebb_cal (
   localparam logic [5:0]  TOP_BIT = 6'b100000;
   localparam logic [4:0]  SETTLE_PERIODS = 5'd2;
   localparam logic [4:0]  LAST_PERIOD = 5'd17;
+  localparam logic [3:0]  LAST_TENTH = 4'd9;
 
   logic        enabled;
   logic [1:0]  reset_sync;
@@ -44,6 +47,8 @@ module slow_ebb_cal (
   logic [5:0]  probe;
   logic [4:0]  periods;
   logic [11:0] count;
+  logic [3:0]  prescale;
+  logic        tick;
   logic [11:0] low_distance;
   logic [11:0] high_distance;
 
@@ -79,6 +84,13 @@ module slow_ebb_cal (
   // cal must read high on two edges after reading low
   assign start = cal_sync[1] & cal_sync[2] & ~cal_sync[3];
 
+  // Count enable
+  // range_q is latched in the analog top and moves only while en or ready holds this logic in
+  // reset, so it is used here without a synchroniser. The prescaler is cleared with the count
+  // at the window start, so N reference cycles read as ceil(N/10) in the 1 kHz range, and a
+  // count above 1600 means exactly N above 16000, the 10 kHz decision at ten times the count.
+  assign tick = !range_q || prescale == LAST_TENTH;
+
   // Window result
   assign window_end = busy && osc_rise && periods == LAST_PERIOD;
   assign measured = count == FULL_COUNT ? count : count + 12'd1;
@@ -95,6 +107,7 @@ module slow_ebb_cal (
       probe <= '0;
       periods <= '0;
       count <= '0;
+      prescale <= '0;
       low_distance <= '0;
       high_distance <= '0;
     end else if (start) begin
@@ -105,10 +118,16 @@ module slow_ebb_cal (
       probe <= TOP_BIT;
       periods <= '0;
       count <= '0;
+      prescale <= '0;
     end else if (busy) begin
       if (osc_rise) periods <= periods + 5'd1;
-      if (osc_rise && periods == SETTLE_PERIODS - 5'd1) count <= '0;
-      else if (count != FULL_COUNT) count <= count + 12'd1;
+      if (osc_rise && periods == SETTLE_PERIODS - 5'd1) begin
+        count <= '0;
+        prescale <= '0;
+      end else begin
+        prescale <= prescale == LAST_TENTH ? '0 : prescale + 4'd1;
+        if (tick && count != FULL_COUNT) count <= count + 12'd1;
+      end
 
       if (window_end) begin
         periods <= '0;
@@ -157,6 +176,6 @@ module slow_ebb_cal (
   // takes the done of the last calibration for this one.
   assign done = finished & ~(cal & ~cal_sync[3]);
 
-  assign bank = trim_to_bank(trim);
+  assign bank = range_q ? trim_to_bank_1k(trim) : trim_to_bank(trim);
 
 endmodule

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet curves from a sign-off spec folder: frequency against temperature and supply, Cd against trim code."""
+"""Datasheet curves from the spec folders of both ranges: frequency against temperature and supply for the
+10 kHz and the 1 kHz range side by side, Cd against trim code."""
 
 import argparse
 import math
@@ -9,6 +10,7 @@ from pathlib import Path
 
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
+from matplotlib.lines import Line2D
 from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -16,11 +18,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bank_fit  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+RANGES = {"10k": "10 kHz range", "1k": "1 kHz range"}
+# signoff names a run folder after its corner and the parameter that --at set
+RUN_SUFFIX = {"10k": "", "1k": "_range_1k_1.0"}
+NOMINAL_KHZ = {"10k": 10.0, "1k": 1.0}
+# a frequency this far from its range's nominal means a folder of the other range, or a broken run
+NOMINAL_TOLERANCE = 0.1
 CORNER_VDD = {"tt": "1.8 V", "ss_cold": "1.62 V", "ff_hot": "1.98 V"}
 CORNER_TEMPERATURE = {"tt": "27 C", "ss_cold": "-40 C", "ff_hot": "85 C"}
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 SOURCE = "extracted core, transistors"
+HELD = "Extracted core on transistors, code held at the corner's estimate"
 MODELS = {"kit": "kit models", "old": "older library"}
+SHORT = {"kit": "kit", "old": "older"}
 STYLES = {"kit": "-", "old": "--"}
 BAND_PCT = 0.75
 
@@ -28,21 +38,38 @@ TEMPERATURES = {"m40": -40, "m10": -10, "p27": 27, "p55": 55, "p85": 85}
 SUPPLIES = {"1v62": 1.62, "1v8": 1.8, "1v98": 1.98}
 
 WIDTH_INCHES, HEIGHT_INCHES, DPI = 6.4, 4.0, 100
+# two panels, 10 kHz left and 1 kHz right
+PAIR_WIDTH_INCHES, PAIR_HEIGHT_INCHES = 9.6, 4.4
 SIZE_LIMIT = 80_000
 TEMPERATURE_SIZE_LIMIT = 60_000
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+# echoed by benches/osc_trimmed.spice into the deck's log
+TRIM_ESTIMATE = re.compile(r"^trim estimate: code (\S+), bank (\S+)\s*$")
+CODES = 64
 
 
 class PlotError(RuntimeError):
     pass
 
 
-def run_folder(spec, bench, corner):
-    folder = Path(spec) / bench / corner
+def run_folder(spec, bench, corner, suffix=""):
+    folder = Path(spec) / bench / f"{corner}{suffix}"
     if not folder.is_dir():
         raise PlotError(f"run folder {folder} is missing ({bench} bench at {corner})")
     return folder
+
+
+def held_code(value, path):
+    if value != int(value) or not 0 <= value < CODES:
+        raise PlotError(f"{path}: code {value:g} is not a trim code")
+    return int(value)
+
+
+def near_nominal(khz, span, name, path):
+    if abs(khz / NOMINAL_KHZ[span] - 1) > NOMINAL_TOLERANCE:
+        raise PlotError(f"{path}: {name} gives {khz:.4f} kHz, not in the {RANGES[span]}")
+    return khz
 
 
 def read_figures(path):
@@ -81,17 +108,19 @@ def frequency_khz(figures, name, path):
     return 1000 / period
 
 
-def read_drift(spec):
-    """Per corner and coefficient set: shift from 27 C in % at each temperature, and the box drift."""
+def read_drift(spec, span="10k"):
+    """Per corner: the code held, and per coefficient set the shift from 27 C in % at each
+    temperature and the box drift."""
     result = {}
     for corner in CORNERS:
-        path = run_folder(spec, "drift", corner) / "command.log"
+        path = run_folder(spec, "drift", corner, RUN_SUFFIX[span]) / "command.log"
         figures = read_figures(path)
-        result[corner] = {}
+        result[corner] = {"code": held_code(required(figures, "code", path), path)}
         for model in MODELS:
             frequency, shift = {}, {}
             for label, temperature in TEMPERATURES.items():
-                frequency[temperature] = frequency_khz(figures, f"{model}_period_{label}_us", path)
+                name = f"{model}_period_{label}_us"
+                frequency[temperature] = near_nominal(frequency_khz(figures, name, path), span, name, path)
                 shift[temperature] = required(figures, f"{model}_shift_{label}_pct", path)
 
             # The shift is printed to 1e-4 % and the period to 1e-4 us, so 1e-3 % covers the rounding.
@@ -107,15 +136,34 @@ def read_drift(spec):
     return result
 
 
-def read_supply(spec):
-    """Per corner: frequency in kHz at each supply."""
+def read_trim_estimate(path):
+    """The code the deck's one-step estimate held, from its echo in the deck's log."""
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    codes = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = TRIM_ESTIMATE.match(line.strip())
+        if match:
+            try:
+                codes.append(held_code(float(match.group(1)), path))
+            except ValueError:
+                raise PlotError(f"{path}: '{line.strip()}' does not name a code") from None
+    if len(codes) != 1:
+        raise PlotError(f"{path}: {len(codes)} 'trim estimate' lines, expected one")
+    return codes[0]
+
+
+def read_supply(spec, span="10k"):
+    """Per corner: the code held, and the frequency in kHz at each supply."""
     result = {}
     for corner in CORNERS:
-        path = run_folder(spec, "supply", corner) / "post.log"
+        folder = run_folder(spec, "supply", corner, RUN_SUFFIX[span])
+        path = folder / "post.log"
         figures = read_figures(path)
-        result[corner] = {}
+        result[corner] = {"code": read_trim_estimate(folder / "run.log"), "khz": {}}
         for label, vdd in SUPPLIES.items():
-            result[corner][vdd] = frequency_khz(figures, f"period_{label}_us", path)
+            name = f"period_{label}_us"
+            result[corner]["khz"][vdd] = near_nominal(frequency_khz(figures, name, path), span, name, path)
     return result
 
 
@@ -144,12 +192,26 @@ def new_figure(title, caption):
     return drawing, axes
 
 
-def legend_above(axes, values, columns=1, size=8):
+def new_pair(title, caption, sharey=False):
+    """Two panels under one title: the 10 kHz range left, the 1 kHz range right."""
+    drawing = Figure(figsize=(PAIR_WIDTH_INCHES, PAIR_HEIGHT_INCHES), dpi=DPI)
+    FigureCanvasAgg(drawing)
+    left, right = drawing.subplots(1, 2, sharey=sharey)
+    drawing.suptitle(title, fontsize=11)
+    drawing.text(0.5, 0.015, caption, ha="center", va="bottom", fontsize=8, color="#444444")
+    panels = dict(zip(RANGES, (left, right)))
+    for span, axes in panels.items():
+        axes.set_title(RANGES[span], fontsize=10)
+        axes.grid(True, color="#dddddd", linewidth=0.6)
+    return drawing, panels
+
+
+def legend_above(axes, values, columns=1, size=8, handles=None):
     # Leave the top third of the axes empty, so the legend never hides a curve.
     low, high = min(values), max(values)
     span = (high - low) or abs(high) * 0.01 or 1.0
     axes.set_ylim(low - 0.08 * span, high + 0.55 * span)
-    axes.legend(loc="upper left", fontsize=size, ncol=columns)
+    axes.legend(handles=handles, loc="upper left", fontsize=size, ncol=columns)
 
 
 def save(drawing, path, limit=SIZE_LIMIT, palette=None):
@@ -169,42 +231,55 @@ def temperature_lines(drift):
     """One line a corner and coefficient set: (label, colour, style, temperatures, shifts)."""
     lines = []
     for corner in CORNERS:
-        for model, name in MODELS.items():
+        for model in MODELS:
             points = sorted(drift[corner][model]["shift"].items())
-            lines.append((f"{corner}, {name}", COLOURS[corner], STYLES[model],
-                          [t for t, _ in points], [s for _, s in points]))
+            lines.append((f"{corner}, code {drift[corner]['code']}: {SHORT[model]}", COLOURS[corner],
+                          STYLES[model], [t for t, _ in points], [s for _, s in points]))
     return lines
 
 
-def plot_temperature(drift, path):
-    caption = (f"Extracted core, code held. Solid: kit models, dashed: older library's xhigh coefficient. "
+def plot_temperature(drifts, path):
+    """Shift from 27 C of each range, on one scale."""
+    caption = (f"{HELD}. Solid: kit models, dashed: older library's xhigh coefficient. "
                f"Grey: +/-{BAND_PCT}%")
-    drawing, axes = new_figure("Frequency shift after one calibration at 27 C", caption)
-    axes.axhspan(-BAND_PCT, BAND_PCT, color="#eeeeee", zorder=0)
-    lines = temperature_lines(drift)
-    for label, colour, style, temperatures, shifts in lines:
-        axes.plot(temperatures, shifts, linestyle=style, marker="o" if style == "-" else "s",
-                  markersize=3.5, color=colour, linewidth=1.2, label=label)
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("Shift from 27 C (%)")
-    axes.set_xticks(sorted(TEMPERATURES.values()))
-    values = [s for *_, shifts in lines for s in shifts] + [-BAND_PCT, BAND_PCT]
-    legend_above(axes, values, columns=3, size=7)
+    drawing, panels = new_pair("Frequency shift after one calibration at 27 C", caption, sharey=True)
+    values = [-BAND_PCT, BAND_PCT]
+    for span, axes in panels.items():
+        axes.axhspan(-BAND_PCT, BAND_PCT, color="#eeeeee", zorder=0)
+        lines = temperature_lines(drifts[span])
+        for label, colour, style, temperatures, shifts in lines:
+            axes.plot(temperatures, shifts, linestyle=style, marker="o" if style == "-" else "s",
+                      markersize=3.5, color=colour, linewidth=1.2)
+        axes.set_xlabel("Temperature (C)")
+        axes.set_xticks(sorted(TEMPERATURES.values()))
+        values += [s for *_, shifts in lines for s in shifts]
+    panels["10k"].set_ylabel("Shift from 27 C (%)")
+    for span, axes in panels.items():
+        # colour and code a corner, line style a coefficient set: the corners fill the first
+        # row of the legend and the sets the second
+        corners = [Line2D([], [], color=COLOURS[corner], marker="o", markersize=3.5,
+                          label=f"{corner}, code {drifts[span][corner]['code']}") for corner in CORNERS]
+        models = [Line2D([], [], color="#555555", linestyle=STYLES[model], label=name)
+                  for model, name in MODELS.items()]
+        handles = [corners[0], models[0], corners[1], models[1], corners[2]]
+        legend_above(axes, values, columns=3, size=7, handles=handles)
     return save(drawing, path, TEMPERATURE_SIZE_LIMIT, palette=64)
 
 
-def plot_supply(supply, path):
-    drawing, axes = new_figure("Frequency against supply, code held",
-                               "Code held at each corner's estimate, Rd without the kit's xhigh coefficients")
-    for corner in CORNERS:
-        points = sorted(supply[corner].items())
-        axes.plot([v for v, _ in points], [f for _, f in points], marker="o", color=COLOURS[corner],
-                  label=f"{corner} at {CORNER_TEMPERATURE[corner]} ({SOURCE})")
-    axes.set_xlabel("Supply (V)")
-    axes.set_ylabel("Frequency (kHz)")
-    axes.set_xticks(sorted(SUPPLIES.values()))
-    legend_above(axes, [f for corner in CORNERS for f in supply[corner].values()])
-    return save(drawing, path)
+def plot_supply(supplies, path):
+    caption = f"{HELD}. Rd without the kit's xhigh coefficients"
+    drawing, panels = new_pair("Frequency against supply, code held", caption)
+    for span, axes in panels.items():
+        supply = supplies[span]
+        for corner in CORNERS:
+            points = sorted(supply[corner]["khz"].items())
+            axes.plot([v for v, _ in points], [f for _, f in points], marker="o", color=COLOURS[corner],
+                      label=f"{corner} at {CORNER_TEMPERATURE[corner]}, code {supply[corner]['code']}")
+        axes.set_xlabel("Supply (V)")
+        axes.set_xticks(sorted(SUPPLIES.values()))
+        legend_above(axes, [f for corner in CORNERS for f in supply[corner]["khz"].values()])
+    panels["10k"].set_ylabel("Frequency (kHz)")
+    return save(drawing, path, palette=64)
 
 
 def plot_bank(bank, path):
@@ -226,37 +301,57 @@ def plot_bank(bank, path):
     return save(drawing, path)
 
 
-def shift_table(drift):
+def shift_table(drifts):
     lines = [
-        "| Corner | Kit drift (ppm/C) | Kit shift at -40 C (%) | Kit shift at 85 C (%) "
+        "| Range | Corner | Code held | Kit drift (ppm/C) | Kit shift at -40 C (%) | Kit shift at 85 C (%) "
         "| Older drift (ppm/C) | Older shift at -40 C (%) | Older shift at 85 C (%) |",
-        "|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for corner in CORNERS:
-        cells = [corner]
-        for model in MODELS:
-            shift = drift[corner][model]["shift"]
-            cells += [f"{drift[corner][model]['drift']:.1f}", f"{shift[-40]:+.2f}", f"{shift[85]:+.2f}"]
-        lines.append("| " + " | ".join(cells) + " |")
+    for span, drift in drifts.items():
+        for corner in CORNERS:
+            cells = [RANGES[span], corner, str(drift[corner]["code"])]
+            for model in MODELS:
+                shift = drift[corner][model]["shift"]
+                cells += [f"{drift[corner][model]['drift']:.1f}", f"{shift[-40]:+.2f}", f"{shift[85]:+.2f}"]
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def supply_table(supplies):
+    volts = sorted(SUPPLIES.values())
+    lines = ["| Range | Corner | Code held | " + " | ".join(f"{v:g} V (kHz)" for v in volts) + " |",
+             "|---|---|---|" + "---|" * len(volts)]
+    for span, supply in supplies.items():
+        for corner in CORNERS:
+            cells = [RANGES[span], corner, str(supply[corner]["code"])]
+            cells += [f"{supply[corner]['khz'][v]:.5f}" for v in volts]
+            lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", nargs="?", type=Path, default=Path("build/signoff/slow_ebb/spec"))
+    parser.add_argument("--spec-10k", type=Path, required=True,
+                        help="spec folder of a 10 kHz run of the drift, supply and bank benches at the three corners")
+    parser.add_argument("--spec-1k", type=Path, required=True,
+                        help="spec folder of a run of the drift and supply benches with --at range_1k=1")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
+    specs = {"10k": args.spec_10k, "1k": args.spec_1k}
 
     # every figure is read before any picture is drawn
     try:
-        if not args.spec.is_dir():
-            raise PlotError(f"spec folder {args.spec} is missing")
-        drift, supply, bank = read_drift(args.spec), read_supply(args.spec), read_bank(args.spec)
+        for span, spec in specs.items():
+            if not spec.is_dir():
+                raise PlotError(f"spec folder {spec} of the {RANGES[span]} is missing")
+        drifts = {span: read_drift(spec, span) for span, spec in specs.items()}
+        supplies = {span: read_supply(spec, span) for span, spec in specs.items()}
+        bank = read_bank(specs["10k"])
 
         args.out.mkdir(parents=True, exist_ok=True)
         written = []
-        for name, plot, data in (("frequency_temperature.png", plot_temperature, drift),
-                                 ("frequency_supply.png", plot_supply, supply),
+        for name, plot, data in (("frequency_temperature.png", plot_temperature, drifts),
+                                 ("frequency_supply.png", plot_supply, supplies),
                                  ("cd_code.png", plot_bank, bank)):
             path = args.out / name
             written.append((path, plot(data, path)))
@@ -266,7 +361,9 @@ def main(argv=None):
 
     for path, size in written:
         print(f"{path}: {size // 1000} kB", file=sys.stderr)
-    print(shift_table(drift))
+    print(shift_table(drifts))
+    print()
+    print(supply_table(supplies))
     return 0
 
 

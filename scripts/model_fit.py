@@ -11,7 +11,8 @@ import post
 import trim_map
 
 # Each held code of the half-period run gets one segment: ready (first segment only), one
-# cycle for the bank to settle and one measured cycle at the longest period (about 170 us).
+# cycle for the bank to settle and one measured cycle at the longest period (about 170 us in
+# the 10 kHz range). Times of the 10 kHz range; the 1 kHz range scales them by ten.
 SEGMENT = 450e-6
 FIT_CODES = (8, 56)
 NOISE_CODE = 32
@@ -25,9 +26,14 @@ PROBE = {"fall": "nf", "rise": "nr"}
 ACTIVE = {"fall": (1, 0, 0, 1), "rise": (0, 1, 1, 0)}
 
 
-def segments(codes):
+def time_scale(env):
+    return oscsim.target_period(env) / oscsim.TARGET_PERIOD
+
+
+def segments(codes, scale=1.0):
     """(start, end) of the segment of each code in the half-period run."""
-    return [(index * SEGMENT, (index + 1) * SEGMENT) for index in range(len(codes))]
+    length = SEGMENT * scale
+    return [(index * length, (index + 1) * length) for index in range(len(codes))]
 
 
 def first_crossing(times, values, start, end):
@@ -44,7 +50,7 @@ def first_crossing(times, values, start, end):
     raise measure.MeasureError(f"no input crossing between {start} and {end}")
 
 
-def split_cycle(fall_starts, rise_starts, difference, window):
+def split_cycle(fall_starts, rise_starts, difference, window, guard=SWITCH_GUARD):
     """Splits the last whole cycle inside window at the comparator's input crossings.
 
     A cycle runs from the falling branch's phase edge, through the rising branch's, to the
@@ -63,8 +69,8 @@ def split_cycle(fall_starts, rise_starts, difference, window):
         raise measure.MeasureError(f"no whole cycle between {start * 1e6:.1f} and {end * 1e6:.1f} us")
     first, middle, second = cycles[-1]
     times, values = difference
-    fall_cross = first_crossing(times, values, first + SWITCH_GUARD, middle)
-    rise_cross = first_crossing(times, values, middle + SWITCH_GUARD, second)
+    fall_cross = first_crossing(times, values, first + guard, middle)
+    rise_cross = first_crossing(times, values, middle + guard, second)
     rc = {"fall": fall_cross - first, "rise": rise_cross - middle}
     delay = {"fall": middle - fall_cross, "rise": second - rise_cross}
     return rc, delay
@@ -73,8 +79,9 @@ def split_cycle(fall_starts, rise_starts, difference, window):
 def half_period_run(env, codes, table):
     """One transient through the codes in turn; RC parts and delays of each code, and ready."""
     vdd = float(env["vdd"])
-    schedule = [(start, table[code]) for code, (start, _) in zip(codes, segments(codes))]
-    stop = segments(codes)[-1][1]
+    windows = segments(codes, time_scale(env))
+    schedule = [(start, table[code]) for code, (start, _) in zip(codes, windows)]
+    stop = windows[-1][1]
     waves = {
         "fit_pf.txt": "v(xosc.pf)",
         "fit_pr.txt": "v(xosc.pr)",
@@ -90,8 +97,8 @@ def half_period_run(env, codes, table):
     if not ready:
         raise measure.MeasureError("ready never rose")
     difference = measure.read_wrdata(folder / "fit_input.txt")
-    measured = {code: split_cycle(falls, rises, difference, window)
-                for code, window in zip(codes, segments(codes))}
+    measured = {code: split_cycle(falls, rises, difference, window, SWITCH_GUARD * time_scale(env))
+                for code, window in zip(codes, windows)}
     return measured, ready[0] - 1e-6
 
 
@@ -105,9 +112,15 @@ def op_check(log_text, vdd):
         raise measure.MeasureError(f"false operating point: a node sits at {worst:.3g} V")
 
 
+def range_nodes(env):
+    """The core's rng and rngb and the comparator's range input, tied for the bench's range."""
+    return ("vdd", "0") if env.get("range_1k", 0) else ("0", "vdd")
+
+
 def bank_deck(env, banks, branch):
     """Cd of one branch at each bank value, read at the node at 100 kHz like the bank bench."""
     vdd = float(env["vdd"])
+    rng, rngb = range_nodes(env)
     phases = "\n".join(f"V{name} {name} 0 {level * vdd}"
                         for name, level in zip(("pf", "pfb", "pr", "prb"), ACTIVE[branch]))
     steps = []
@@ -133,7 +146,7 @@ Vdd vdd 0 {vdd}
 Vprobe xdut.{PROBE[branch]} 0 dc {vdd / 2} ac 1
 Vthreshold inn 0 {vdd / 2}
 {sources}
-Xdut vdd 0 pf pfb pr prb inp inn {bits} 0 vdd core
+Xdut vdd 0 pf pfb pr prb inp inn {bits} {rng} {rngb} core
 .control
 let cd = vector({len(banks)})
 {body}
@@ -167,6 +180,7 @@ def noise_deck(env, bank):
     """Comparator input noise at its trip point and the falling Cd node's noise at one bank."""
     vdd = float(env["vdd"])
     levels = " ".join("vdd" if level else "0" for level in oscsim.bank_levels(bank, vdd))
+    rng, rngb = range_nodes(env)
     return f"""slow-ebb model fit: noise at the threshold crossing
 .include {env['header']}
 .include {env['netlist']}
@@ -176,7 +190,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Xbias vdd 0 en vbp ready bias
 Vinp_noise inp_noise 0 dc {vdd / 2} ac 1
-Xnoise vdd 0 inp_noise inn_noise vbp ready 0 cmp_noise comparator
+Xnoise vdd 0 inp_noise inn_noise vbp ready {rng} cmp_noise comparator
 Xnoise_load vdd 0 cmp_noise ready clk_noise pf_noise pfb_noise pr_noise prb_noise schmitt_nol
 Lhold cmp_noise inn_noise 1e6
 Chold inn_noise 0 1
@@ -184,7 +198,7 @@ Vpf pf 0 dc {vdd} ac 1
 Vpfb pfb 0 0
 Vpr pr 0 0
 Vprb prb 0 {vdd}
-Xcore vdd 0 pf pfb pr prb core_inp core_inn {levels} 0 vdd core
+Xcore vdd 0 pf pfb pr prb core_inp core_inn {levels} {rng} {rngb} core
 Cinput core_inp 0 20f
 .control
 op
@@ -239,9 +253,15 @@ def fit(capacitance, measured, codes, table, vdd):
     return params
 
 
-def write_params(path, params, corner):
-    lines = [f"# slow_ebb_osc model parameters at {corner}, generated by scripts/model_fit.py "
-             "from the block benches; do not edit"]
+RANGE_NAMES = ("10 kHz", "1 kHz")
+PARAMS_FILES = ("osc_params.txt", "osc_params_1k.txt")
+# the model's plusarg for each range's set
+PLUSARGS = ("osc_params", "osc_params_1k")
+
+
+def write_params(path, params, corner, range_1k=0):
+    lines = [f"# slow_ebb_osc model parameters of the {RANGE_NAMES[range_1k]} range at {corner}, "
+             "generated by scripts/model_fit.py from the block benches; do not edit"]
     lines += [f"{name} {value:.6g}" if isinstance(value, float) else f"{name} {value}"
               for name, value in params.items()]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -252,7 +272,7 @@ def corner_params(env, codes=FIT_CODES, extra=()):
 
     Returns the file's path, the parameters and the half-period data.
     """
-    table = trim_map.read_spice()
+    table = trim_map.read_spice(range_1k=env.get("range_1k", 0))
     vdd = float(env["vdd"])
     capacitance = bank_capacitance(env)
     run_codes = sorted(set(codes) | set(extra))
@@ -271,6 +291,6 @@ def corner_params(env, codes=FIT_CODES, extra=()):
         print(f"code {code}: RC part fall {rc['fall'] * 1e6:.4f} us rise {rc['rise'] * 1e6:.4f} us, "
               f"delay fall {delay['fall'] * 1e6:.4f} us rise {delay['rise'] * 1e6:.4f} us",
               file=sys.stderr)
-    path = Path(env["dir"]) / "osc_params.txt"
-    write_params(path, params, env["corner"])
+    path = Path(env["dir"]) / PARAMS_FILES[env.get("range_1k", 0)]
+    write_params(path, params, env["corner"], env.get("range_1k", 0))
     return path, params, measured

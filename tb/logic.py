@@ -18,32 +18,70 @@ BENCHES = {
     "reset": [TB / "slow_ebb_reset_tb.sv", LOGIC],
 }
 
-# Case name in the bench, parameter set and further arguments. The target cases scale Rd of the
-# typical set so that 10 kHz falls at that fractional code, near both ends of the range and past
-# the top. With the fitted ss_cold parameters, a stop of ref_clk at 4.5 ms changes a bit decision.
+# Case name in the bench, parameter sets and further arguments. A set named <corner>_1k is the
+# 1 kHz fit and goes to +osc_params_1k, and +range_1k=1 starts a case in the 1 kHz range. The
+# target cases scale Rd of the typical set so that the target falls at that fractional code, near
+# both ends of the range and past them. With the fitted ss_cold parameters, a stop of ref_clk at
+# 4.5 ms changes a bit decision.
+RANGE_1K = ["+range_1k=1"]
+
 CASES = [
-    ("ss_cold", "ss_cold", []),
-    ("tt", "tt", []),
-    ("ff_hot", "ff_hot", []),
-    ("target_0.2", "tt", []),
-    ("target_0.7", "tt", []),
-    ("target_1.3", "tt", []),
-    ("target_61.7", "tt", []),
-    ("target_62.8", "tt", []),
-    ("target_63.4", "tt", []),
-    ("again_after_done", "tt", []),
-    ("again_during", "tt", []),
-    ("late_ref_clk", "tt", []),
-    ("en_drop", "tt", []),
-    ("ready_drop", "tt", []),
-    ("power_up", "tt", []),
-    ("short_cal", "tt", []),
-    ("ref_clk_stop", "tt", ["+stop_ms=0.5"]),
-    ("ref_clk_stop", "ss_cold", ["+stop_ms=4.5"]),
+    ("ss_cold", ["ss_cold"], []),
+    ("tt", ["tt"], []),
+    ("ff_hot", ["ff_hot"], []),
+    ("target_0.2", ["tt"], []),
+    ("target_0.7", ["tt"], []),
+    ("target_1.3", ["tt"], []),
+    ("target_61.7", ["tt"], []),
+    ("target_62.8", ["tt"], []),
+    ("target_63.4", ["tt"], []),
+    ("again_after_done", ["tt"], []),
+    ("again_during", ["tt"], []),
+    ("late_ref_clk", ["tt"], []),
+    ("en_drop", ["tt"], []),
+    ("ready_drop", ["tt"], []),
+    ("power_up", ["tt"], []),
+    ("short_cal", ["tt"], []),
+    ("ref_clk_stop", ["tt"], ["+stop_ms=0.5"]),
+    ("ref_clk_stop", ["ss_cold"], ["+stop_ms=4.5"]),
+
+    # 1 kHz range
+    ("ss_cold", ["ss_cold_1k"], RANGE_1K),
+    ("tt", ["tt_1k"], RANGE_1K),
+    ("ff_hot", ["ff_hot_1k"], RANGE_1K),
+    ("target_-0.4", ["tt_1k"], RANGE_1K),
+    ("target_0.2", ["tt_1k"], RANGE_1K),
+    ("target_0.7", ["tt_1k"], RANGE_1K),
+    ("target_1.3", ["tt_1k"], RANGE_1K),
+    ("target_61.7", ["tt_1k"], RANGE_1K),
+    ("target_62.8", ["tt_1k"], RANGE_1K),
+    ("target_63.4", ["tt_1k"], RANGE_1K),
+    ("again_during", ["tt_1k"], RANGE_1K),
+    ("en_drop", ["tt_1k"], RANGE_1K),
+    ("power_up", ["tt_1k"], RANGE_1K),
+
+    # range_1k changed while running, and during a supply ramp before ready, both ways
+    ("range_change", ["tt", "tt_1k"], []),
+    ("range_change", ["tt", "tt_1k"], RANGE_1K),
+    ("power_up_range_change", ["tt", "tt_1k"], []),
+    ("power_up_range_change", ["tt", "tt_1k"], RANGE_1K),
 ]
 
 # Outside the interface: the result is printed, nothing is judged.
 DOCUMENTED = {"short_cal", "ref_clk_stop"}
+
+
+def parameter_args(sets, folder=PARAMS):
+    """Plusargs of the model's parameter sets; a missing file is an error."""
+    arguments = []
+    for name in sets:
+        path = Path(folder) / f"{name}.txt"
+        if not path.is_file():
+            raise IcarusError(f"missing parameter file {path}")
+        key = "osc_params_1k" if name.endswith("_1k") else "osc_params"
+        arguments.append(f"+{key}={path}")
+    return arguments
+
 
 def single(found, name):
     values = found.get(name, [])
@@ -79,6 +117,11 @@ def unknown_outputs(text):
     return single(found, "unknown_outputs")
 
 
+def wrong_outputs(text):
+    """Samples of the reset test with an output off its reset value, each a failed check."""
+    return single(figures(text), "wrong_outputs")
+
+
 def run_all(work):
     broken = []
     failures = 0
@@ -92,13 +135,10 @@ def run_all(work):
         broken.append("logic bench")
 
     if logic is not None:
-        for name, params, extra in CASES:
-            path = PARAMS / f"{params}.txt"
-            print(f"case {name} ({' '.join([params] + extra)}):", file=sys.stderr)
+        for name, sets, extra in CASES:
+            print(f"case {name} ({' '.join(sets + extra)}):", file=sys.stderr)
             try:
-                if not path.is_file():
-                    raise IcarusError(f"missing parameter file {path}")
-                text = simulate(logic, [f"+case={name}", f"+osc_params={path}"] + extra)
+                text = simulate(logic, [f"+case={name}"] + parameter_args(sets) + extra)
                 checks, failed = case_failures(name, text)
             except IcarusError as error:
                 # a case that could not run counts as failed
@@ -113,7 +153,11 @@ def run_all(work):
     print("reset test:", file=sys.stderr)
     try:
         reset = compile_bench("reset", BENCHES["reset"], work)
-        unknown = unknown_outputs(simulate(reset, []))
+        text = simulate(reset, [])
+        found, wrong = unknown_outputs(text), wrong_outputs(text)
+        print(f"  {found} unknown output bits, {wrong} samples off the reset values", file=sys.stderr)
+        unknown = found
+        failures += wrong
     except IcarusError as error:
         print(f"  could not run: {error}", file=sys.stderr)
         broken.append("reset test")

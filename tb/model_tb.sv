@@ -4,13 +4,16 @@
 module model_tb;
 
   logic       en;
+  logic       range_1k;
   logic [9:0] bank;
   logic       clk_out;
   logic       ready;
+  logic       range_q;
+  int         range_value;
   int         bank_value;
   int         periods;
 
-  slow_ebb_osc osc (.en(en), .bank(bank), .clk_out(clk_out), .ready(ready));
+  slow_ebb_osc osc (.en(en), .range_1k(range_1k), .bank(bank), .clk_out(clk_out), .ready(ready), .range_q(range_q));
 
   initial begin
     real start_ns;
@@ -22,16 +25,19 @@ module model_tb;
     if (!$value$plusargs("bank=%d", bank_value)) $fatal(1, "model_tb: give +bank=N");
     if (bank_value < 0 || bank_value >= 1 << $bits(bank))
       $fatal(1, "model_tb: bank %0d is outside 0 to %0d", bank_value, (1 << $bits(bank)) - 1);
+    if (!$value$plusargs("range_1k=%d", range_value)) range_value = 0;
+    if (range_value != 0 && range_value != 1) $fatal(1, "model_tb: range_1k is %0d, not 0 or 1", range_value);
     if (!$value$plusargs("periods=%d", periods)) periods = 64;
     if (periods < 1) $fatal(1, "model_tb: periods must be at least 1");
     bank = bank_value[$bits(bank)-1:0];
+    range_1k = range_value[0];
     en <= 1'b1;
 
-    // Every period is far below 1 ms, so this bounds a stuck model.
+    // Every period is far below 1 ms (10 ms in the 1 kHz range), so this bounds a stuck model.
     fork
       begin
-        #((periods + 4) * 1.0e6);
-        $fatal(1, "model_tb: no result after %0d ms of simulated time", periods + 4);
+        #((periods + 4) * (range_1k ? 10.0e6 : 1.0e6));
+        $fatal(1, "model_tb: no result after %0d periods' bound of simulated time", periods + 4);
       end
     join_none
 

@@ -1,4 +1,4 @@
-// Self-checking bench of slow_ebb_cal around the oscillator model, one case a run (+case=NAME)
+// Self-checking bench of slow_ebb_cal around the oscillator model, one case a run (+case=NAME, +range_1k=0|1)
 `timescale 1ns/1ps
 
 module slow_ebb_cal_tb;
@@ -13,12 +13,16 @@ module slow_ebb_cal_tb;
   localparam real COUNT_TOLERANCE = 2.0;
   localparam real DONE_FALL_NS = 1.0;
   localparam real RESTART_NS = 5000.0;
+  localparam real HOLD_PERIODS = 10.0;
+  localparam real PERIOD_TOLERANCE = 0.01;
   localparam logic [5:0] MID_CODE = 6'd32;
 
   logic       ref_clk = 1'b0;
   logic       ref_run = 1'b0;
   logic       ready_lost = 1'b0;
   logic       en;
+  logic       range_1k;
+  logic       range_q;
   logic       cal;
   logic       osc_clk;
   logic       osc_ready;
@@ -29,16 +33,21 @@ module slow_ebb_cal_tb;
 
   int    checks = 0;
   int    failures = 0;
+  int    first_range;
+  int    range_in_use;
   string case_name;
+  string label;
 
   `include "slow_ebb_trim_map.svh"
 
   assign cal_ready = osc_ready & ~ready_lost;
 
-  slow_ebb_osc osc (.en(en), .bank(bank), .clk_out(osc_clk), .ready(osc_ready));
+  slow_ebb_osc osc (
+    .en(en), .range_1k(range_1k), .bank(bank), .clk_out(osc_clk), .ready(osc_ready), .range_q(range_q)
+  );
 
   slow_ebb_cal dut (
-    .ref_clk(ref_clk), .en(en), .ready(cal_ready), .cal(cal), .osc_clk(osc_clk),
+    .ref_clk(ref_clk), .en(en), .ready(cal_ready), .cal(cal), .osc_clk(osc_clk), .range_q(range_q),
     .done(done), .trim(trim), .bank(bank)
   );
 
@@ -51,9 +60,30 @@ module slow_ebb_cal_tb;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // Expected results from the model's own equations
+  // Range in use: the latched one, whose set the model runs on
+  function automatic real range_scale();
+    return range_q === 1'b1 ? 10.0 : 1.0;
+  endfunction
+
+  function automatic logic [9:0] map_of(logic [5:0] code);
+    return range_q ? trim_to_bank_1k(code) : trim_to_bank(code);
+  endfunction
+
+  function automatic string range_name(int range);
+    if (range) return "1 kHz";
+    return "10 kHz";
+  endfunction
+
+  // Result label of a case that starts in the 1 kHz range
+  function automatic string in_range(string name);
+    if (first_range) return {name, "_1k"};
+    return name;
+  endfunction
+
+  // Expected results from the model's own equations. The logic counts every tenth reference
+  // cycle in the 1 kHz range.
   function automatic real count_of(int code);
-    return WINDOW_PERIODS * osc.period_us(trim_to_bank(6'(code))) / REF_PERIOD_US;
+    return WINDOW_PERIODS * osc.period_us(map_of(6'(code))) / (REF_PERIOD_US * range_scale());
   endfunction
 
   function automatic int best_code();
@@ -65,7 +95,7 @@ module slow_ebb_cal_tb;
   endfunction
 
   function automatic real error_pct(int code);
-    return magnitude(TARGET_US / osc.period_us(trim_to_bank(6'(code))) - 1.0) * 100.0;
+    return magnitude(TARGET_US * range_scale() / osc.period_us(map_of(6'(code))) - 1.0) * 100.0;
   endfunction
 
   function automatic real now_ms();
@@ -77,14 +107,25 @@ module slow_ebb_cal_tb;
     checks++;
     if (!ok) begin
       failures++;
-      $display("FAIL %s at %.4f ms: %s", case_name, now_ms(), what);
+      $display("FAIL %s at %.4f ms: %s", label, now_ms(), what);
     end
   endtask
 
   task automatic check_reset_outputs(string when);
     check(done === 1'b0, $sformatf("%s: done is %b, expected 0", when, done));
     check(trim === MID_CODE, $sformatf("%s: trim is %b, expected 32", when, trim));
-    check(bank === trim_to_bank(MID_CODE), $sformatf("%s: bank is %b, expected the map of 32", when, bank));
+    check(range_q === 1'(range_in_use),
+          $sformatf("%s: range_q is %b, expected the %s range", when, range_q, range_name(range_in_use)));
+    check(bank === map_of(MID_CODE),
+          $sformatf("%s: bank is %0d, expected %0d, the %s map of 32", when, bank, map_of(MID_CODE),
+                    range_name(range_in_use)));
+  endtask
+
+  // Latch, map and model set all in the range the case expects
+  task automatic check_range(string when);
+    check(range_q === 1'(range_in_use) && osc.active == range_in_use,
+          $sformatf("%s: range_q %b and the model's set %0d, expected the %s range", when, range_q,
+                    osc.active, range_name(range_in_use)));
   endtask
 
   task automatic finish_run();
@@ -94,10 +135,11 @@ module slow_ebb_cal_tb;
   endtask
 
   // Wait for done and judge the code and the time from start_ns
-  task automatic judge_calibration(string label, real start_ns, real shortest_ms);
+  task automatic judge_calibration(string title, real start_ns, real shortest_ms);
     int best;
     int code;
     real elapsed_ms;
+    real limit_ms;
     bit code_ok;
     bit time_ok;
 
@@ -106,49 +148,70 @@ module slow_ebb_cal_tb;
     #1;
     code = trim;
     best = best_code();
+    limit_ms = CALIBRATION_LIMIT_MS * range_scale();
     code_ok = magnitude(count_of(code) - TARGET_COUNT) <= magnitude(count_of(best) - TARGET_COUNT) + COUNT_TOLERANCE;
-    time_ok = elapsed_ms <= CALIBRATION_LIMIT_MS && elapsed_ms >= shortest_ms;
-    check(!$isunknown(trim), $sformatf("%s: trim is %b", label, trim));
+    time_ok = elapsed_ms <= limit_ms && elapsed_ms >= shortest_ms;
+    check(!$isunknown(trim), $sformatf("%s: trim is %b", title, trim));
+    check_range(title);
     check(code_ok, $sformatf("%s: code %0d (count %.2f) against best %0d (count %.2f)",
-                             label, code, count_of(code), best, count_of(best)));
+                             title, code, count_of(code), best, count_of(best)));
     check(time_ok, $sformatf("%s: %.3f ms from request to done, expected %.3f to %.1f ms",
-                             label, elapsed_ms, shortest_ms, CALIBRATION_LIMIT_MS));
-    check(bank === trim_to_bank(trim), $sformatf("%s: bank %0d is not the map of trim %0d", label, bank, trim));
+                             title, elapsed_ms, shortest_ms, limit_ms));
+    check(bank === map_of(trim), $sformatf("%s: bank %0d is not the %s map of trim %0d", title, bank,
+                                           range_name(range_in_use), trim));
     $display("result %s code %0d best %0d count %.2f best_count %.2f time_ms %.3f error_pct %.3f %s",
-             label, code, best, count_of(code), count_of(best), elapsed_ms, error_pct(code),
+             title, code, best, count_of(code), count_of(best), elapsed_ms, error_pct(code),
              code_ok && time_ok ? "pass" : "fail");
   endtask
 
   // Six windows of 18 periods at the shortest period of the map
   function automatic real shortest_calibration_ms();
-    return 6.0 * 18.0 * osc.period_us(trim_to_bank(6'd0)) / 1000.0;
+    return 6.0 * 18.0 * osc.period_us(map_of(6'd0)) / 1000.0;
   endfunction
 
+  // Rd of the set in use
   task automatic scale_rd(real factor);
-    osc.r_mohm[0] = osc.r_mohm[0] * factor;
-    osc.r_mohm[1] = osc.r_mohm[1] * factor;
+    int range;
+    range = osc.active;
+    osc.r_mohm[range][0] = osc.r_mohm[range][0] * factor;
+    osc.r_mohm[range][1] = osc.r_mohm[range][1] * factor;
   endtask
 
-  // Rd scaled so that the period meets the target at a fractional code
+  // Rd scaled so that the period meets the target at a fractional code, once the model runs
   task automatic place_target(real position);
     int low;
     real fraction;
+    real delays_us;
     real rc_low;
     real rc_high;
     low = int'($floor(position));
+    if (low < 0) low = 0;
     if (low > 62) low = 62;
     fraction = position - low;
-    rc_low = osc.period_us(trim_to_bank(6'(low))) - 2.0 * osc.delay_us;
-    rc_high = osc.period_us(trim_to_bank(6'(low + 1))) - 2.0 * osc.delay_us;
-    scale_rd((TARGET_US - 2.0 * osc.delay_us) / ((1.0 - fraction) * rc_low + fraction * rc_high));
+    delays_us = 2.0 * osc.delay_us[osc.active];
+    rc_low = osc.period_us(map_of(6'(low))) - delays_us;
+    rc_high = osc.period_us(map_of(6'(low + 1))) - delays_us;
+    scale_rd((TARGET_US * range_scale() - delays_us) / ((1.0 - fraction) * rc_low + fraction * rc_high));
   endtask
 
-  task automatic hold_and_check(string label, real hold_ns);
+  task automatic hold_and_check(string title);
     logic [5:0] code;
     code = trim;
-    #(hold_ns);
+    #(HOLD_PERIODS * TARGET_US * range_scale() * 1.0e3);
     check(done === 1'b1 && trim === code,
-          $sformatf("%s: done %b, trim %0d after holding, expected 1 and %0d", label, done, trim, code));
+          $sformatf("%s: done %b, trim %0d after holding, expected 1 and %0d", title, done, trim, code));
+  endtask
+
+  // Mean period over a few oscillator periods against an expected one
+  task automatic check_period(string title, real expected_us);
+    real start_ns;
+    real period_us;
+    @(posedge osc_clk);
+    start_ns = $realtime;
+    repeat (8) @(posedge osc_clk);
+    period_us = ($realtime - start_ns) / 8.0 / 1.0e3;
+    check(magnitude(period_us / expected_us - 1.0) <= PERIOD_TOLERANCE,
+          $sformatf("%s: period %.3f us, expected %.3f us", title, period_us, expected_us));
   endtask
 
   // Stimulus changes a quarter period after a rising edge of ref_clk
@@ -165,44 +228,46 @@ module slow_ebb_cal_tb;
     #(REF_HALF_NS / 2.0);
   endtask
 
-  task automatic calibrate(string label);
+  task automatic calibrate(string title);
     real start_ns;
     cal = 1'b1;
     start_ns = $realtime;
-    judge_calibration(label, start_ns, shortest_calibration_ms());
+    judge_calibration(title, start_ns, shortest_calibration_ms());
     off_edge();
     cal = 1'b0;
   endtask
 
   // A calibration that is running, with trim away from 32
-  task automatic mid_calibration(string label);
+  task automatic mid_calibration(string title);
     cal = 1'b1;
-    #(7.0e6);
+    #(7.0e6 * range_scale());
     off_edge();
     check(done === 1'b0 && trim !== MID_CODE,
-          $sformatf("%s: no calibration running (done %b, trim %0d)", label, done, trim));
+          $sformatf("%s: no calibration running (done %b, trim %0d)", title, done, trim));
   endtask
 
   // Cases
   task automatic plain();
     start_from_reset();
-    calibrate(case_name);
-    hold_and_check(case_name, 1.0e6);
+    calibrate(label);
+    hold_and_check(label);
   endtask
 
   task automatic at_position(real position);
     int best;
+    start_from_reset();
     place_target(position);
     best = best_code();
-    check(best == int'($floor(position + 0.5)),
+    check(best == (position < 0.0 ? 0 : int'($floor(position + 0.5))),
           $sformatf("Rd scaled for code %.1f gives best code %0d", position, best));
-    plain();
+    calibrate(label);
+    hold_and_check(label);
   endtask
 
   task automatic again_after_done();
     real start_ns;
     start_from_reset();
-    calibrate("first");
+    calibrate(in_range("first"));
     #(20.0e3);
     off_edge();
 
@@ -212,7 +277,7 @@ module slow_ebb_cal_tb;
     cal = 1'b1;
     start_ns = $realtime;
     fork
-      judge_calibration("second", start_ns, shortest_calibration_ms());
+      judge_calibration(in_range("second"), start_ns, shortest_calibration_ms());
       begin
         #(DONE_FALL_NS);
         check(done === 1'b0, $sformatf("done still high %.0f ns after the second request", DONE_FALL_NS));
@@ -220,7 +285,7 @@ module slow_ebb_cal_tb;
     join
     off_edge();
     cal = 1'b0;
-    hold_and_check("second", 1.0e6);
+    hold_and_check(in_range("second"));
   endtask
 
   task automatic again_during();
@@ -232,7 +297,7 @@ module slow_ebb_cal_tb;
     cal = 1'b1;
     start_ns = $realtime;
     fork
-      judge_calibration("restarted", start_ns, shortest_calibration_ms());
+      judge_calibration(in_range("restarted"), start_ns, shortest_calibration_ms());
       begin
         #(RESTART_NS);
         check(done === 1'b0 && trim === MID_CODE,
@@ -242,7 +307,7 @@ module slow_ebb_cal_tb;
     join
     off_edge();
     cal = 1'b0;
-    hold_and_check("restarted", 1.0e6);
+    hold_and_check(in_range("restarted"));
   endtask
 
   task automatic late_reference();
@@ -254,10 +319,10 @@ module slow_ebb_cal_tb;
     check_reset_outputs("before ref_clk starts");
     ref_run = 1'b1;
     start_ns = $realtime;
-    judge_calibration(case_name, start_ns, shortest_calibration_ms());
+    judge_calibration(label, start_ns, shortest_calibration_ms());
     off_edge();
     cal = 1'b0;
-    hold_and_check(case_name, 1.0e6);
+    hold_and_check(label);
   endtask
 
   task automatic lose_enable();
@@ -271,7 +336,7 @@ module slow_ebb_cal_tb;
 
     // cal is still held, so the reset release brings a new rise
     en = 1'b1;
-    judge_calibration("after en returned", $realtime, shortest_calibration_ms());
+    judge_calibration(in_range("after en returned"), $realtime, shortest_calibration_ms());
     off_edge();
     cal = 1'b0;
 
@@ -290,7 +355,7 @@ module slow_ebb_cal_tb;
     #(50.0e3);
     check_reset_outputs("50 us after ready fell");
     ready_lost = 1'b0;
-    judge_calibration("after ready returned", $realtime, shortest_calibration_ms());
+    judge_calibration(in_range("after ready returned"), $realtime, shortest_calibration_ms());
     off_edge();
     cal = 1'b0;
 
@@ -300,17 +365,79 @@ module slow_ebb_cal_tb;
     check_reset_outputs("1 ns after ready fell with done high");
   endtask
 
-  task automatic power_up();
+  // Supply ramp with en tied high from time 0 and ref_clk stopped. With change_range, range_1k
+  // flips before ready rises, and the level at ready must count.
+  task automatic power_up(bit change_range);
+    string title;
+    title = label;
     en <= 1'b1;
-    #(10.0e3);
+    #(5.0e3);
+    check_reset_outputs("5 us after en, ready low");
+    if (change_range) begin
+      range_1k = ~range_1k;
+      range_in_use = 1 - range_in_use;
+      #1;
+      check_reset_outputs("range_1k changed with ready low");
+    end
+    #(5.0e3);
     check(osc_ready === 1'b0, "ready is already high 10 us after en");
     check_reset_outputs("ready low, ref_clk stopped");
     @(posedge osc_ready);
     #(100.0e3);
     check_reset_outputs("ready high, ref_clk stopped");
+    check_range("ready high");
     ref_run = 1'b1;
     #(500.0e3);
     check_reset_outputs("500 us after ref_clk started, no request");
+    off_edge();
+    if (change_range) title = $sformatf("%s to the %s range", case_name, range_name(range_in_use));
+    calibrate(title);
+    hold_and_check(title);
+  endtask
+
+  // range_1k flipped during a calibration: no effect until the next enable, then the logic
+  // calibrates in the new range
+  task automatic change_while_running();
+    real start_ns;
+    real period_us;
+    logic [9:0] held_bank;
+    string old_title;
+    string new_title;
+    old_title = $sformatf("%s in the %s range", case_name, range_name(range_in_use));
+    new_title = $sformatf("%s in the %s range", case_name, range_name(1 - range_in_use));
+
+    start_from_reset();
+    start_ns = $realtime;
+    mid_calibration(old_title);
+    range_1k = ~range_1k;
+    #1;
+    check_range("range_1k flipped during a calibration");
+    judge_calibration(old_title, start_ns, shortest_calibration_ms());
+    off_edge();
+    cal = 1'b0;
+
+    // held code: latch, map and period as before the flip
+    held_bank = bank;
+    period_us = osc.period_us(bank);
+    check_period({old_title, ", code held after the flip"}, period_us);
+    check_range("code held after the flip");
+    check(bank === held_bank && bank === map_of(trim),
+          $sformatf("bank %0d moved after the flip, expected %0d", bank, held_bank));
+    hold_and_check(old_title);
+
+    // next enable
+    off_edge();
+    en = 1'b0;
+    range_in_use = 1 - range_in_use;
+    #1;
+    check_reset_outputs("1 ns after en fell");
+    #(20.0e3);
+    check_reset_outputs("20 us after en fell");
+    start_from_reset();
+    check_range("after en returned");
+    calibrate(new_title);
+    check_period({new_title, ", code held"}, osc.period_us(map_of(trim)));
+    hold_and_check(new_title);
   endtask
 
   // Outside the interface: printed, never judged
@@ -326,8 +453,8 @@ module slow_ebb_cal_tb;
         cal = 1'b0;
       end
     join_none
-    #(20.0e6);
-    $display("result %s done %b trim %0d error_pct %.3f documented: %s", case_name, done, trim, error_pct(trim),
+    #(20.0e6 * range_scale());
+    $display("result %s done %b trim %0d error_pct %.3f documented: %s", label, done, trim, error_pct(trim),
              done === 1'b1 ? "a calibration ran" : "no calibration ran");
   endtask
 
@@ -346,23 +473,33 @@ module slow_ebb_cal_tb;
     @(posedge done);
     best = best_code();
     $display("result %s from %.2f ms code %0d best %0d error_pct %.3f best_error_pct %.3f time_ms %.3f documented",
-             case_name, stop_ms, trim, best, error_pct(trim), error_pct(best), ($realtime - start_ns) / 1.0e6);
+             label, stop_ms, trim, best, error_pct(trim), error_pct(best), ($realtime - start_ns) / 1.0e6);
     off_edge();
     cal = 1'b0;
   endtask
 
   initial begin
     real position;
+    real limit_ns;
 
     // Every case drives en from unknown at time 0, and the reset sees that as a falling edge.
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "slow_ebb_cal_tb: give +case=NAME");
+    if (!$value$plusargs("range_1k=%d", first_range)) first_range = 0;
+    if (first_range != 0 && first_range != 1)
+      $fatal(1, "slow_ebb_cal_tb: range_1k is %0d, not 0 or 1", first_range);
+    range_in_use = first_range;
+    // Icarus loses a string chosen by ?:, hence the ifs in the string functions
+    label = in_range(case_name);
     cal <= 1'b0;
+    range_1k <= first_range[0];
     wait (osc.loaded);
 
+    // ten times longer wherever the 1 kHz range can run
+    limit_ns = osc.given[1] ? 10.0 * LIMIT_NS : LIMIT_NS;
     fork
       begin
-        #(LIMIT_NS);
-        check(0, $sformatf("time limit of %.0f ms reached", LIMIT_NS / 1.0e6));
+        #(limit_ns);
+        check(0, $sformatf("time limit of %.0f ms reached", limit_ns / 1.0e6));
         finish_run();
       end
     join_none
@@ -375,7 +512,9 @@ module slow_ebb_cal_tb;
     else if (case_name == "late_ref_clk") late_reference();
     else if (case_name == "en_drop") lose_enable();
     else if (case_name == "ready_drop") lose_ready();
-    else if (case_name == "power_up") power_up();
+    else if (case_name == "power_up") power_up(0);
+    else if (case_name == "power_up_range_change") power_up(1);
+    else if (case_name == "range_change") change_while_running();
     else if (case_name == "short_cal") short_request();
     else if (case_name == "ref_clk_stop") stopped_reference();
     else $fatal(1, "slow_ebb_cal_tb: unknown case %s", case_name);

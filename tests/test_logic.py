@@ -62,6 +62,32 @@ def test_model_follows_its_equations(images, tmp_path, bank):
     assert found["period_us"][0] == pytest.approx(fall + rise, abs=1e-5)
 
 
+def test_model_runs_each_range_on_its_own_set(images, tmp_path):
+    quiet = read_params(TT)
+    quiet["noise_uv"] = 0
+    slow = dict(quiet, fall_r_mohm=quiet["fall_r_mohm"] * 9, rise_r_mohm=quiet["rise_r_mohm"] * 9, delay_us=6.0)
+    sets = [f"+osc_params={write_params(tmp_path / 'fast.txt', quiet)}",
+            f"+osc_params_1k={write_params(tmp_path / 'slow.txt', slow)}"]
+    for range_1k, params in ((0, quiet), (1, slow)):
+        text = icarus.simulate(images["model"], sets + [f"+range_1k={range_1k}", "+bank=197", "+periods=4"])
+        expected = half_us(params, "fall", 197) + half_us(params, "rise", 197)
+        assert icarus.figures(text)["period_us"][0] == pytest.approx(expected, abs=1e-5)
+
+
+@pytest.mark.parametrize("given, range_1k, message", [
+    ("osc_params", 1, "1 kHz range runs with no parameter set"),
+    ("osc_params_1k", 0, "10 kHz range runs with no parameter set"),
+])
+def test_model_needs_the_set_of_its_range(images, given, range_1k, message):
+    with pytest.raises(icarus.IcarusError, match=message):
+        icarus.simulate(images["model"], [f"+{given}={TT}", f"+range_1k={range_1k}", "+bank=0"])
+
+
+def test_model_needs_a_parameter_file(images):
+    with pytest.raises(icarus.IcarusError, match="no parameter file"):
+        icarus.simulate(images["model"], ["+bank=0"])
+
+
 def test_model_noise_spreads_the_halves_and_keeps_the_mean(images):
     params = read_params(TT)
     quiet = half_us(params, "fall", 0) + half_us(params, "rise", 0)
@@ -123,6 +149,18 @@ def test_calibrate_prints_its_figures(images):
     assert set(found) == {"time_ms", "code", "bank", "period_us", "error_pct"}
     assert found["error_pct"][0] < 0.75
     assert found["time_ms"][0] < 20
+
+
+def test_calibrate_in_the_1k_range(images, tmp_path):
+    params = read_params(TT)
+    slow = dict(params, fall_r_mohm=params["fall_r_mohm"] * 8.15, rise_r_mohm=params["rise_r_mohm"] * 8.15,
+                fall_cpar_ff=params["fall_cpar_ff"] + 1800, rise_cpar_ff=params["rise_cpar_ff"] + 1800, delay_us=6.3)
+    path = write_params(tmp_path / "slow.txt", slow)
+    found = icarus.figures(icarus.simulate(images["calibrate"], [f"+osc_params_1k={path}", "+range_1k=1",
+                                                                 "+periods=8"]))
+    assert 900 < found["period_us"][0] < 1100
+    assert found["error_pct"][0] < 0.75
+    assert 60 < found["time_ms"][0] < 200
 
 
 def test_calibrate_fails_when_done_never_rises(images, tmp_path):

@@ -1,6 +1,6 @@
 """The model parameters of the logic bench (tb/params/) must belong to the drawn bank.
 
-They come from simulations (`make model-params`), so no test can regenerate them. Their bank
+They come from simulations (`make model-params`, both ranges), so no test can regenerate them. Their bank
 weights are compared instead with the fit of the drawn bank that the trim map is built on
 (scripts/bank_weights.py): a core change that is refitted for the map but not for the model
 shows here as a bit weight or Cd0 far from the fit.
@@ -24,10 +24,11 @@ from test_logic import read_params  # noqa: E402
 TOLERANCE = 0.03
 
 
+@pytest.mark.parametrize("suffix", ["", "_1k"])
 @pytest.mark.parametrize("corner", sorted(CAP_OF))
 @pytest.mark.parametrize("branch", ["fall", "rise"])
-def test_model_bank_matches_drawn_bank(corner, branch):
-    params = read_params(ROOT / "tb" / "params" / f"{corner}.txt")
+def test_model_bank_matches_drawn_bank(corner, branch, suffix):
+    params = read_params(ROOT / "tb" / "params" / f"{corner}{suffix}.txt")
     fit = bank_weights.WEIGHTS[CAP_OF[corner]][branch]
     for bit, weight in enumerate(fit["bits"]):
         assert params[f"{branch}_w{bit}_ff"] == pytest.approx(weight, rel=TOLERANCE), f"bit {bit}"

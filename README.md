@@ -7,7 +7,7 @@ sharing between two equal capacitors, so the period is 2 Rd Cd ln 2 with no supp
 power-up it is trimmed against the host's 1 MHz reference, with no bandgap beside it. At the
 temperature of the calibration it then holds 0.75% from 1.62 to 1.98 V. Over -40 to 85 C
 the frequency moves with the resistors' temperature coefficients, by up to about 1.1% after
-one calibration at 27 C (see the datasheet). The datasheet, for an integrator, is
+one calibration at 27 C with the kit's models (1.3% in the 1 kHz range, see the datasheet). The datasheet, for an integrator, is
 [doc/datasheet.md](doc/datasheet.md).
 
 ```
@@ -81,10 +81,9 @@ process against passives, which need about 0.9 codes more at either end (open, s
 range_1k is taken through one latch in the analog top (`cells/range_latch.spice`), which is
 transparent while en or the bias ready flag is low and holds while the timer runs. A change
 while running therefore takes effect at the next enable, and a supply ramp with en tied high
-picks the range up before ready rises. The latched level is an output of the analog top
-(range_q), for the calibration logic. The logic does not take the range yet, so it calibrates
-the 10 kHz range only, and a calibration with range_1k high would end at code 0 (see the
-datasheet). The trim searches on transistors work in both ranges.
+picks the range up before ready rises. The latched level (range_q) is an output of the analog
+top, and the calibration logic reads it, so the core and the logic always work in the same
+range.
 
 The widths, plate sizes and switch sizes that this took are in `doc/failures.rst`.
 
@@ -98,6 +97,14 @@ neighbouring code is measured once more and the code nearer 1600 is kept, then d
 The logic resets asynchronously while en or the bias ready flag is low, and a new rise of
 cal pulls done low at once.
 
+In the 1 kHz range (range_q high) the logic maps trim through the second map and advances the
+count once every ten reference cycles, so 16 periods of 1 ms still count 1600 and the same
+register, target and saturation serve both ranges. The prescaler is cleared with the count at
+the start of each window, so N reference cycles read as N/10 rounded up, and a count above
+1600 means exactly N above 16000. A calibration then takes about ten times as long, 104 to
+123 ms at the three corners. range_q moves only while the logic is held in reset, so it needs
+no synchroniser.
+
 Calibration is too long a record for transistors, so it runs on a real-number model of the
 analog top (`model/slow_ebb_osc.sv`) in Icarus. Each half-period of the model is
 tau(code) ln 2 plus the loop delay, the comparator offset lengthens one half and shortens
@@ -108,7 +115,11 @@ per-code slope from one transient of the whole circuit at codes 8 and 56 split a
 comparator's input crossing (so the string capacitance and the input charge are inside
 them), the loop delay and offset from the same split, and the noise from `.noise` of the
 comparator and the Cd node. The agreement bench compares the model with the whole circuit
-at code 32, which neither fit point holds.
+at code 32, which neither fit point holds. The model takes range_1k, latches it as the analog
+top does, and holds one parameter set for each range (`+osc_params` and `+osc_params_1k`),
+each fitted in the same way from the whole circuit in its range, so in the 1 kHz range the
+extension's string capacitance is inside the time constant. The files for the logic bench are
+`tb/params/<corner>.txt` and `tb/params/<corner>_1k.txt` (`make model-params`).
 
 The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd, slow and fast
 corners with a 5% derate) and routes clean in 670 cells.
@@ -192,7 +203,7 @@ the same corner. The worst corner is named.
 
 ### 1 kHz range
 
-All of these are rows of our own. The first four run in CI (`signoff/slow_ebb.toml`); the
+All of these are rows of our own. The first seven run in CI (`signoff/slow_ebb.toml`); the
 rest are in `signoff/long/slow_ebb_1k.toml` and `signoff/long/crossings_1k.toml`, which
 `make long` runs outside CI because together they take about 11 minutes on 8 cores and would
 take CI past 30 minutes. The trim search is found with the 1 kHz map at code 30 at tt, 7 at
@@ -204,6 +215,9 @@ ss_cold and 56 at ff_hot.
 | duty_1k | 48 to 52% | 49.63% | ff_hot | core extracted | CI | met |
 | power_1k at tt | 0.25 uW | 0.1726 uW | tt | core extracted | CI | met |
 | switch_off_1k, every switch on a threshold or Cd node and the bypass | 4 pA | 3.51 pA | ff_hot | switch schematic | CI | met |
+| trimmed_frequency_1k, calibration on the model | 0.75% | 0.48% | ss_cold | model | CI | met |
+| calibration_time_1k, cal rise to done | 200 ms | 123.1 ms | tt | model | CI | met |
+| agreement_1k, model against the whole circuit at code 32 | 1% | 0.021% | tt | model, core extracted | CI | met |
 | function_1k, trim search at every corner | 0.75% | 0.336% | ss_cold | core extracted | `make long` | met |
 | trim_reach_1k, code for the kit's Rd | 0 to 63 | 3.01 and 58.73 | ss_cold, ff_hot | core extracted | `make long` | met |
 | supply_1k, 1.62 to 1.98 V | 0.5% | 0.075% | ss_cold | core extracted | `make long` | met |
@@ -214,9 +228,11 @@ ss_cold and 56 at ff_hot.
 | trim_step of the 1 kHz map, from the bank's fit | 1% | 0.9938% | every cap corner | bank fit of the extracted core | `tests/test_trim.py` | met |
 
 `signoff/long/slow_ebb_1k.toml` ended in SIGNOFF PASS and `signoff/long/crossings_1k.toml` in
-SIGNOFF OPEN, with its one failing row on the open list. The calibration logic does not take
-the range yet, so the 1 kHz range has no calibrate or agreement rows; that too is on the open
-list.
+SIGNOFF OPEN, with its one failing row on the open list. In the 1 kHz range the calibration
+on the model ends on codes 30, 6 and 56 at tt, ss_cold and ff_hot. At ss_cold it keeps 6
+where the model's best is 7, because their counts lie 7.7 below and 6.6 above 1600 and a window reads
+the count in whole steps of ten reference cycles, the same resolution of one part in 1600 as
+in the 10 kHz range.
 
 The core's checks in `signoff/core.toml` end in SIGNOFF PASS (DRC clean in KLayout and
 Magic, LVS match, area 198,303 um2). The raw drift row stays open because ngspice drops the
@@ -304,8 +320,9 @@ make check    # the Python tests (pytest in a local virtual environment)
 `make signoff` runs every configuration whole, and `make long` the longest rows of the 1 kHz
 range, which CI leaves out (`signoff/long/`, about 11 minutes; see Results). `make logic` runs the logic bench and reset
 test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the model at the
-three corners for the logic bench (`tb/params/`), and `make plots` redraws the datasheet
-curves from the last sign-off run. `make crossings` runs the shortest benches at
+three corners in both ranges for the logic bench (`tb/params/`), and `make plots` runs the drift, supply
+and bank benches of both ranges at the three corners one at a time and redraws the datasheet
+curves from them (about 38 minutes). `make crossings` runs the shortest benches at
 the crossings of the corners (see `doc/crossings.md`), `make layout-png` redraws the picture
 of the core, and `make bank-weights` scans every bank value of the extracted core at the
 three corners, refits the bank and regenerates the trim map. `.ci/run` is what CI runs: the tests, the
@@ -319,7 +336,7 @@ drawn core, every configuration in `signoff/` whole and the list of open items.
 | en | input | High runs the oscillator. Low powers down bias and comparator, holds both branches precharged and resets the logic |
 | ref_clk | input | 1 MHz reference, running from the rise of cal until done rises |
 | cal | input | Calibrate request, a level held until done rises |
-| range_1k | input | Range, a level: low for 10 kHz, high for 1 kHz. It is latched while the timer runs, so a change takes effect at the next enable. The logic does not calibrate the 1 kHz range yet |
+| range_1k | input | Range, a level: low for 10 kHz, high for 1 kHz. It is latched while the timer runs, so a change takes effect at the next enable, and each range is calibrated after its own enable |
 | clk_out | output | 10 kHz or 1 kHz clock, 50% duty, high during the falling half, load 20 fF |
 | done | output | High once a calibration has finished |
 | trim[5:0] | output | Trim code, 32 after reset |

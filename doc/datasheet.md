@@ -4,11 +4,12 @@ slow-ebb is a 10 kHz wake-up timer for SKY130 that needs no bandgap and no cryst
 1 kHz range for lower power (0.17 uW instead of 1.24 uW at tt). A
 relaxation oscillator of the capacitive-discharging kind runs from the supply, and a small
 block of calibration logic trims it against the host's 1 MHz reference. After that the
-reference can stop. At the temperature of the calibration the clock stays within 0.75% of
-10 kHz from 1.62 to 1.98 V at the code it was given. When the temperature moves, the frequency
-moves with it. After one calibration at 27 C the drift bench of the CI run (extracted core)
-shifts it by up to 1.10% at -40 C with the kit's resistor models, and by up to 1.47% at 85 C
-with the older library's coefficient for res_xhigh_po. A host that needs 0.75%
+reference can stop. Either range is calibrated the same way. At the temperature of the
+calibration the clock stays within 0.75% of 10 kHz or 1 kHz from 1.62 to 1.98 V at the code
+it was given. When the temperature moves, the frequency moves with it. After one calibration
+at 27 C the drift bench (extracted core) shifts it by up to 1.10% at -40 C with the kit's
+resistor models (1.28% in the 1 kHz range), and by up to 1.47% at 85 C with the older
+library's coefficient for res_xhigh_po. A host that needs 0.75%
 over -40 to 85 C must therefore calibrate again as the temperature changes (see After a
 calibration: temperature).
 
@@ -32,14 +33,14 @@ coefficients, and Cd is cap_mim_m3_1 with a 10-bit binary bank behind a 64-entry
    │   │                 ^                    │               │
    │   │        inp, inn │     pf pfb pr prb  │               │
    │   │           core ─┘ <──────────────────┘               │
-   │   │            ^ b0..b9                                  │
-   └───┼────────────┼─────────────────────────────────────────┘
-       │ ready      │ bank[9:0]               clk_out as osc_clk
-       v            │                                   │
+   │   │            ^ b0..b9      range latch  <──────────────│<── range_1k
+   └───┼────────────┼──────────────────┼──────────────────────┘
+       │ ready      │ bank[9:0]        │ range_q  clk_out as osc_clk
+       v            │                  v                │
    ┌────────────────┴──── slow_ebb_cal (SystemVerilog) ─v─────┐
    │  reset while en or ready is low, synchronisers,          │<── ref_clk
-   │  window counter over 16 periods,                         │<── cal
-   │  successive approximation, trim map                      │──> done, trim[5:0]
+   │  window counter over 16 periods (ref_clk / 10 at 1 kHz), │<── cal
+   │  successive approximation, trim map of the range         │──> done, trim[5:0]
    └──────────────────────────────────────────────────────────┘
 ```
 
@@ -47,8 +48,9 @@ The analog top `slow_ebb_osc` (`cells/slow_ebb_osc.spice`) holds the core (both 
 their trim banks, drawn by `layout/core.py`), the comparator, the Schmitt trigger with the
 non-overlapping phase generator, and the bias with its ready flag. The calibration logic
 `slow_ebb_cal` (`rtl/slow_ebb_cal.sv`) runs on ref_clk and drives the bank of the analog top
-through the trim map. The integrator connects the two as drawn: clk_out to osc_clk, ready to
-ready, bank to b0 to b9, and en to both.
+through the trim map of the range. The integrator connects the two as drawn: clk_out to
+osc_clk, ready to ready, bank to b0 to b9, range_q to range_q, and en to both. range_1k goes to
+the analog top only.
 
 ## Ports
 
@@ -58,13 +60,14 @@ ready, bank to b0 to b9, and en to both.
 | en | input | High runs the oscillator. Low powers down bias and comparator, holds both branches precharged and resets the logic |
 | ref_clk | input | 1 MHz reference. It must run from the calibrate request until done rises, and may stop otherwise |
 | cal | input | Calibrate request, a level, raised while ref_clk runs and held until done rises |
-| range_1k | input | Range, a level: low for 10 kHz, high for 1 kHz. It is latched while en or ready is low and held while the timer runs, so a change takes effect at the next enable. The logic does not calibrate the 1 kHz range yet |
+| range_1k | input | Range, a level: low for 10 kHz, high for 1 kHz. It is latched while en or ready is low and held while the timer runs, so a change takes effect at the next enable |
 | clk_out | output | 10 kHz or 1 kHz clock, 50% duty, high during the falling half, load 20 fF |
 | done | output | High once a calibration has finished. Low during reset and from the rise of cal until that calibration ends |
 | trim[5:0] | output | Trim code, 32 after reset |
 
 Inside, bank[9:0] carries the trim map of trim to the analog top, ready tells the logic
-that the bias has settled, and range_q is the latched range, which the logic will read.
+that the bias has settled, and range_q is the latched range, which sets both the analog top
+and the logic.
 
 ## Power-up and calibration
 
@@ -101,17 +104,32 @@ the host never reads the done of an earlier calibration.
 range_1k high selects the 1 kHz range. Each branch's Rd then runs on through an extension about
 nine times its own length, the comparator runs from about an eighth of its current, and the
 analog top draws 0.17 uW at tt instead of 1.24 uW. The range is taken at enable: the latch in
-the analog top follows range_1k while en or ready is low and holds it while the timer runs, so
-the host sets range_1k, then raises en (or changes it while en is low). A change while the
-timer runs has no effect until en has been low (startup bench, row `range_change`). The 1 kHz
-range has its own trim map, and the same code gives 1 kHz within the same trim range.
+the analog top follows range_1k while en or ready is low and holds it while the timer runs.
+Its output range_q sets the core, the comparator and the calibration logic alike, so they
+always work in the same range, also after a supply ramp with en tied high. A change of
+range_1k while the timer runs has no effect until en has been low (startup bench, row
+`range_change`, and the logic bench).
 
-The calibration logic does not read the range yet: it always counts 16 periods of a 10 kHz
-clock. A calibration in the 1 kHz range would therefore count ten times 1600, clear every bit
-and end at code 0, the fastest, with done high, so the host must not calibrate with range_1k high. The code found in the
-10 kHz range is not the code for 1 kHz either (the two maps differ): at tt, ss_cold and ff_hot
-the trim search on transistors finds codes 30, 7 and 56 in the 1 kHz range against 30, 6 and
-57 in the 10 kHz range.
+The 1 kHz range has its own trim map, and the logic uses it while range_q is high. It also
+divides ref_clk by ten for the window count, so 16 periods of 1 ms count 1600 as in the
+10 kHz range, and the search, the target and the resolution are the same. A calibration takes
+about ten times as long: 104 to 123 ms at the three corners in the calibrate bench, and at
+most 138 ms over the cases of the logic bench (a target near code 0). The code of one range
+is not the code of the other, because the two maps differ: the calibrate bench ends on codes
+30, 6 and 56 at tt, ss_cold and ff_hot in the 1 kHz range against 30, 6 and 57 in the 10 kHz
+range.
+
+To choose a range, the host goes through these steps:
+
+1. With en low, set range_1k to the range wanted. A supply ramp with en tied high takes the
+   level range_1k has when ready rises.
+2. Raise en. ready rises within about 22 us, and the range is then held.
+3. Calibrate as above, with ref_clk running from the rise of cal until done rises, which
+   takes up to about 14 ms in the 10 kHz range and 140 ms in the 1 kHz range. cal may rise
+   before ready: the logic is held in reset until then, and a cal that is still high when
+   the reset ends starts the calibration (logic bench, cases en_drop and late_ref_clk).
+4. To change range, drop en, change range_1k, raise en and calibrate again. Dropping en resets
+   the code to 32 and done to low.
 
 ## Figures
 
@@ -146,11 +164,10 @@ with the calibration logic in Icarus.
 | A change of range_1k while running: wrong, short or stuck halves | 0 | 0 | every corner | extracted | startup |
 | Leakage of the calibration logic | | 2.6 nW | tt | routed netlist | flow |
 | Failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | RTL | logic |
-| Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 8.59 ns, 0.087 ns | slow and fast | routed layout | flow |
+| Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 6.14 ns, 0.094 ns | slow and fast | routed layout | flow |
 
-The 1 kHz range has figures of its own. The first four come from the same CI run; the others
-from `make long` on the same design, because they would take CI past 30 minutes. There is no
-calibration figure for this range yet: the calibration logic does not read the range.
+The 1 kHz range has figures of its own. The first seven come from the same CI run; the others
+from `make long` on the same design, because they would take CI past 30 minutes.
 
 | Figure, 1 kHz range | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -158,6 +175,9 @@ calibration figure for this range yet: the calibration logic does not read the r
 | Duty of clk_out | 48 to 52% | 49.63% | ff_hot | extracted | period |
 | Supply power, oscillating, ref_clk stopped | 0.25 uW | 0.1726 uW | tt | extracted | power |
 | Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | schematic | switch |
+| Frequency error after calibration, code held | 0.75% | 0.48% | ss_cold | model | calibrate |
+| Calibration time, cal rise to done | 200 ms | 123.1 ms | tt | model | calibrate |
+| Model against the whole circuit at code 32 | 1% | 0.021% | tt | model, extracted | agreement |
 | Frequency error at the code of a search on transistors | 0.75% | 0.34% | ss_cold | extracted | trim (`make long`) |
 | Code the kit's Rd needs at the corners, 0 to 63 | 0 to 63 | 3.01 and 58.73 | ss_cold, ff_hot | extracted | trim (`make long`) |
 | Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.075% | ss_cold | extracted | supply (`make long`) |
@@ -187,12 +207,14 @@ kit's Rd needs codes -0.90 to 63.87 there (`make long`), so a part from such a w
 end at code 0 or 63 about 0.8% off in the 1 kHz range. The locked corners and the other four crossings
 need 2.92 to 58.74.
 
-The logic occupies 5,001 um2 of cells (670 cells) on sky130_fd_sc_hd in a die of 111 by
+The logic occupies 5,801 um2 of cells (818 cells) on sky130_fd_sc_hd in a die of 111 by
 111 um, and the drawn core 198,303 um2 (832.19 by 238.29 um), about half of it the two 1 kHz
-Rd extensions. The setup slack of the logic is
-set by the 10 ns bound that its constraints put on the asynchronous inputs (cal, osc_clk, en
-and ready) up to their first registers, because every path from register to register has
-more than 895 ns to spare at 1 MHz.
+Rd extensions. The 1 kHz range added 148 cells and 752 um2 to the logic (670 cells and
+5,049 um2 before), most of it the second trim map and its multiplexer and the rest the
+divide-by-ten. The setup slack of the logic is set by the 10 ns bound that its constraints
+put on the asynchronous and quasi-static inputs (cal, osc_clk, en, ready and range_q) up to
+their first registers, because every path from register to register has more than 895 ns to
+spare at 1 MHz.
 
 ## Curves
 
@@ -204,13 +226,15 @@ more than 895 ns to spare at 1 MHz.
 
 ![Core layout](core_layout.png)
 
-The curves are drawn by `scripts/datasheet_plots.py` (`make plots`) from the drift, supply
-and bank benches of the CI run above, with the extracted core. The supply curve shows Rd as
-ngspice simulates it, and each corner holds the code that a one-step estimate gives at its
-own temperature, so its three curves do not meet at 10 kHz. The temperature curve shows the
-shift from
-the frequency at 27 C with the code held, solid with the kit's models and dashed with the
-older library's coefficient, against a grey band of 0.75%.
+The curves are drawn by `scripts/datasheet_plots.py` (`make plots`), which first runs the
+drift and supply benches of both ranges and the bank bench at the three corners, with the
+extracted core (`signoff/slow_ebb.toml` for the 10 kHz range and the 1 kHz configuration of
+`make long` for the other). Those are the benches of the CI run, and the 10 kHz figures are
+the same as in the table above. Each corner holds the code that a one-step estimate gives at
+its own temperature, so the three curves of a range do not meet at the nominal frequency.
+The supply curve shows Rd as ngspice simulates it. The temperature curve shows the shift
+from the frequency at 27 C with the code held, solid with the kit's models and dashed with
+the older library's coefficient, against a grey band of 0.75%.
 
 ## After a calibration: temperature
 
@@ -240,6 +264,20 @@ with the code held.
 | ss_cold process and passives, 1.62 V | 7 | 88.8 ppm/C | -1.10% | -0.27% | 140.6 ppm/C | +0.24% | -1.42% |
 | ff_hot process and passives, 1.98 V | 56 | 53.0 ppm/C | -0.54% | -0.66% | 150.8 ppm/C | +0.41% | -1.47% |
 
+In the 1 kHz range the drift bench of `make plots` (the same bench with range_1k set, row
+`drift_kit_1k` of `make long`, extracted core) gives a little more drift with the kit's
+models and a little less with the older library's:
+
+| Corner, 1 kHz range | Code held | Kit models: box drift | Shift at -40 C | Shift at 85 C | Older library: box drift | Shift at -40 C | Shift at 85 C |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | 30 | 74.2 ppm/C | -0.92% | -0.46% | 139.1 ppm/C | +0.22% | -1.44% |
+| ss_cold process and passives, 1.62 V | 7 | 108.7 ppm/C | -1.28% | -0.23% | 131.6 ppm/C | +0.08% | -1.40% |
+| ff_hot process and passives, 1.98 V | 56 | 51.4 ppm/C | -0.64% | -0.60% | 141.9 ppm/C | +0.31% | -1.41% |
+
+The extension is the same two materials in the same ratio as the 10 kHz string, so the two
+ranges move alike. With the kit's models the 1 kHz range falls 0.1 to 0.2% further at -40 C;
+we have not separated which part of the loop does that.
+
 The bench holds the code of a one-step estimate at the corner's own temperature. A
 calibration at 27 C would pick a code a few steps away, and we have not run the bench at that
 code. The shift changes with the code only through the part of the period that does not
@@ -256,7 +294,10 @@ for the shift. The steepest stretch between the bench's temperatures moves the f
 0.88% in 30 C (older library, ff_hot, 55 to 85 C), which reaches 0.32% after about 11 C when
 interpolated linearly. With the kit's models alone the steepest is 0.69% (ss_cold, -40 to
 -10 C), about 14 C. A host that must stay within 0.75% should therefore calibrate again
-whenever the temperature has moved by about 10 C since the last calibration. A host that can
+whenever the temperature has moved by about 10 C since the last calibration. In the 1 kHz
+range the calibration leaves up to 0.48% (calibrate bench), which leaves 0.27%, and the
+steepest stretch is 0.90% in 30 C (older library, ss_cold, 55 to 85 C) or 0.76% with the kit's
+models (ss_cold, -40 to -10 C), so there the host should calibrate again after about 9 C. A host that can
 accept 2% may calibrate once near 27 C, because neither set shifts by more than 1.47% from
 there. A calibration at one end of the range and use at the other can move the frequency by
 up to 1.88% (older library, ff_hot), 2.3% with the calibration error. Supply moves the
