@@ -122,7 +122,8 @@ extension's string capacitance is inside the time constant. The files for the lo
 `tb/params/<corner>.txt` and `tb/params/<corner>_1k.txt` (`make model-params`).
 
 The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd, slow and fast
-corners with a 5% derate) and routes clean in 670 cells.
+corners with a 5% derate) and routes clean in 818 cells (5,801 um2), 148 cells and 752 um2
+more than before the 1 kHz range, mostly the second trim map and its multiplexer.
 
 ## The drawn core
 
@@ -199,7 +200,7 @@ the same corner. The worst corner is named.
 | calibration_time, cal rise to done | 20 ms | 12.1 ms | ff_hot | model | met |
 | agreement, model against the whole circuit at code 32 | 1% | 0.015% | ss_cold | model, core extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus | met |
-| flow_routed, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 8.59 ns, 0.087 ns | slow and fast | routed logic | met |
+| flow_routed, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 6.14 ns, 0.094 ns | slow and fast | routed logic | met |
 
 ### 1 kHz range
 
@@ -240,18 +241,20 @@ body coefficients of res_xhigh_po, so the simulated Rd carries the uncancelled r
 coefficient. The drift bench therefore also prints the drift with the kit's coefficients put
 back, and the project's own row `drift_kit` holds that figure to the same limit. It also
 prints the drift under the kit's older ngspice library, which gives res_xhigh_po another
-coefficient (141 to 151 ppm/C, see the datasheet). The calibration logic adds 2.6 nW of
+coefficient (141 to 151 ppm/C, see the datasheet). The calibration logic adds 3.0 nW of
 leakage at tt to the power row (OpenSTA on the routed netlist with the typical library).
 The 10 kHz power rose from 1.127 to 1.243 uW with the extension, which swings once a period
 in that range (`doc/failures.rst`, "The extension swings in the 10 kHz range").
 
-Five planted faults are caught: the mid-rail pfet at minimum length (`switch_off`, 3089 pA),
+Six planted faults are caught: the mid-rail pfet at minimum length (`switch_off`, 3089 pA),
 the comparator tail at half its units, which moves the model's loop delay and noise and fails
 `jitter_hot_low_supply` (339 ppm), the two top bank bits swapped in the core's port list,
 which the model's bit weights are fitted from and which fails `trimmed_frequency` (6.6% at
 tt), the bit decision of the logic swapped (`logic_bench`), and range_1k and its inverse
 swapped at the core, so the 1 kHz range runs with the bypass of the 10 kHz range, which fails
-`power_1k` (0.647 uW).
+`power_1k` (0.647 uW), and the logic's divide-by-ten left out, so the 1 kHz search counts
+ten times 1600, clears every bit and fails `trimmed_frequency_1k` (6.1 to 65.9% at the three
+corners).
 
 The drift bench used to give 97.69 or 98.59 ppm/C at ss_cold for the same content, because
 parallel decks rewrote ngspice's start-up file under each other. The file is now replaced in

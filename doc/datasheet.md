@@ -162,7 +162,7 @@ with the calibration logic in Icarus.
 | Supply power, oscillating, ref_clk stopped | 1.5 uW | 1.243 uW | tt | extracted | power |
 | Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | schematic | switch |
 | A change of range_1k while running: wrong, short or stuck halves | 0 | 0 | every corner | extracted | startup |
-| Leakage of the calibration logic | | 2.6 nW | tt | routed netlist | flow |
+| Leakage of the calibration logic | | 3.0 nW | tt | routed netlist | flow |
 | Failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | RTL | logic |
 | Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 6.14 ns, 0.094 ns | slow and fast | routed layout | flow |
 
@@ -186,7 +186,7 @@ from `make long` on the same design, because they would take CI past 30 minutes.
 | A change of range_1k while running: wrong, short or stuck halves | 0 | 0 | every corner | extracted | startup (`make long`) |
 | Largest step of Cd between adjacent codes of the 1 kHz map | 1% | 0.9938% | every cap corner | fit of the extracted bank | trim map |
 
-The power row is the analog top alone. The logic adds its leakage of 2.6 nW at tt while the
+The power row is the analog top alone. The logic adds its leakage of 3.0 nW at tt while the
 reference is stopped (OpenSTA on the routed netlist with the typical library only, because
 the flow's own power report mixes its corners). The raw drift row is open because ngspice
 drops the body coefficients of res_xhigh_po, so the simulated Rd keeps the uncancelled
@@ -207,8 +207,8 @@ kit's Rd needs codes -0.90 to 63.87 there (`make long`), so a part from such a w
 end at code 0 or 63 about 0.8% off in the 1 kHz range. The locked corners and the other four crossings
 need 2.92 to 58.74.
 
-The logic occupies 5,801 um2 of cells (818 cells) on sky130_fd_sc_hd in a die of 111 by
-111 um, and the drawn core 198,303 um2 (832.19 by 238.29 um), about half of it the two 1 kHz
+The logic occupies 5,801 um2 of cells (818 cells) on sky130_fd_sc_hd in a die of 119 by
+119 um, and the drawn core 198,303 um2 (832.19 by 238.29 um), about half of it the two 1 kHz
 Rd extensions. The 1 kHz range added 148 cells and 752 um2 to the logic (670 cells and
 5,049 um2 before), most of it the second trim map and its multiplexer and the rest the
 divide-by-ten. The setup slack of the logic is set by the 10 ns bound that its constraints
