@@ -119,7 +119,17 @@ at code 32, which neither fit point holds. The model takes range_1k, latches it 
 top does, and holds one parameter set for each range (`+osc_params` and `+osc_params_1k`),
 each fitted in the same way from the whole circuit in its range, so in the 1 kHz range the
 extension's string capacitance is inside the time constant. The files for the logic bench are
-`tb/params/<corner>.txt` and `tb/params/<corner>_1k.txt` (`make model-params`).
+`tb/params/<corner>.txt` and `tb/params/<corner>_1k.txt` (`make model-params`). Their main
+terms, falling branch, from the calibrate bench of the CI run:
+
+| Corner | Rd, 10 kHz | Cpar, 10 kHz | Loop delay, 10 kHz | Rd, 1 kHz | Cpar, 1 kHz | Loop delay, 1 kHz |
+|---|---|---|---|---|---|---|
+| tt | 7.054 Mohm | 133 fF | 0.78 us | 59.65 Mohm | 1451 fF | 7.16 us |
+| ss_cold | 7.748 Mohm | 218 fF | 0.95 us | 64.70 Mohm | 1833 fF | 9.71 us |
+| ff_hot | 6.265 Mohm | 69 fF | 0.65 us | 53.76 Mohm | 1079 fF | 5.53 us |
+
+Cpar is the fixed capacitance that the fit adds to the bank's Cd, most of it the string's
+share in the 1 kHz range. The bank weights are the same in both ranges.
 
 The logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd, slow and fast
 corners with a 5% derate) and routes clean in 818 cells (5,801 um2), 148 cells and 752 um2
@@ -206,7 +216,7 @@ the same corner. The worst corner is named.
 
 All of these are rows of our own. The first seven run in CI (`signoff/slow_ebb.toml`); the
 rest are in `signoff/long/slow_ebb_1k.toml` and `signoff/long/crossings_1k.toml`, which
-`make long` runs outside CI because together they take about 11 minutes on 8 cores and would
+`make long` runs outside CI because together they take about 15 minutes on 8 cores and would
 take CI past 30 minutes. The trim search is found with the 1 kHz map at code 30 at tt, 7 at
 ss_cold and 56 at ff_hot.
 
@@ -221,6 +231,7 @@ ss_cold and 56 at ff_hot.
 | agreement_1k, model against the whole circuit at code 32 | 1% | 0.021% | tt | model, core extracted | CI | met |
 | function_1k, trim search at every corner | 0.75% | 0.336% | ss_cold | core extracted | `make long` | met |
 | trim_reach_1k, code for the kit's Rd | 0 to 63 | 3.01 and 58.73 | ss_cold, ff_hot | core extracted | `make long` | met |
+| drift_kit_1k, kit xhigh coefficients restored | 250 ppm/C | 108.7 ppm/C | ss_cold | core extracted | `make long` | met |
 | supply_1k, 1.62 to 1.98 V | 0.5% | 0.075% | ss_cold | core extracted | `make long` | met |
 | startup_1k, periods from enable | 2 | 1.01 | tt | core extracted | `make long` | met |
 | startup_ramp_1k, 10 us and 100 us ramps with en high | 2 | 1.02 | tt | core extracted | `make long` | met |
@@ -260,6 +271,13 @@ The drift bench used to give 97.69 or 98.59 ppm/C at ss_cold for the same conten
 parallel decks rewrote ngspice's start-up file under each other. The file is now replaced in
 one step and a deck that ran without it fails, so the figure repeats.
 
+The frequency of both ranges against supply and temperature, from the drift and supply
+benches with the extracted core (`make plots`, the same benches as CI):
+
+![Frequency against temperature](doc/frequency_temperature.png)
+
+![Frequency against supply](doc/frequency_supply.png)
+
 ### Crossings
 
 `signoff/crossings.toml` holds the crossings of the corners in CI, with rows of our own on a
@@ -297,10 +315,14 @@ margins are the jitter estimate (281 ppm at ff with high passives, 1.62 V, 85 C;
 the 1 kHz range at ff_hot with 1.62 V) and the bank step (0.9955% at ss_cold with 85 C).
 
 The CI run on a clean clone (tests, the drawn core, the three configurations whole and the list
-of open items) took 1,379 s, 1,433 s and 1,540 s (23 to 26 minutes) in three runs on 8 cores,
-with the same figures: the tests and the core about 2 minutes, the crossings 4 minutes, the
-benches of `signoff/slow_ebb.toml` in both ranges 15 to 17 minutes with the OpenROAD flow, and
-its five planted faults 4 minutes. `make long` took 11 minutes on a clean clone.
+of open items) took 1,343 s (22 minutes) on 8 cores with the rows in their present order: the
+tests and the core about 1 minute, the crossings 3 minutes, the benches of
+`signoff/slow_ebb.toml` in both ranges 14 minutes with the OpenROAD flow, and its six planted
+faults 4 minutes. The run before, with the 1 kHz calibration rows last, took 1,732 s with the
+same figures: their runs then started after the start-up bench had nearly finished, and the
+same runs each took about a quarter longer in it. Signoff starts the runs in the order of
+the rows, so our own long rows stand first among them. `make long` took 885 s (15 minutes) on a
+clean clone.
 
 ## Using it
 
@@ -321,7 +343,7 @@ make check    # the Python tests (pytest in a local virtual environment)
 ```
 
 `make signoff` runs every configuration whole, and `make long` the longest rows of the 1 kHz
-range, which CI leaves out (`signoff/long/`, about 11 minutes; see Results). `make logic` runs the logic bench and reset
+range, which CI leaves out (`signoff/long/`, about 15 minutes; see Results). `make logic` runs the logic bench and reset
 test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the model at the
 three corners in both ranges for the logic bench (`tb/params/`), and `make plots` runs the drift, supply
 and bank benches of both ranges at the three corners one at a time and redraws the datasheet
@@ -346,6 +368,12 @@ drawn core, every configuration in `signoff/` whole and the list of open items.
 
 Inside, the analog top `slow_ebb_osc` takes the bank code b0 to b9 from the logic's trim
 map and gives the logic its clock, the bias ready flag and the latched range (range_q).
+
+To choose a range, the host sets range_1k while en is low, raises en and calibrates. To change
+range it drops en, changes range_1k, raises en and calibrates again, because the code of one
+range is not the code of the other and dropping en returns trim to 32. A calibration takes
+up to about 14 ms in the 10 kHz range and 140 ms in the 1 kHz range, with ref_clk running
+throughout. The datasheet gives the whole sequence.
 
 The comparator and the phase generator are enabled by ready, so both branches stay
 precharged and the comparator output is held high until the bias has settled. The first

@@ -180,6 +180,7 @@ from `make long` on the same design, because they would take CI past 30 minutes.
 | Model against the whole circuit at code 32 | 1% | 0.021% | tt | model, extracted | agreement |
 | Frequency error at the code of a search on transistors | 0.75% | 0.34% | ss_cold | extracted | trim (`make long`) |
 | Code the kit's Rd needs at the corners, 0 to 63 | 0 to 63 | 3.01 and 58.73 | ss_cold, ff_hot | extracted | trim (`make long`) |
+| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 108.7 ppm/C | ss_cold | extracted | drift (`make long`) |
 | Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.075% | ss_cold | extracted | supply (`make long`) |
 | Periods from enable to clean oscillation | 2 | 1.01 | tt | extracted | startup (`make long`) |
 | Periods after a 10 us or 100 us supply ramp, en tied high | 2 | 1.02 | tt | extracted | startup (`make long`) |
