@@ -310,6 +310,6 @@ Outside the interface, the logic bench records what happens (`tb/logic.py`):
 
 | Case | Result |
 |---|---|
-| cal pulse of 200 ns | missed by the synchroniser, no calibration runs, trim stays 32 (1.9% off at tt) |
+| cal pulse of 200 ns | missed by the synchroniser, no calibration runs, trim stays 32 (1.6% off at tt) |
 | ref_clk stopped for 1 ms in the first window (tt) | the window pauses and the search ends on the best code |
 | ref_clk stopped for 1 ms at 4.5 ms (ss_cold) | a restart inside an oscillator period flips a decision: the search ends on code 9 for the best 6, 2.5% off |
