@@ -23,7 +23,7 @@ def main():
     rc, delay = measured[HELD_CODE]
     circuit = sum(rc.values()) + sum(delay.values())
     figures = icarus.run("tb/model_tb.sv", [icarus.MODEL], env["dir"],
-                         {model_fit.PLUSARGS[range_1k]: path, "range_1k": range_1k, "bank": bank,
+                         {icarus.PARAMS_PLUSARGS[range_1k]: path, "range_1k": range_1k, "bank": bank,
                           "periods": 64})
     if "period_us" not in figures:
         raise model_fit.measure.MeasureError("model_tb printed no period_us")

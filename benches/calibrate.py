@@ -18,7 +18,7 @@ def main():
     path, params, _ = model_fit.corner_params(env)
     range_1k = env["range_1k"]
     figures = icarus.run("tb/calibrate_tb.sv", [icarus.MODEL, icarus.LOGIC], env["dir"],
-                         {model_fit.PLUSARGS[range_1k]: path, "range_1k": range_1k})
+                         {icarus.PARAMS_PLUSARGS[range_1k]: path, "range_1k": range_1k})
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise model_fit.measure.MeasureError("calibrate_tb printed no " + ", ".join(missing))

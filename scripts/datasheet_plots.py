@@ -24,7 +24,6 @@ RUN_SUFFIX = {"10k": "", "1k": "_range_1k_1.0"}
 NOMINAL_KHZ = {"10k": 10.0, "1k": 1.0}
 # a frequency this far from its range's nominal means a folder of the other range, or a broken run
 NOMINAL_TOLERANCE = 0.1
-CORNER_VDD = {"tt": "1.8 V", "ss_cold": "1.62 V", "ff_hot": "1.98 V"}
 CORNER_TEMPERATURE = {"tt": "27 C", "ss_cold": "-40 C", "ff_hot": "85 C"}
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 SOURCE = "extracted core, transistors"

@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 MODEL = ROOT / "model" / "slow_ebb_osc.sv"
 LOGIC = RTL / "slow_ebb_cal.sv"
+# the model's parameter file of each range, by range_1k
+PARAMS_PLUSARGS = ("osc_params", "osc_params_1k")
 
 # A run ends by itself within 40 ms of simulated time, in well under a minute. This only
 # guards against a hung simulator.

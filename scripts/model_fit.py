@@ -79,7 +79,8 @@ def split_cycle(fall_starts, rise_starts, difference, window, guard=SWITCH_GUARD
 def half_period_run(env, codes, table):
     """One transient through the codes in turn; RC parts and delays of each code, and ready."""
     vdd = float(env["vdd"])
-    windows = segments(codes, time_scale(env))
+    scale = time_scale(env)
+    windows = segments(codes, scale)
     schedule = [(start, table[code]) for code, (start, _) in zip(codes, windows)]
     stop = windows[-1][1]
     waves = {
@@ -97,7 +98,7 @@ def half_period_run(env, codes, table):
     if not ready:
         raise measure.MeasureError("ready never rose")
     difference = measure.read_wrdata(folder / "fit_input.txt")
-    measured = {code: split_cycle(falls, rises, difference, window, SWITCH_GUARD * time_scale(env))
+    measured = {code: split_cycle(falls, rises, difference, window, SWITCH_GUARD * scale)
                 for code, window in zip(codes, windows)}
     return measured, ready[0] - 1e-6
 
@@ -255,8 +256,6 @@ def fit(capacitance, measured, codes, table, vdd):
 
 RANGE_NAMES = ("10 kHz", "1 kHz")
 PARAMS_FILES = ("osc_params.txt", "osc_params_1k.txt")
-# the model's plusarg for each range's set
-PLUSARGS = ("osc_params", "osc_params_1k")
 
 
 def write_params(path, params, corner, range_1k=0):
@@ -272,7 +271,8 @@ def corner_params(env, codes=FIT_CODES, extra=()):
 
     Returns the file's path, the parameters and the half-period data.
     """
-    table = trim_map.read_spice(range_1k=env.get("range_1k", 0))
+    range_1k = env.get("range_1k", 0)
+    table = trim_map.read_spice(range_1k=range_1k)
     vdd = float(env["vdd"])
     capacitance = bank_capacitance(env)
     run_codes = sorted(set(codes) | set(extra))
@@ -291,6 +291,6 @@ def corner_params(env, codes=FIT_CODES, extra=()):
         print(f"code {code}: RC part fall {rc['fall'] * 1e6:.4f} us rise {rc['rise'] * 1e6:.4f} us, "
               f"delay fall {delay['fall'] * 1e6:.4f} us rise {delay['rise'] * 1e6:.4f} us",
               file=sys.stderr)
-    path = Path(env["dir"]) / PARAMS_FILES[env.get("range_1k", 0)]
-    write_params(path, params, env["corner"], env.get("range_1k", 0))
+    path = Path(env["dir"]) / PARAMS_FILES[range_1k]
+    write_params(path, params, env["corner"], range_1k)
     return path, params, measured

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-from icarus import LOGIC, MODEL, ROOT, IcarusError, compile_bench, figures, simulate  # noqa: E402
+from icarus import LOGIC, MODEL, PARAMS_PLUSARGS, ROOT, IcarusError, compile_bench, figures, simulate  # noqa: E402
 
 TB = ROOT / "tb"
 PARAMS = TB / "params"
@@ -78,8 +78,7 @@ def parameter_args(sets, folder=PARAMS):
         path = Path(folder) / f"{name}.txt"
         if not path.is_file():
             raise IcarusError(f"missing parameter file {path}")
-        key = "osc_params_1k" if name.endswith("_1k") else "osc_params"
-        arguments.append(f"+{key}={path}")
+        arguments.append(f"+{PARAMS_PLUSARGS[name.endswith('_1k')]}={path}")
     return arguments
 
 
