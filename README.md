@@ -120,7 +120,7 @@ top does, and holds one parameter set for each range (`+osc_params` and `+osc_pa
 each fitted in the same way from the whole circuit in its range, so in the 1 kHz range the
 extension's string capacitance is inside the time constant. The files for the logic bench are
 `tb/params/<corner>.txt` and `tb/params/<corner>_1k.txt` (`make model-params`). Their main
-terms, falling branch, from the calibrate bench of the CI run:
+terms, falling branch, as the calibrate bench of the CI run fitted them on the extracted core:
 
 | Corner | Rd, 10 kHz | Cpar, 10 kHz | Loop delay, 10 kHz | Rd, 1 kHz | Cpar, 1 kHz | Loop delay, 1 kHz |
 |---|---|---|---|---|---|---|
@@ -315,10 +315,10 @@ margins are the jitter estimate (281 ppm at ff with high passives, 1.62 V, 85 C;
 the 1 kHz range at ff_hot with 1.62 V) and the bank step (0.9955% at ss_cold with 85 C).
 
 The CI run on a clean clone (tests, the drawn core, the three configurations whole and the list
-of open items) took 1,343 s (22 minutes) on 8 cores with the rows in their present order: the
-tests and the core about 1 minute, the crossings 3 minutes, the benches of
-`signoff/slow_ebb.toml` in both ranges 14 minutes with the OpenROAD flow, and its six planted
-faults 4 minutes. The run before, with the 1 kHz calibration rows last, took 1,732 s with the
+of open items) took 1,343 s and 1,565 s (22 and 26 minutes) in two runs on 8 cores with the
+rows in their present order and the same figures: the tests and the core about 1 minute, the
+crossings 3 to 5 minutes, the benches of `signoff/slow_ebb.toml` in both ranges 14 to 16
+minutes with the OpenROAD flow, and its six planted faults 4 minutes. The run before, with the 1 kHz calibration rows last, took 1,732 s with the
 same figures: their runs then started after the start-up bench had nearly finished, and the
 same runs each took about a quarter longer in it. Signoff starts the runs in the order of
 the rows, so our own long rows stand first among them. `make long` took 885 s (15 minutes) on a
