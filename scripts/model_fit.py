@@ -10,10 +10,17 @@ import oscsim
 import post
 import trim_map
 
-# Each held code of the half-period run gets one segment: ready (first segment only), one
-# cycle for the bank to settle and one measured cycle at the longest period (about 170 us in
-# the 10 kHz range). Times of the 10 kHz range; the 1 kHz range scales them by ten.
-SEGMENT = 450e-6
+# Longest settled period of the reset code in the 10 kHz range: 125.7 us at ss_cold and a
+# tenth more for the corner crossings, which reach about 136 us. Other codes scale it by Cd.
+SLOWEST_PERIOD = 138e-6
+PERIOD_CODE = 32
+# Each held code of the half-period run gets one segment: the rest of the cycle in which the
+# code was set, at most one period of the slower of the two codes, then one whole measured
+# cycle and a tenth of a period in hand. The first segment also holds the time to ready and
+# the unsettled first cycle after it. The 1 kHz range scales the periods by ten.
+SEGMENT_MARGIN = 0.1
+# ready rises 14 to 23 us after start in either range, so this allowance is not scaled
+READY_TIME = 30e-6
 FIT_CODES = (8, 56)
 NOISE_CODE = 32
 FALSE_SOLUTION_MARGIN = 0.2
@@ -30,10 +37,30 @@ def time_scale(env):
     return oscsim.target_period(env) / oscsim.TARGET_PERIOD
 
 
-def segments(codes, scale=1.0):
+def expected_period(table, code, range_1k=0):
+    """Longest settled period of one code, in the time of the 10 kHz range."""
+    def cd(bank):
+        return trim_map.cd_ff(bank, "nom", "fall", range_1k)
+
+    return SLOWEST_PERIOD * cd(table[code]) / cd(table[PERIOD_CODE])
+
+
+def segments(codes, table, range_1k=0, scale=1.0):
     """(start, end) of the segment of each code in the half-period run."""
-    length = SEGMENT * scale
-    return [(index * length, (index + 1) * length) for index in range(len(codes))]
+    periods = [expected_period(table, code, range_1k) * scale for code in codes]
+    lengths = [max(before, period) + (1 + SEGMENT_MARGIN) * period
+               for before, period in zip(periods[:1] + periods, periods)]
+    lengths[0] += READY_TIME
+
+    # round up to whole microseconds, tens in the 1 kHz range
+    step = 1e-6 * scale
+    bounds = []
+    steps = 0
+    for length in lengths:
+        end = steps + math.ceil(length / step)
+        bounds.append((round(steps * step, 9), round(end * step, 9)))
+        steps = end
+    return bounds
 
 
 def first_crossing(times, values, start, end):
@@ -76,11 +103,23 @@ def split_cycle(fall_starts, rise_starts, difference, window, guard=SWITCH_GUARD
     return rc, delay
 
 
+def split_codes(codes, windows, falls, rises, difference, ready, guard=SWITCH_GUARD):
+    """RC parts and delays of each code from the last whole cycle in its window.
+
+    The first window opens after ready's rise, where the first cycle starts, so that
+    unsettled cycle is never measured.
+    """
+    start, end = windows[0]
+    windows = [(max(start, ready + guard), end)] + list(windows[1:])
+    return {code: split_cycle(falls, rises, difference, window, guard)
+            for code, window in zip(codes, windows)}
+
+
 def half_period_run(env, codes, table):
     """One transient through the codes in turn; RC parts and delays of each code, and ready."""
     vdd = float(env["vdd"])
     scale = time_scale(env)
-    windows = segments(codes, scale)
+    windows = segments(codes, table, env.get("range_1k", 0), scale)
     schedule = [(start, table[code]) for code, (start, _) in zip(codes, windows)]
     stop = windows[-1][1]
     waves = {
@@ -98,8 +137,7 @@ def half_period_run(env, codes, table):
     if not ready:
         raise measure.MeasureError("ready never rose")
     difference = measure.read_wrdata(folder / "fit_input.txt")
-    measured = {code: split_cycle(falls, rises, difference, window, SWITCH_GUARD * scale)
-                for code, window in zip(codes, windows)}
+    measured = split_codes(codes, windows, falls, rises, difference, ready[0], SWITCH_GUARD * scale)
     return measured, ready[0] - 1e-6
 
 

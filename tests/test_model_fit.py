@@ -5,6 +5,7 @@ import pytest
 import measure
 import model_fit
 import oscsim
+import trim_map
 
 LN2 = math.log(2)
 
@@ -56,6 +57,53 @@ def test_split_cycle_without_whole_cycle_fails():
     difference = input_difference([(40e-6, -1.0)], 100e-6)
     with pytest.raises(measure.MeasureError):
         model_fit.split_cycle([0.0], [41e-6], difference, (0.0, 100e-6))
+
+
+def test_segments_hold_two_periods_of_each_code():
+    table = trim_map.read_spice()
+    low, middle, high = (model_fit.expected_period(table, code) for code in (8, 32, 56))
+    assert middle == model_fit.SLOWEST_PERIOD
+    assert low < middle < high
+    ascending = model_fit.segments((8, 56), table)
+    assert ascending[0] == (0.0, pytest.approx(model_fit.READY_TIME + 2.1 * low, abs=1e-6))
+    assert ascending[1][1] - ascending[1][0] == pytest.approx(2.1 * high, abs=1e-6)
+    # a falling code waits out the rest of the slower cycle it interrupts
+    descending = model_fit.segments((56, 8), table)
+    assert descending[1][1] - descending[1][0] == pytest.approx(high + 1.1 * low, abs=1e-6)
+    # settled periods at ss_cold a tenth longer, twice over, still fit in each segment
+    for (start, end), period in zip(model_fit.segments((8, 32, 56), table), (101.6e-6, 125.7e-6, 156.5e-6)):
+        assert end - start > 2 * 1.1 * period
+
+
+def test_segments_of_the_1k_range_scale_the_periods_not_ready():
+    table = trim_map.read_spice(range_1k=1)
+    _, end = model_fit.segments((8,), table, range_1k=1, scale=10.0)[0]
+    period = model_fit.expected_period(table, 8, range_1k=1)
+    assert end - model_fit.READY_TIME == pytest.approx(21 * period, abs=10e-6)
+    assert end > 2 * 1.1 * 1012.1e-6
+
+
+def start_up(ready):
+    """pf and pr edges and input difference of a start at ready: a short first cycle, then settled ones."""
+    falls = [ready, ready + 98e-6, ready + 198e-6, ready + 298e-6]
+    rises = [ready + 48e-6, ready + 148e-6, ready + 248e-6]
+    events = [(ready + 45e-6, -1.0), (ready + 95e-6, 1.0)]
+    for fall, rise in zip(falls[1:], rises[1:]):
+        events += [(fall + 48e-6, -1.0), (rise + 47e-6, 1.0)]
+    return falls, rises, input_difference(events, ready + 310e-6)
+
+
+def test_first_window_measures_past_the_cycle_at_ready():
+    falls, rises, difference = start_up(20e-6)
+    measured = model_fit.split_codes((8,), [(0.0, 230e-6)], falls, rises, difference, 20e-6)
+    rc, _ = measured[8]
+    assert rc["fall"] == pytest.approx(48e-6, abs=0.15e-6)
+
+
+def test_first_window_holding_only_the_cycle_at_ready_fails():
+    falls, rises, difference = start_up(20e-6)
+    with pytest.raises(measure.MeasureError):
+        model_fit.split_codes((8,), [(0.0, 200e-6)], falls, rises, difference, 20e-6)
 
 
 def synthetic(resistance, cpar, delay, offset_time, table, codes, capacitance):
