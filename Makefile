@@ -85,12 +85,13 @@ check: $(VENV)/stamp
 
 signoff: layout
 	signoff run signoff/core.toml
-	signoff run signoff/crossings.toml
 	signoff run $(CONFIG)
 
-# The longest rows of the 1 kHz range, outside CI (the README records their last results)
+# Rows of our own outside CI: the longest rows of the 1 kHz range and the trim reach at the
+# crossings of the corners in both ranges (the README records their last results)
 long: layout
 	signoff run signoff/long/slow_ebb_1k.toml
+	signoff run signoff/long/crossings.toml
 	signoff run signoff/long/crossings_1k.toml
 
 clean:

@@ -12,16 +12,17 @@ end
 * Every oscillator transient starts from uic. The behavioural body of res_xhigh_po turns
 * negative above about 2 kV, so an operating point can settle with kilovolts across Rd.
 save v(clk_out)
-let stop = 450u * tscale
+let stop = 330u * tscale
 let largest_step = 200n * tscale
 tran 50n $&stop 0 $&largest_step uic
 let vhalf = vdd_set / 2
+* the second cycle, since the first one after ready runs long
+meas tran trim_rise2 when v(clk_out)=$&vhalf rise=2
 meas tran trim_rise3 when v(clk_out)=$&vhalf rise=3
-meas tran trim_rise4 when v(clk_out)=$&vhalf rise=4
 
 * In mean bank steps (the bank's range over 1023), Cd is about cd_base plus the bank value,
 * so the period scales with that sum
-let wanted = (cd_base + trim_bank) * 100e-6 * tscale / (trim_rise4 - trim_rise3) - cd_base
+let wanted = (cd_base + trim_bank) * 100e-6 * tscale / (trim_rise3 - trim_rise2) - cd_base
 let trim_code = 0
 let k = 1
 while k < 64

@@ -7,14 +7,14 @@ slow-ebb startup bench: from an enable step, from supply ramps with en tied high
 .control
 save v(clk_out)
 let largest_step = 200n * tscale
-let stop = 400u * tscale
+let stop = 330u * tscale
 tran 50n $&stop 0 $&largest_step uic
 wrdata startup_enable.txt v(clk_out)
 
 * ramp from 0 V with every capacitor discharged and en following the supply
 let ramp_top = vdd_set
 let largest_step = 200n * tscale
-let stop = 10u + 400u * tscale
+let stop = 10u + 330u * tscale
 alter @vdd[pwl] = [ 0 0 10u $&ramp_top 1 $&ramp_top ]
 alter @ven_step[pwl] = [ 0 1 1 1 ]
 tran 50n $&stop 0 $&largest_step uic
@@ -23,19 +23,20 @@ wrdata startup_ramp.txt v(clk_out)
 * slow ramp, where the ready flag rises before the supply has settled
 let ramp_top = vdd_set
 let largest_step = 200n * tscale
-let stop = 100u + 400u * tscale
+let stop = 100u + 330u * tscale
 alter @vdd[pwl] = [ 0 0 100u $&ramp_top 1 $&ramp_top ]
 tran 50n $&stop 0 $&largest_step uic
 wrdata startup_slow_ramp.txt v(clk_out)
 
-* range_1k flips while running, which must wait for the next enable; en then drops for 20 us
+* range_1k flips while running, which must wait for the next enable; en then drops for 20 us,
+* and the run ends once the other range has run two cycles
 let ramp_top = vdd_set
 let period = 100u * tscale
 let other = 100u * (11 - tscale)
-let flip = 3.3 * period
-let off = 6.2 * period
+let flip = 2.3 * period
+let off = 5.2 * period
 let on = off + 20u
-let stop = on + 5.5 * other
+let stop = on + 2.8 * other
 let largest_step = 200n * max(tscale, 11 - tscale)
 let other_level = 1 - range_set
 let off_end = off + 5n

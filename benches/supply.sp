@@ -4,7 +4,7 @@ slow-ebb supply bench: period at 1.62, 1.8 and 1.98 V, code held at the corner's
 .include osc_trimmed.spice
 
 .control
-let stop = 520u * tscale
+let stop = 380u * tscale
 let largest_step = 200n * tscale
 foreach supply 1.62 1.8 1.98
   alter @vdd[pwl] = [ 0 $supply 1 $supply ]

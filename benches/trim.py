@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Trim search on transistors: six bits through the trim map, then rounding to the nearer code."""
+"""Trim search on transistors: estimates through the trim map from code 32, then neighbours until the target is bracketed."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -17,17 +18,44 @@ def cap_corner(env):
     return CAP_CORNER.get(env["cap"], "nom")
 
 
+START = 32
+ESTIMATES = 2
+
+
 def nearest(periods_of, candidates, target=oscsim.TARGET_PERIOD):
     return min(candidates, key=lambda k: abs(periods_of(k) - target))
 
 
-def search(periods_of, target=oscsim.TARGET_PERIOD):
-    code = 0
-    for bit in reversed(range(6)):
-        trial = code | 1 << bit
-        if periods_of(trial) <= target:
-            code = trial
-    return nearest(periods_of, [code] + ([code + 1] if code < 63 else []), target)
+def checked(periods_of, code):
+    period = periods_of(code)
+    if not isinstance(period, float) or not math.isfinite(period) or period <= 0:
+        raise oscsim.SimError(f"code {code}: period {period!r} is not a positive number")
+    return period
+
+
+def search(periods_of, estimate, codes=trim_map.CODES, target=oscsim.TARGET_PERIOD):
+    """Code whose period lies nearest the target.
+
+    At most two one-step estimates from START, then one code at a time toward the target until
+    it lies between two neighbouring codes, so the answer is the one a whole search would give.
+    """
+    code = START
+    for _ in range(ESTIMATES):
+        moved = min(max(estimate(code, checked(periods_of, code)), 0), codes - 1)
+        if moved == code:
+            break
+        code = moved
+
+    # A short period wants more Cd, so the next code up. Past either end of the map there is no
+    # neighbour, and the error stays as it is.
+    while True:
+        short = checked(periods_of, code) < target
+        neighbour = code + 1 if short else code - 1
+        if not 0 <= neighbour < codes:
+            return code
+        if (checked(periods_of, neighbour) < target) != short:
+            return nearest(periods_of, [code, neighbour], target)
+        code = neighbour
 
 
 def cached_periods(env, table):
@@ -61,8 +89,14 @@ def report(env, table, code, period, simulations):
 def main():
     env = oscsim.environment()
     table = trim_map.read_spice(range_1k=env["range_1k"])
+    cap = cap_corner(env)
+    target = oscsim.target_period(env)
     periods_of, cache = cached_periods(env, table)
-    code = search(periods_of, oscsim.target_period(env))
+
+    def estimate(code, period):
+        return oscsim.estimate_code(table, code, period, target, cap, env["range_1k"])
+
+    code = search(periods_of, estimate, len(table), target)
     report(env, table, code, cache[code], len(cache))
     return 0
 

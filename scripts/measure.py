@@ -74,6 +74,24 @@ def clock(times, values, vdd, periods=None):
         if len(rising) < periods + 1:
             raise MeasureError(f"clock has {len(rising) - 1} whole periods, {periods} are needed")
         rising = rising[-(periods + 1):]
+    return cycle_figures(rising, falling)
+
+
+def settled_clock(times, values, vdd, periods=2):
+    """Period and duty of the oscillator over up to periods whole cycles at the end, past the first.
+
+    The first cycle after enable runs about 0.1% long in the 10 kHz range, so it is never
+    used, and at least one cycle after it must be whole.
+    """
+    rising, falling = edges(times, values, 0.3 * vdd, 0.7 * vdd)
+    settled = rising[1:]
+    if len(settled) < 2:
+        raise MeasureError(f"clock has {max(len(settled) - 1, 0)} whole cycles after the first, at least 1 is needed")
+    return cycle_figures(settled[-(min(periods, len(settled) - 1) + 1):], falling)
+
+
+def cycle_figures(rising, falling):
+    """Mean period and duty of the whole cycles between the given rising edges."""
     span = rising[-1] - rising[0]
     count = len(rising) - 1
     period = span / count

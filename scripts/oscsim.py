@@ -148,17 +148,23 @@ def run_deck(text, name, workdir):
     return log
 
 
+# Runs stop after 3.8 target periods: ready, the first cycle, which runs long, and two settled
+# cycles of up to 1.1 target periods. A code far from the target still leaves one settled
+# cycle of up to 1.6 target periods.
+SETTLED_STOP = 3.8
+
+
 def period(env, bank, vdd=None, temperature=None, periods=2, stop=None):
     """Settled period of the whole oscillator at one bank value, in seconds."""
     vdd = float(env["vdd"]) if vdd is None else vdd
     temperature = float(env["temp"]) if temperature is None else temperature
-    stop = stop or 6.5 * target_period(env)
+    stop = stop or SETTLED_STOP * target_period(env)
     tag = f"osc_r{env.get('range_1k', 0)}_b{bank}_v{vdd:g}_t{temperature:g}".replace("-", "m").replace(".", "p")
     wave = f"{tag}.txt"
     run_deck(oscillator_deck(env, [(0.0, bank)], vdd, temperature, stop, {wave: "v(clk_out)"}),
              tag, env["dir"])
     times, values = measure.read_wrdata(Path(env["dir"]) / wave)
-    value, _ = measure.clock(times, values, vdd, periods=periods)
+    value, _ = measure.settled_clock(times, values, vdd, periods=periods)
     return value
 
 

@@ -58,7 +58,7 @@ def supply(folder):
     frequencies = {}
     for level in ("1.62", "1.8", "1.98"):
         times, values = measure.read_wrdata(folder / f"supply_{level}")
-        period, _ = measure.clock(times, values, float(level), periods=2)
+        period, _ = measure.settled_clock(times, values, float(level), periods=2)
         frequencies[level] = 1 / period
         print(f"period_{level.replace('.', 'v')}_us = {period * 1e6:.4f}")
     print(f"change_pct = {measure.change_pct(list(frequencies.values())):.4f}")
@@ -66,7 +66,7 @@ def supply(folder):
 
 def period(folder):
     times, values = measure.read_wrdata(folder / "period_clock.txt")
-    value, duty = measure.clock(times, values, corner_vdd(), periods=2)
+    value, duty = measure.settled_clock(times, values, corner_vdd(), periods=2)
     print(f"period_us = {value * 1e6:.4f}")
     print(f"duty_pct = {duty * 100:.3f}")
 
@@ -136,7 +136,7 @@ def range_change(folder, vdd):
 
     before = cycles(flip - 2.2 * period, flip)
     held = cycles(flip, off)
-    after = cycles(times[-1] - 3.2 * other, times[-1])
+    after = cycles(on, times[-1])
     if not before or not held or not after:
         raise measure.MeasureError(f"too few cycles: {len(before)} before the flip, {len(held)} "
                                    f"while held, {len(after)} after the next enable")

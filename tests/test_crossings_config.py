@@ -15,7 +15,7 @@ def corner_key(corner):
     return (corner["process"], corner["res"], corner["cap"], float(corner["vdd"]), float(corner["temp"]))
 
 
-def test_sweep_runs_the_corners_that_ci_holds():
+def test_sweep_runs_the_corners_that_the_crossings_hold():
     locked = {c["name"]: c for c in load("slow_ebb.limits.toml")["corner"]}
     swept = {}
     for name, base, at, _ in crossings.CROSSINGS:
@@ -24,11 +24,11 @@ def test_sweep_runs_the_corners_that_ci_holds():
     for name, process, passives, vdd, temperature in crossings.PASSIVES:
         swept[name] = (process, passives, passives, vdd, temperature)
 
-    held = {c["name"]: corner_key(c) for c in load("crossings.toml")["corner"]}
+    held = {c["name"]: corner_key(c) for c in load("long/crossings.toml")["corner"]}
     assert held == swept
 
 
-@pytest.mark.parametrize("name", ["crossings.toml", "long/crossings_1k.toml", "long/slow_ebb_1k.toml"])
+@pytest.mark.parametrize("name", ["long/crossings.toml", "long/crossings_1k.toml", "long/slow_ebb_1k.toml"])
 def test_configurations_simulate_like_the_project(name):
     own, project = load(name), load("slow_ebb.toml")
     assert "include" not in own
@@ -38,8 +38,8 @@ def test_configurations_simulate_like_the_project(name):
 
 
 def test_long_configurations_hold_the_same_corners():
-    """The 1 kHz crossings are those of CI, and the long rows run at the locked corners."""
-    assert load("long/crossings_1k.toml")["corner"] == load("crossings.toml")["corner"]
+    """The 1 kHz crossings are those of the 10 kHz range, and the long rows run at the locked corners."""
+    assert load("long/crossings_1k.toml")["corner"] == load("long/crossings.toml")["corner"]
     assert load("long/slow_ebb_1k.toml")["corner"] == load("slow_ebb.limits.toml")["corner"]
 
 
@@ -47,5 +47,5 @@ def test_long_benches_are_the_project_benches():
     benches = {bench["name"]: bench for bench in load("slow_ebb.toml")["bench"]}
     for bench in load("long/slow_ebb_1k.toml")["bench"]:
         assert bench == benches[bench["name"]]
-    reach = load("crossings.toml")["bench"]
+    reach = load("long/crossings.toml")["bench"]
     assert load("long/crossings_1k.toml")["bench"] == reach

@@ -66,6 +66,48 @@ def test_clock_needs_enough_periods():
         measure.clock(times, values, 1.8, periods=5)
 
 
+def start_up_clock(first_period, period, cycles, duty=0.5, vdd=1.8, step=0.1e-6):
+    """Clock low until 20 us, one cycle of first_period, then cycles of period, cut mid-cycle."""
+    edges = [20e-6, 20e-6 + first_period]
+    for _ in range(cycles):
+        edges.append(edges[-1] + period)
+    stop = edges[-1] + 0.3 * period
+    times, values = [], []
+    t = 0.0
+    while t < stop:
+        high = any(start <= t < start + duty * (end - start) for start, end in zip(edges, edges[1:] + [stop]))
+        times.append(t)
+        values.append(vdd if high else 0.0)
+        t += step
+    return times, values
+
+
+def test_settled_clock_leaves_out_the_first_cycle():
+    times, values = start_up_clock(110e-6, 100e-6, 3, duty=0.45)
+    period, duty = measure.settled_clock(times, values, 1.8)
+    assert period == pytest.approx(100e-6, rel=1e-3)
+    assert duty == pytest.approx(0.45, abs=2e-3)
+
+
+def test_settled_clock_takes_the_last_cycles():
+    times, values = start_up_clock(110e-6, 100e-6, 6)
+    period, _ = measure.settled_clock(times, values, 1.8, periods=2)
+    assert period == pytest.approx(100e-6, rel=1e-3)
+
+
+def test_settled_clock_makes_do_with_one_cycle():
+    times, values = start_up_clock(180e-6, 150e-6, 1)
+    period, _ = measure.settled_clock(times, values, 1.8)
+    assert period == pytest.approx(150e-6, rel=1e-3)
+
+
+def test_settled_clock_fails_with_only_the_first_cycle():
+    times, values = start_up_clock(110e-6, 100e-6, 0)
+    assert measure.clock(times, values, 1.8)[0] == pytest.approx(110e-6, rel=1e-3)
+    with pytest.raises(measure.MeasureError, match="after the first"):
+        measure.settled_clock(times, values, 1.8)
+
+
 def test_flat_signal_fails():
     with pytest.raises(measure.MeasureError):
         measure.clock([0, 1, 2, 3], [0, 0, 0, 0], 1.8)

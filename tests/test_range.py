@@ -19,9 +19,9 @@ def clock_file(path, segments, stop, vdd=1.8):
 
 
 def range_run(tmp_path, held=100e-6, after=1000e-6, period=100e-6, other=1000e-6):
-    flip, off = 3.3 * period, 6.2 * period
+    flip, off = 2.3 * period, 5.2 * period
     on = off + 20e-6
-    stop = on + 5.5 * other
+    stop = on + 2.8 * other
     clock_file(tmp_path / "startup_range.txt",
                [(1e-6, flip, period), (flip, off, held), (on, stop, after)], stop)
     (tmp_path / "startup_range_times.txt").write_text(f"{flip} {off} {on} {period} {other}\n")
@@ -54,6 +54,16 @@ def test_range_change_not_taken_after_the_enable(tmp_path, capsys):
     found = figures(capsys)
     assert found["range_new_ratio"] == pytest.approx(0.1, rel=0.05)
     assert found["range_faults"] >= 1
+
+
+def test_range_change_needs_two_cycles_of_the_new_range(tmp_path):
+    # one rising edge after the enable: the cycles before the drop must not stand in for it
+    range_run(tmp_path)
+    flip, off, on = 2.3 * 100e-6, 5.2 * 100e-6, 5.4e-4
+    clock_file(tmp_path / "startup_range.txt",
+               [(1e-6, flip, 100e-6), (flip, off, 100e-6), (on, on + 1.2e-3, 1000e-6)], on + 2.8e-3)
+    with pytest.raises(post.measure.MeasureError, match="after the next enable"):
+        post.range_change(tmp_path, 1.8)
 
 
 def test_range_change_stuck_clock(tmp_path):

@@ -100,18 +100,23 @@ def period_model(best, target=100e-6):
     return lambda code: target * (1 + 0.01 * (code - best - 0.3))
 
 
+def standing(code, period):
+    """An estimate that never moves, so the search walks from its start alone."""
+    return code
+
+
 @pytest.mark.parametrize("best", [0, 1, 17, 31, 32, 45, 62, 63])
 def test_search_finds_the_code_nearest_target(best):
     periods = period_model(best)
-    found = trim.search(periods)
+    found = trim.search(periods, standing)
     assert found == best
 
 
 def test_search_rounds_up_when_the_next_code_is_nearer():
     periods = lambda code: 100e-6 * (1 + 0.01 * (code - 20.7))
-    assert trim.search(periods) == 21
+    assert trim.search(periods, standing) == 21
 
 
 def test_search_at_the_ends():
-    assert trim.search(lambda code: 200e-6) == 0
-    assert trim.search(lambda code: 50e-6) == 63
+    assert trim.search(lambda code: 200e-6, standing) == 0
+    assert trim.search(lambda code: 50e-6, standing) == 63

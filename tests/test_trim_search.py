@@ -3,7 +3,6 @@ import math
 import pytest
 
 import oscsim
-import reach
 import trim
 import trim_map
 
@@ -36,34 +35,34 @@ def estimator(ratio):
 @pytest.mark.parametrize("assumed", [1.009, 1.0105, 1.0075])
 def test_finds_the_code_nearest_target(crossing, expected, assumed):
     law = Law(crossing)
-    assert reach.search(law, estimator(assumed)) == expected
-    assert law.simulated[0] == reach.START
-    assert 2 <= len(set(law.simulated)) <= 4
+    assert trim.search(law, estimator(assumed)) == expected
+    assert law.simulated[0] == trim.START
+    assert 2 <= len(set(law.simulated)) <= 5
 
 
 def test_known_path_upward():
-    # 1.2% assumed against 0.9% real: 32 -> 42 -> 44, then the neighbour 45 is nearer
+    # 1.2% assumed against 0.9% real: 32 -> 42 -> 44, then up to 46, where the target is bracketed
     law = Law(45.3)
-    assert reach.search(law, estimator(1.012)) == 45
-    assert list(dict.fromkeys(law.simulated)) == [32, 42, 44, 45]
+    assert trim.search(law, estimator(1.012)) == 45
+    assert list(dict.fromkeys(law.simulated)) == [32, 42, 44, 45, 46]
 
 
 def test_known_path_downward():
     law = Law(20.3)
-    assert reach.search(law, estimator(1.012)) == 20
+    assert trim.search(law, estimator(1.012)) == 20
     assert list(dict.fromkeys(law.simulated)) == [32, 23, 21, 20]
 
 
 def test_exact_first_estimate_takes_two_simulations():
     law = Law(32.2)
-    assert reach.search(law, estimator(1.009)) == 32
+    assert trim.search(law, estimator(1.009)) == 32
     assert list(dict.fromkeys(law.simulated)) == [32, 33]
 
 
 @pytest.mark.parametrize("crossing, expected", [(70.0, 63), (90.0, 63), (-5.0, 0), (-30.0, 0)])
 def test_clamps_at_the_ends_of_the_map(crossing, expected):
     law = Law(crossing)
-    code = reach.search(law, estimator(1.009))
+    code = trim.search(law, estimator(1.009))
     assert code == expected
     error = abs(law(code) / TARGET - 1)
     assert error > 0.04
@@ -71,7 +70,7 @@ def test_clamps_at_the_ends_of_the_map(crossing, expected):
 
 def test_clamps_a_wild_estimate():
     law = Law(40.3)
-    assert reach.search(law, lambda code, period: 1000 if code == reach.START else 40) == 40
+    assert trim.search(law, lambda code, period: 1000 if code == trim.START else 40) == 40
     assert 63 in law.simulated
 
 
@@ -86,38 +85,38 @@ def test_on_the_real_trim_map():
 
     best = min(range(len(table)), key=lambda k: abs(law(k) - TARGET))
     estimate = lambda code, period: oscsim.estimate_code(table, code, period, cap="nom")
-    assert reach.search(law, estimate, len(table)) == best
+    assert trim.search(law, estimate, len(table)) == best
 
 
 def test_failing_simulation_raises():
     law = Law(45.3)
 
     def periods_of(code):
-        if code != reach.START:
+        if code != trim.START:
             raise oscsim.SimError("ngspice failed")
         return law(code)
 
     with pytest.raises(oscsim.SimError, match="ngspice failed"):
-        reach.search(periods_of, estimator(1.009))
+        trim.search(periods_of, estimator(1.009))
 
 
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), -100e-6, 0.0, None, "100e-6"])
 def test_garbled_period_raises(bad):
     with pytest.raises(oscsim.SimError, match="not a positive number"):
-        reach.search(lambda code: bad, estimator(1.009))
+        trim.search(lambda code: bad, estimator(1.009))
 
 
 def test_garbled_neighbour_raises():
     law = Law(45.3)
     periods_of = lambda code: float("nan") if code == 46 else law(code)
     with pytest.raises(oscsim.SimError):
-        reach.search(periods_of, lambda code, period: 45)
+        trim.search(periods_of, lambda code, period: 45)
 
 
 def test_bench_fails_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert oscsim.main_guard(reach.main) == 1
+    assert oscsim.main_guard(trim.main) == 1
     assert "not run by signoff" in capsys.readouterr().err
 
 
