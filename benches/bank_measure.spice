@@ -1,5 +1,9 @@
 * Cd of both branches of the core at each value of the vector bank_list, read at 100 kHz
 
+* KLU, which the transients use, puts the floating plates of unselected bits at other
+* operating points after gmin stepping, which moves the steps by 0.02 points and takes ten
+* times longer, so these operating points keep the sparse solver.
+.options sparse
 .csparam vdd_set={vdd}
 Vdd vdd 0 {vdd}
 Vpf pf 0 0

@@ -176,10 +176,12 @@ destroy""")
     sources = "\n".join(f"Vb{bit} b{bit} 0 0" for bit in range(oscsim.BANK_BITS))
     bits = " ".join(f"b{bit}" for bit in range(oscsim.BANK_BITS))
     body = "\n".join(steps)
+    # the bank bench's solver, for the floating plates of unselected bits
     return f"""slow-ebb model fit: Cd of the {branch} branch
 .include {env['header']}
 .include {env['netlist']}
 .temp {env['temp']}
+.options sparse
 Vdd vdd 0 {vdd}
 {phases}
 Vprobe xdut.{PROBE[branch]} 0 dc {vdd / 2} ac 1
