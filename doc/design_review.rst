@@ -178,8 +178,9 @@ Review of the drawn core
      - ``doc/crossings.md``, regenerated on the extracted core by ``make crossings``.
        The blocks work at every crossing. Slow transistors with low passives at -40 C and
        fast transistors with high passives at 85 C needed kit codes of 66.97 and -2.41 on
-       that core, which P1 below mends, and ``signoff/crossings.toml`` now holds the
-       crossings in CI.
+       that core, which P1 below mends, and ``signoff/long/crossings.toml`` now holds the
+       crossings (``make long``; they were in CI until CI's cost was halved, see the last
+       review below).
    * - D2
      - No row holds the 50% duty that the ports table promises. Comparator offset and the
        two branches' unequal switches skew the halves (49.09 to 50.44% over 30 samples).
@@ -230,8 +231,9 @@ sets, and ran a clean-clone CI and one res_xhigh_po piece on the kit's older lib
        a map built on a scan of every bank value with steps of at most 0.99%, and Rd 1.6%
        higher to centre the span. The three attempts are in ``doc/failures.rst`` ("Trim
        reach over the process spread").
-     - ``signoff/crossings.toml`` in CI, row ``trim_reach`` at the four process-against-passives
-       crossings and the four supply and temperature crossings (kit codes 0.23 to 62.66),
+     - ``signoff/long/crossings.toml`` (``make long``), row ``trim_reach`` at the four
+       process-against-passives crossings and the four supply and temperature crossings
+       (kit codes 0.23 to 62.66),
        and row ``search_error`` (open with its tool reason at the four process-against-passives
        crossings). Row ``trim_reach`` of ``signoff/slow_ebb.toml`` keeps the locked corners
        inside the range.
@@ -301,8 +303,8 @@ corners and the crossings' kit codes under the older library's res_xhigh_po coef
      - No run prints the kit code under the older coefficient at the crossings yet. The
        drift bench prints the older library's drift and shifts at the locked corners
        (``old_ppm_per_c``, ``old_shift_*_pct``); row ``trim_reach`` of
-       ``signoff/crossings.toml`` holds the codes under the kit's combined models (0.51 to
-       62.65 in the clean-clone CI run).
+       ``signoff/long/crossings.toml`` holds the codes under the kit's combined models (0.51 to
+       62.65 in the clean-clone CI run of the 1 kHz landing, when the crossings were in CI).
    * - L2
      - The README's opening said the timer holds 0.75% from -40 to 85 C after calibration.
      - low
@@ -381,8 +383,9 @@ results.
        (range_1k flipped before ready, both ways), ``range_change`` (range_1k flipped during
        a calibration, both ways: range_q, the map and the period hold until en drops, then
        the logic calibrates in the new range), and the reset test in both ranges (row
-       ``logic_reset``). Rows ``trimmed_frequency_1k`` and ``calibration_time_1k`` with the
-       planted fault ``range_divider_left_out`` caught by the first.
+       ``logic_reset``). Rows ``trimmed_frequency_1k`` and ``calibration_time_1k``. The
+       planted fault ``range_divider_left_out`` was first caught by ``trimmed_frequency_1k``
+       and is now aimed at ``logic_bench``, which catches it in seconds.
    * - R4
      - The extensions (about 0.15 mm2) do not fit under the MIM array.
      - medium

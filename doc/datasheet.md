@@ -200,7 +200,7 @@ In the 10 kHz range the trim range covers the whole spread of the kit, not only 
 crossings of process against passives (slow transistors with low passives at -40 C, fast
 transistors with high passives at 85 C, both at 1.62 and 1.98 V) and at the corners above with
 their supply or temperature moved to the other end, the kit's Rd needs codes 0.51 to 62.65
-in the 10 kHz range (`signoff/crossings.toml` in the same CI run, extracted core). At the four
+in the 10 kHz range (`signoff/long/crossings.toml`, `make long`, extracted core). At the four
 crossings of process against passives the search on ngspice's Rd ends at code 0 or 63 and
 misses 10 kHz by 1.9 to 2.6%, because ngspice drops the res_xhigh_po coefficient, so that
 figure says nothing about a part. The 1 kHz range does not cover those four crossings: the
