@@ -399,3 +399,38 @@ results.
      - Budget rebuilt from the measured 10 kHz breakdown.
      - Row ``power_1k`` at tt (0.1726 uW against 0.25 uW, CI), with the planted fault
        ``range_ports_swapped`` caught by it.
+
+Review of the 1 kHz landing
+---------------------------
+
+This review read the changed branch, comparator and range latch cells, the core's layout
+around the extensions and the array, the configurations and the open list, and ran a
+clean-clone CI of the landed design on another 8-core machine of the same kind, the start-up
+and range-change waveforms at ss_cold and ff_hot, and the fixed ngspice reference run idle
+and beside a loaded CI. Its other findings are carried into the drawing of every block (the
+range latch's estimated wire loads, the duty's centring), the temperature trim (a bank code
+latch) and the margin goals, and stand in ``signoff/pending`` where a part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - CI on a slower machine: 4,306 s of wall time and 28,200 s of CPU against 1,343 to
+       1,565 s here, and a failure, because the trim bench at tt passed its 20-minute
+       time-out and the crossings' reach bench at ss, 1.98 V, -40 C its 10 minutes. The
+       same fixed ngspice run took 19 s of CPU idle and 44 s beside a loaded CI.
+     - high
+     - Shorter runs that measure the same figures (settled cycles past the first, a trim
+       search from a one-step estimate that walks to the bracketing codes, model-fit
+       segments sized from each code's period, KLU for the transients), the crossings and
+       ``agreement_1k`` moved to ``make long``, the range-divider fault aimed at the logic
+       bench, and every time-out at least four times its bench's longest run
+       (``doc/failures.rst``, "CI past its time-outs on a slower machine").
+     - ``doc/ci.md``: the clean-clone CI runs before and after, per bench and per run, with
+       the reference run's CPU time beside them. CIREVIEW

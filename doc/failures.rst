@@ -363,3 +363,44 @@ the best code of the model it is given, not the model. The parameters are now th
 CI run's calibrate bench at each corner, the same bench as ``make model-params``, and
 ``tests/test_model_params.py`` compares their bank weights and Cd0 with the fit of the drawn
 bank that the trim map is built on, which the old file fails by 15%.
+
+CI past its time-outs on a slower machine
+-----------------------------------------
+
+A clean-clone CI run of the 1 kHz landing on another 8-core machine of the same kind took
+4,306 s of wall time and 28,200 s of CPU, against 1,343 to 1,565 s here, and failed. The trim
+bench at tt passed its 20-minute time-out, so function_tt, function and trim_reach gave no
+value, and the crossings' reach bench at ss, 1.98 V, -40 C passed its 10 minutes. Every
+figure that finished was the one of the run here. The cause was cost, not a fault of the
+design: measured here on the same content (the first record in ``doc/ci.md``), the whole
+search of the trim bench ran six or seven oscillator transients of 6.5 periods one after
+another, 468 to 482 s at each corner, which left the time-out only 2.5 times the run, and the
+crossings' longest run of 252 s left it 2.4 times. A machine two to three times slower, or a
+loaded one, went past both.
+
+The fix cut what each bench simulates without changing what it measures. The first whole
+cycle after enable runs about 0.1% long and the next one is settled to about 1e-5, so every
+period is now taken over settled cycles past the first, and each run stops once two of them
+are in (3.8 target periods instead of 6.5 for the command benches, 420 us instead of 560 us
+for the period bench, 380 us for the supply bench). The trim search starts from a one-step
+estimate through the map and walks to the pair of codes that bracket the target, three runs
+where the whole search took six or seven, and it finds the same code. The model fit sizes each
+code's segment of its half-period run from that code's expected period. The crossings and the
+1 kHz agreement row moved to ``make long``, and the fault of the range divider is aimed at the
+logic bench. Every transient solves with KLU. Every time-out is now at least four times its
+bench's longest run here. ``doc/ci.md`` has the runs before and after, bench by bench.
+
+Bank steps over 1% under KLU
+----------------------------
+
+The first CI run with KLU for every simulation failed trim_step and core_step at tt and ff_hot
+(1.00456% and 1.01027%, against 0.992008% and 0.992821% before), and the bank bench took 229 s
+at ff_hot instead of 16 s. Its log showed dynamic gmin stepping in most of its 128 operating
+points. An unselected bank plate floats behind its off switch, so its operating point is
+held only by junction leakage. The likely cause is that KLU settles those plates at other
+voltages than the sparse solver does, so their junction capacitance counts differently in Cd;
+the plate voltages themselves were not compared. The bank bench, the bank scan and the model
+fit's Cd runs now keep the sparse solver and give the earlier steps again (0.99201% and
+0.99282% at tt and ff_hot, 16 s a run). The oscillator transients start from uic without an
+operating point and keep KLU, which moved a settled period by 0.6 ppm at ss, 1.98 V, -40 C and
+2.4 ppm in a mismatch sample at tt.

@@ -214,11 +214,10 @@ the same corner. The worst corner is named.
 
 ### 1 kHz range
 
-All of these are rows of our own. The first seven run in CI (`signoff/slow_ebb.toml`); the
+All of these are rows of our own. The first six run in CI (`signoff/slow_ebb.toml`); the
 rest are in `signoff/long/slow_ebb_1k.toml` and `signoff/long/crossings_1k.toml`, which
-`make long` runs outside CI because together they take about 15 minutes on 8 cores and would
-take CI past 30 minutes. The trim search is found with the 1 kHz map at code 30 at tt, 7 at
-ss_cold and 56 at ff_hot.
+`make long` runs outside CI to keep CI within half of its former cost (see `doc/ci.md`). The
+trim search finds codes 30, 7 and 56 with the 1 kHz map at tt, ss_cold and ff_hot.
 
 | Row | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
@@ -228,8 +227,8 @@ ss_cold and 56 at ff_hot.
 | switch_off_1k, every switch on a threshold or Cd node and the bypass | 4 pA | 3.51 pA | ff_hot | switch schematic | CI | met |
 | trimmed_frequency_1k, calibration on the model | 0.75% | 0.48% | ss_cold | model | CI | met |
 | calibration_time_1k, cal rise to done | 200 ms | 123.1 ms | tt | model | CI | met |
-| agreement_1k, model against the whole circuit at code 32 | 1% | 0.021% | tt | model, core extracted | CI | met |
 | function_1k, trim search at every corner | 0.75% | 0.336% | ss_cold | core extracted | `make long` | met |
+| agreement_1k, model against the whole circuit at code 32 | 1% | AGR1K | AGR1KW | model, core extracted | `make long` | met |
 | trim_reach_1k, code for the kit's Rd | 0 to 63 | 3.01 and 58.73 | ss_cold, ff_hot | core extracted | `make long` | met |
 | drift_kit_1k, kit xhigh coefficients restored | 250 ppm/C | 108.7 ppm/C | ss_cold | core extracted | `make long` | met |
 | supply_1k, 1.62 to 1.98 V | 0.5% | 0.075% | ss_cold | core extracted | `make long` | met |
@@ -264,8 +263,9 @@ which the model's bit weights are fitted from and which fails `trimmed_frequency
 tt), the bit decision of the logic swapped (`logic_bench`), and range_1k and its inverse
 swapped at the core, so the 1 kHz range runs with the bypass of the 10 kHz range, which fails
 `power_1k` (0.647 uW), and the logic's divide-by-ten left out, so the 1 kHz search counts
-ten times 1600, clears every bit and fails `trimmed_frequency_1k` (6.1 to 65.9% at the three
-corners).
+ten times 1600, clears every bit and fails `logic_bench` (14 failed checks, code 0 where the
+best is 30 at tt). That last fault used to run the three 1 kHz calibrations on transistors
+and the model, and the logic bench catches it in seconds.
 
 The drift bench used to give 97.69 or 98.59 ppm/C at ss_cold for the same content, because
 parallel decks rewrote ngspice's start-up file under each other. The file is now replaced in
@@ -342,8 +342,9 @@ make sim      # draws the core, then runs the whole circuit at tt with the extra
 make check    # the Python tests (pytest in a local virtual environment)
 ```
 
-`make signoff` runs every configuration whole, and `make long` the longest rows of the 1 kHz
-range, which CI leaves out (`signoff/long/`, about 15 minutes; see Results). `make logic` runs the logic bench and reset
+`make signoff` runs every configuration of CI whole, and `make long` the rows of our own that
+CI leaves out: the longest rows of the 1 kHz range and the crossings of both ranges
+(`signoff/long/`, LONGMIN minutes; see Results). `make logic` runs the logic bench and reset
 test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the model at the
 three corners in both ranges for the logic bench (`tb/params/`), and `make plots` runs the drift, supply
 and bank benches of both ranges at the three corners one at a time and redraws the datasheet
@@ -386,15 +387,15 @@ high.
 |---|---|
 | cells/ | One SPICE block a file: branches, trim_bank, comparator, schmitt_nol, bias, range_latch, core and the analog top slow_ebb_osc |
 | layout/ | `core.py`, the klayout.db script of the drawn core |
-| benches/ | ngspice decks and the command benches (trim search, short search at the crossings, drift, calibrate, agreement) |
+| benches/ | ngspice decks and the command benches (trim search, also at the crossings, drift, calibrate, agreement) |
 | model/ | Real-number SystemVerilog model of the analog top |
 | rtl/ | Calibration logic and its generated trim map include |
 | tb/ | Logic bench, reset test and the harnesses of the calibrate and agreement benches, with fitted model parameters |
 | flow/ | The OpenROAD flow of the logic and its report |
-| scripts/ | Measurement code, the model fit, the kit's Rd replica, the trim map generator and the bank fit, the deck post-processing, the crossings runner and the pictures |
-| signoff/ | The configurations (`slow_ebb.toml`, `core.toml`, `crossings.toml`, and in `long/` the rows that `make long` runs), the locked limits copy and the open items |
+| scripts/ | Measurement code, the model fit, the kit's Rd replica, the trim map generator and the bank fit, the deck post-processing, the crossings runner, the pictures and the cost of a CI run |
+| signoff/ | The configurations (`slow_ebb.toml`, `core.toml`, and in `long/` the rows that `make long` runs, the crossings among them), the locked limits copy and the open items |
 | tests/ | pytest, with its inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | Datasheet and its curves, design review table, design failure notes, crossings record and the core picture |
+| doc/ | Datasheet and its curves, design review table, design failure notes, crossings record, the cost of CI (`ci.md`, with its records in `ci/`) and the core picture |
 
 The trim map in `benches/trim_map.spice` and its include `rtl/slow_ebb_trim_map.svh` are
 generated by `scripts/trim_map.py` (`make trim-map`) from the bank's fit in
