@@ -433,4 +433,7 @@ latch) and the margin goals, and stand in ``signoff/pending`` where a part is no
        bench, and every time-out at least four times its bench's longest run
        (``doc/failures.rst``, "CI past its time-outs on a slower machine").
      - ``doc/ci.md``: the clean-clone CI runs before and after, per bench and per run, with
-       the reference run's CPU time beside them. CIREVIEW
+       the reference run's CPU time beside them. The run after took 724 s of wall time and
+       4,425 s of CPU (110 reference runs) against 1,567 s and 9,831 s (245) before, every
+       figure the same or explained in ``doc/failures.rst`` ("Figures that moved with the
+       shorter runs"), and every time-out at least four times its bench's longest run.

@@ -404,3 +404,42 @@ fit's Cd runs now keep the sparse solver and give the earlier steps again (0.992
 0.99282% at tt and ff_hot, 16 s a run). The oscillator transients start from uic without an
 operating point and keep KLU, which moved a settled period by 0.6 ppm at ss, 1.98 V, -40 C and
 2.4 ppm in a mismatch sample at tt.
+
+KLU twice as slow in the 1 kHz decks
+------------------------------------
+
+The same clean-clone run showed the 1 kHz period runs taking 73 to 89 s of CPU for 4.2 ms,
+where the sparse solver had taken 50 to 71 s for 5.6 ms. Run alone, the power deck of the 1 kHz
+range at tt took 37 s under KLU and 19 s under the sparse solver, with the same number of time
+points, while the model fit's 1 kHz half-period run was faster under KLU (42 s against 52 s)
+and every 10 kHz deck was faster by a fifth to a third. The cause was not found. The
+oscillator decks now switch to the sparse solver in their control block when range_1k is
+set (``benches/osc.spice``), which gave 21 s for that power run and the earlier power_1k
+figure exactly.
+
+Figures that moved with the shorter runs
+----------------------------------------
+
+Most figures of the clean-clone CI run after the cut are those of the run before, or differ
+in the last printed digit (``doc/ci.md``, Figures). These moved by more. The causes of the
+first two were traced on the waveforms of the half-period runs. The others fit the scatter of
+the simulated cycles and were not traced further.
+
+- agreement moved from 0.0133, 0.0150 and 0.0112% to 0.0154, 0.0129 and 0.0119% at tt, ss_cold and ff_hot.
+  The agreement bench's half-period run steps the bank from code 32 to code 56, which turns
+  bits 1, 3, 5 and 8 off. Their plates are left floating with a charge that depends on where
+  in the cycle the step lands, and the period recovers over several cycles (-94 and -34 ppm
+  in the first two whole cycles at tt). Shorter segments move the step to another point of
+  the cycle, so the fitted model moves by about 20 ppm. The calibrate bench's run only turns
+  bits on (code 8 to 56) and does not show it. This is the effect that the bank code latch of
+  the temperature trim is planned to remove.
+- trimmed_frequency_1k moved from 0.2574, 0.4825 and 0.3836% to 0.2663, 0.4816 and 0.3696% at tt, ss_cold and
+  ff_hot, and agreement_1k (``make long``) from 0.0205, 0.0039 and 0.0162% to 0.0139, 0.0020
+  and 0.0091%. In the 1 kHz range the simulated cycles scatter by 200 to 350 ppm from one to
+  the next (mostly in the rising half's delay, at a 2 us largest step), and the fit now
+  measures other cycles. supply_1k at ss_cold (``make long``) moved from 0.075% to 0.088%
+  (0.069% in a run with KLU), and the 1 kHz kit code at fast transistors with high passives,
+  1.98 V, 85 C from -0.87 to -0.90, which fits the same scatter.
+- Under KLU the 10 kHz transients moved by a few ppm: function at ss_cold 0.2173 to 0.2175%,
+  drift at ff_hot 404.14 to 404.19 ppm/C, supply at tt 0.0388 to 0.0386%, power 1.2429 to
+  1.2430 uW, and trimmed_frequency by up to 0.0002 points.

@@ -75,7 +75,7 @@ are 10.5 um and the small plates grew by the same area), and the 1 kHz range has
 of the string counted as fixed capacitance. That share comes from whole-circuit periods at
 the empty and full bank at each corner (`benches/share.py`, `scripts/share_fit.py`, written to
 `scripts/string_share.py` by `make bank-weights`). The 1 kHz map uses the whole bank, and it
-covers the locked corners (codes 3.01 to 58.73 for the kit's Rd) but not the crossings of
+covers the locked corners (codes 3.00 to 58.71 for the kit's Rd) but not the crossings of
 process against passives, which need about 0.9 codes more at either end (open, see Results).
 
 range_1k is taken through one latch in the analog top (`cells/range_latch.spice`), which is
@@ -124,9 +124,9 @@ terms, falling branch, as the calibrate bench of the CI run fitted them on the e
 
 | Corner | Rd, 10 kHz | Cpar, 10 kHz | Loop delay, 10 kHz | Rd, 1 kHz | Cpar, 1 kHz | Loop delay, 1 kHz |
 |---|---|---|---|---|---|---|
-| tt | 7.054 Mohm | 133 fF | 0.78 us | 59.65 Mohm | 1451 fF | 7.16 us |
+| tt | 7.054 Mohm | 133 fF | 0.78 us | 59.65 Mohm | 1451 fF | 7.21 us |
 | ss_cold | 7.748 Mohm | 218 fF | 0.95 us | 64.70 Mohm | 1833 fF | 9.71 us |
-| ff_hot | 6.265 Mohm | 69 fF | 0.65 us | 53.76 Mohm | 1079 fF | 5.53 us |
+| ff_hot | 6.265 Mohm | 69 fF | 0.65 us | 53.76 Mohm | 1079 fF | 5.59 us |
 
 Cpar is the fixed capacitance that the fit adds to the bank's Cd, most of it the string's
 share in the 1 kHz range. The bank weights are the same in both ranges.
@@ -190,7 +190,7 @@ the same corner. The worst corner is named.
 | trim_step, bank bench | 1.0% | 0.9945% | ss_cold | core extracted | met |
 | core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.9945% | ss_cold | core extracted | met |
 | drift, raw ngspice | 250 ppm/C | 404 ppm/C | ff_hot | core extracted | open, tool |
-| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 88.85 ppm/C | ss_cold | core extracted | met |
+| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 88.84 ppm/C | ss_cold | core extracted | met |
 | supply, 1.62 to 1.98 V | 0.5% | 0.105% | ff_hot | core extracted | met |
 | mismatch, 30 samples at tt | 0.003 | 0.00046 | tt | core extracted | met |
 | duty, every corner (own row) | 48 to 52% | 49.56% | ff_hot | core extracted | met |
@@ -208,7 +208,7 @@ the same corner. The worst corner is named.
 | drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 404, 222 | | core extracted | stretch, missed |
 | trimmed_frequency, calibration on the model | 0.75% | 0.43% | ff_hot | model | met |
 | calibration_time, cal rise to done | 20 ms | 12.1 ms | ff_hot | model | met |
-| agreement, model against the whole circuit at code 32 | 1% | 0.015% | ss_cold | model, core extracted | met |
+| agreement, model against the whole circuit at code 32 | 1% | 0.015% | tt | model, core extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus | met |
 | flow_routed, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 6.14 ns, 0.094 ns | slow and fast | routed logic | met |
 
@@ -228,10 +228,10 @@ trim search finds codes 30, 7 and 56 with the 1 kHz map at tt, ss_cold and ff_ho
 | trimmed_frequency_1k, calibration on the model | 0.75% | 0.48% | ss_cold | model | CI | met |
 | calibration_time_1k, cal rise to done | 200 ms | 123.1 ms | tt | model | CI | met |
 | function_1k, trim search at every corner | 0.75% | 0.336% | ss_cold | core extracted | `make long` | met |
-| agreement_1k, model against the whole circuit at code 32 | 1% | AGR1K | AGR1KW | model, core extracted | `make long` | met |
-| trim_reach_1k, code for the kit's Rd | 0 to 63 | 3.01 and 58.73 | ss_cold, ff_hot | core extracted | `make long` | met |
+| agreement_1k, model against the whole circuit at code 32 | 1% | 0.014% | tt | model, core extracted | `make long` | met |
+| trim_reach_1k, code for the kit's Rd | 0 to 63 | 3.00 and 58.71 | ss_cold, ff_hot | core extracted | `make long` | met |
 | drift_kit_1k, kit xhigh coefficients restored | 250 ppm/C | 108.7 ppm/C | ss_cold | core extracted | `make long` | met |
-| supply_1k, 1.62 to 1.98 V | 0.5% | 0.075% | ss_cold | core extracted | `make long` | met |
+| supply_1k, 1.62 to 1.98 V | 0.5% | 0.088% | ss_cold | core extracted | `make long` | met |
 | startup_1k, periods from enable | 2 | 1.01 | tt | core extracted | `make long` | met |
 | startup_ramp_1k, 10 us and 100 us ramps with en high | 2 | 1.02 | tt | core extracted | `make long` | met |
 | range_change_1k, range_1k dropped while running | 0 faults | 0 | every corner | core extracted | `make long` | met |
@@ -280,20 +280,21 @@ benches with the extracted core (`make plots`, the same benches as CI):
 
 ### Crossings
 
-`signoff/crossings.toml` holds the crossings of the corners in CI, with rows of our own on a
-short trim search (`benches/reach.py`: two estimates through the map and the nearer
-neighbour, two to four transients). Its corners are the process against the passives (ss
-transistors with low passives at -40 C, ff transistors with high passives at 85 C, each at
-1.62 and 1.98 V) and the locked corners with their supply or temperature moved to the other
-end. `signoff/long/crossings_1k.toml` runs the same search with range_1k set.
+`signoff/long/crossings.toml` holds the crossings of the corners, with rows of our own on the
+trim bench's search, and `make long` runs it (it was part of CI until CI's cost was halved).
+Its corners are the process against the passives (ss transistors with low passives at -40 C,
+ff transistors with high passives at 85 C, each at 1.62 and 1.98 V) and the locked corners
+with their supply or temperature moved to the other end. `signoff/long/crossings_1k.toml`
+runs the same search with range_1k set. The figures are from the `make long` run on a clean
+clone of this design.
 
 | Crossing | 10 kHz: kit's code (trim_reach, 0 to 63) | Code found | Error of the search | 1 kHz: kit's code (trim_reach_1k) |
 |---|---|---|---|---|
 | ss, low passives, 1.62 V, -40 C | 62.52 | 63 | 2.45% (open, tool) | 63.87 (open) |
-| ss, low passives, 1.98 V, -40 C | 62.65 | 63 | 2.57% (open, tool) | 63.80 (open) |
-| ff, high passives, 1.62 V, 85 C | 0.51 | 0 | 1.99% (open, tool) | -0.90 (open) |
-| ff, high passives, 1.98 V, 85 C | 0.61 | 0 | 1.90% (open, tool) | -0.87 (open) |
-| ss_cold at 1.98 V | 2.80 | 6 | 0.29% | 2.92 |
+| ss, low passives, 1.98 V, -40 C | 62.65 | 63 | 2.57% (open, tool) | 63.79 (open) |
+| ff, high passives, 1.62 V, 85 C | 0.51 | 0 | 1.99% (open, tool) | -0.89 (open) |
+| ff, high passives, 1.98 V, 85 C | 0.60 | 0 | 1.90% (open, tool) | -0.90 (open) |
+| ss_cold at 1.98 V | 2.80 | 6 | 0.29% | 2.93 |
 | ff_hot at 1.62 V | 59.61 | 57 | 0.26% | 58.74 |
 | ss_cold at 85 C | 3.38 | 1 | 0.40% | 4.19 |
 | ff_hot at -40 C | 60.04 | 63 | 0.05% | 58.69 |
@@ -314,15 +315,16 @@ rows at the four process-against-passives crossings, for the reason above. The t
 margins are the jitter estimate (281 ppm at ff with high passives, 1.62 V, 85 C; 263 ppm in
 the 1 kHz range at ff_hot with 1.62 V) and the bank step (0.9955% at ss_cold with 85 C).
 
-The CI run on a clean clone (tests, the drawn core, the three configurations whole and the list
-of open items) took 1,343 s and 1,565 s (22 and 26 minutes) in two runs on 8 cores with the
-rows in their present order and the same figures: the tests and the core about 1 minute, the
-crossings 3 to 5 minutes, the benches of `signoff/slow_ebb.toml` in both ranges 14 to 16
-minutes with the OpenROAD flow, and its six planted faults 4 minutes. The run before, with the 1 kHz calibration rows last, took 1,732 s with the
-same figures: their runs then started after the start-up bench had nearly finished, and the
-same runs each took about a quarter longer in it. Signoff starts the runs in the order of
-the rows, so our own long rows stand first among them. `make long` took 885 s (15 minutes) on a
-clean clone.
+CI's cost is measured on a clean clone, as CI runs it, by `scripts/ci_cost.py`, and
+`doc/ci.md` holds the tables per bench and per run with the records they come from. The
+clean-clone CI run of this design (c95fb44, with only documents changed since; tests, the
+drawn core, both configurations whole and the list of open items) took 724 s of wall time and 4,425 s of CPU on 8 cores, 110 times the CPU of the
+reference run (`tools/speed-ref` of the shared tool set, 40.2 s here, the median of ten idle
+runs that ranged from 31.6 to 42.7 s). The run of the 1 kHz landing took 1,567 s and 9,831 s
+(244.5 reference runs) on the same machine, and it failed on a slower one when the trim and
+reach benches passed their time-outs (`doc/failures.rst`, "CI past its time-outs on a slower
+machine"). Every bench's time-out is now at least four times its longest run here. `make long`
+took 548 s of wall time and 3,475 s of CPU on a clean clone.
 
 ## Using it
 
@@ -332,8 +334,9 @@ through `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scrip
 `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 (pytest, matplotlib and pillow
 come from `requirements.txt`). Only a run that ends in `SIGNOFF PASS` is signed off. The run
 of `signoff/slow_ebb.toml` ends in `SIGNOFF OPEN`, because the raw drift row is open with
-its tool reason in `signoff/pending`, and so does the run of `signoff/crossings.toml`, whose
-search row is open with its tool reason.
+its tool reason in `signoff/pending`. Of the configurations that `make long` runs,
+`signoff/long/crossings.toml` ends in `SIGNOFF OPEN` with its search row open for a tool
+reason, and `signoff/long/crossings_1k.toml` with its open reach row.
 
 Two commands do all set-up on a fresh machine, one for the main job and one for the tests:
 
@@ -344,7 +347,7 @@ make check    # the Python tests (pytest in a local virtual environment)
 
 `make signoff` runs every configuration of CI whole, and `make long` the rows of our own that
 CI leaves out: the longest rows of the 1 kHz range and the crossings of both ranges
-(`signoff/long/`, LONGMIN minutes; see Results). `make logic` runs the logic bench and reset
+(`signoff/long/`, about 9 minutes; see Results). `make logic` runs the logic bench and reset
 test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the model at the
 three corners in both ranges for the logic bench (`tb/params/`), and `make plots` runs the drift, supply
 and bank benches of both ranges at the three corners one at a time and redraws the datasheet

@@ -145,11 +145,11 @@ with the calibration logic in Icarus.
 |---|---|---|---|---|---|
 | Frequency error after calibration, code held | 0.75% | 0.43% | ff_hot | model | calibrate |
 | Calibration time, cal rise to done | 20 ms | 12.1 ms | ff_hot | model | calibrate |
-| Model against the whole circuit at code 32 | 1% | 0.015% | ss_cold | model, extracted | agreement |
+| Model against the whole circuit at code 32 | 1% | 0.015% | tt | model, extracted | agreement |
 | Frequency error at the code of a search on transistors | 0.75% | 0.37% | ff_hot | extracted | trim |
 | Largest step of Cd between adjacent codes | 1% | 0.9945% | ss_cold | extracted | bank |
 | Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.105% | ff_hot | extracted | supply |
-| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 88.9 ppm/C | ss_cold | extracted | drift |
+| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 88.8 ppm/C | ss_cold | extracted | drift |
 | Box drift as ngspice simulates it | 250 ppm/C | 404 ppm/C | ff_hot | extracted | drift |
 | Period sigma over mean, 30 mismatch samples | 0.003 | 0.00046 | tt | extracted | period |
 | Duty of clk_out | 48 to 52% | 49.56% | ff_hot | extracted | period |
@@ -166,8 +166,8 @@ with the calibration logic in Icarus.
 | Failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | RTL | logic |
 | Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 6.14 ns, 0.094 ns | slow and fast | routed layout | flow |
 
-The 1 kHz range has figures of its own. The first seven come from the same CI run; the others
-from `make long` on the same design, because they would take CI past 30 minutes.
+The 1 kHz range has figures of its own. The first six come from the same CI run, the others
+from `make long` on the same design, which CI leaves out to stay within half of its former cost.
 
 | Figure, 1 kHz range | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -177,11 +177,11 @@ from `make long` on the same design, because they would take CI past 30 minutes.
 | Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | schematic | switch |
 | Frequency error after calibration, code held | 0.75% | 0.48% | ss_cold | model | calibrate |
 | Calibration time, cal rise to done | 200 ms | 123.1 ms | tt | model | calibrate |
-| Model against the whole circuit at code 32 | 1% | 0.021% | tt | model, extracted | agreement |
+| Model against the whole circuit at code 32 | 1% | 0.014% | tt | model, extracted | agreement (`make long`) |
 | Frequency error at the code of a search on transistors | 0.75% | 0.34% | ss_cold | extracted | trim (`make long`) |
-| Code the kit's Rd needs at the corners, 0 to 63 | 0 to 63 | 3.01 and 58.73 | ss_cold, ff_hot | extracted | trim (`make long`) |
+| Code the kit's Rd needs at the corners, 0 to 63 | 0 to 63 | 3.00 and 58.71 | ss_cold, ff_hot | extracted | trim (`make long`) |
 | Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 108.7 ppm/C | ss_cold | extracted | drift (`make long`) |
-| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.075% | ss_cold | extracted | supply (`make long`) |
+| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.088% | ss_cold | extracted | supply (`make long`) |
 | Periods from enable to clean oscillation | 2 | 1.01 | tt | extracted | startup (`make long`) |
 | Periods after a 10 us or 100 us supply ramp, en tied high | 2 | 1.02 | tt | extracted | startup (`make long`) |
 | A change of range_1k while running: wrong, short or stuck halves | 0 | 0 | every corner | extracted | startup (`make long`) |
@@ -194,7 +194,7 @@ drops the body coefficients of res_xhigh_po, so the simulated Rd keeps the uncan
 coefficient of res_high_po. The drift bench puts the kit's coefficients back, and the row
 `drift_kit` holds that figure. The kit's older library gives res_xhigh_po another coefficient
 and a different curve (see After a calibration: temperature). The stretch goals of 100 ppm/C
-and 100 ppm are missed (88.9 ppm/C with the kit's coefficients and 404 ppm/C raw, 222 ppm).
+and 100 ppm are missed (88.8 ppm/C with the kit's coefficients and 404 ppm/C raw, 222 ppm).
 
 In the 10 kHz range the trim range covers the whole spread of the kit, not only the corners above. At the
 crossings of process against passives (slow transistors with low passives at -40 C, fast

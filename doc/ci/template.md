@@ -9,13 +9,25 @@ samples every process of the run twice a second and logs its CPU seconds and its
 and reads the run's total time from `/usr/bin/time`, and `table` writes this page from the
 records in `doc/ci/`. A process that lives less than half a second can be missed, so the runs
 add up to a little less than the total. The whole run's wall and CPU time come from
-`/usr/bin/time` around `.ci/run`.
+`/usr/bin/time` around `.ci/run`. The watcher of the first record read only working folders,
+so there the Python processes of the command benches, the logic bench and the logic flow
+count under "other". A run is measured like this, from the clean clone:
+
+```
+CI=true HOME=$(mktemp -d) /usr/bin/time -f "wall %e user %U sys %S" -o time.txt bash .ci/run > ci.log 2>&1 &
+python3 scripts/ci_cost.py watch . processes.tsv --pid $!
+python3 scripts/ci_cost.py collect . --processes processes.tsv --time time.txt --log ci.log \
+    --reference 40.2 --label "after, $(git log --format=%h -1)" --out doc/ci/after.json
+python3 scripts/ci_cost.py table doc/ci/before.json doc/ci/after.json
+```
 
 Machines differ by two to three times in speed, so every CPU figure is also given in units of
 the reference run (`tools/speed-ref` of the shared tool set: the CPU seconds of one fixed
 ngspice run of a 31-stage ring oscillator on the kit), measured on the same machine while it
-was idle. To judge a run on another machine, divide its CPU time by that machine's reference
-figure.
+was idle. Ten such runs here gave 31.6 to 42.7 s, in two groups near 32 s and near 40 s, so
+this machine's own speed moves by about a quarter from one run to the next. Both records are
+stated against the median, 40.2 s. To judge a run on another machine, divide its CPU time by
+that machine's reference figure.
 
 ## Whole runs
 
@@ -28,8 +40,9 @@ The second run costs {cpu_ratio} of the first in CPU time.
 CPU seconds of every bench, summed over its corners and samples (a fault's line is its whole
 rerun on a patched copy), with the longest single run of the second record against the
 bench's time-out (`minutes`, 30 where none is set). Every time-out is at least four times the
-longest run, so a machine three times slower finishes before it. Lines whose bench does not
-appear in one of the records were moved or added.
+longest run, so a machine three times slower finishes before it. A dash stands where a bench
+moved to `make long`, where the first record counted it under "other", or where every process
+of a run lived less than half a second.
 
 {benches}
 
