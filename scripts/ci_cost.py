@@ -21,7 +21,7 @@ WRITE_EVERY = 20
 DEFAULT_MINUTES = 30
 # a time-out must cover this many times a bench's longest run
 HEADROOM = 4
-# deck benches that run in one folder per corner, at or without samples
+# build/signoff/CONFIGURATION/PART[/BENCH[/RUN]], where PART is spec, faults, cells, drc ...
 RUN_FOLDER = re.compile(r"build/signoff/(?P<config>[^/]+)/(?P<part>[^/]+)(?:/(?P<bench>[^/]+))?(?:/(?P<run>[^/]+))?")
 
 
@@ -165,13 +165,16 @@ def collect(root, processes, timing, ci_log, reference, label):
         run["processes"] += 1
     wall, cpu = read_time(timing)
     log_text = Path(ci_log).read_text(errors="replace")
+    tests = re.findall(r"^(\d+) passed", log_text, re.M)
+    if not tests:
+        raise CostError(f"{ci_log} has no line of passed tests")
     return {
         "label": label,
         "wall_s": wall,
         "cpu_s": cpu,
         "reference_cpu_s": reference,
         "verdicts": [list(found) for found in verdicts(log_text)],
-        "tests": (re.findall(r"^(\d+) passed", log_text, re.M) or ["?"])[-1],
+        "tests": tests[-1],
         "runs": [list(key) + [round(run["last"] - run["first"], 1), round(run["cpu_s"], 1), run["processes"]]
                  for key, run in sorted(runs.items())],
         "figures": read_figures(root),
@@ -239,13 +242,14 @@ def bench_lines(before, after, minutes):
     lines = ["| Configuration | Part | Bench | Runs before | CPU before | Runs after | CPU after | "
              "Longest run after | Time-out | Time-out over longest run |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    keys = sorted(set(old) | set(new), key=lambda key: -(old.get(key, {}).get("cpu_s", 0)))
+    keys = sorted(set(old) | set(new), key=lambda key: (-old.get(key, {}).get("cpu_s", 0), key))
     for key in keys:
         first, second = old.get(key), new.get(key)
         limit = minutes.get((key[0], key[2])) if key[1] in ("spec", "faults") else None
         ratio = "-"
         if second and limit:
-            ratio = f"{limit * 60 / max(second['longest_s'], 1):.1f}"
+            headroom = limit * 60 / max(second["longest_s"], 1)
+            ratio = f"{headroom:.1f}" + (" (too little)" if headroom < HEADROOM else "")
         lines.append("| " + " | ".join([
             key[0], key[1], key[2],
             str(first["runs"]) if first else "-", f"{seconds(first['cpu_s'])} s" if first else "-",

@@ -128,3 +128,26 @@ def test_sample_finds_a_process_in_its_folder(tmp_path, monkeypatch):
     log = tmp_path / "processes.tsv"
     ci_cost.write_log(log, seen)
     assert ci_cost.read_processes(log)[0]["folder"] == str(tmp_path)
+
+
+def test_log_without_tests_fails(tmp_path):
+    with pytest.raises(ci_cost.CostError, match="passed tests"):
+        found = record(tmp_path, [(1, "ngspice", 1.0, 1.0, 2.0, tmp_path)])
+        (tmp_path / "ci.log").write_text("SIGNOFF PASS core: 6 passed\n")
+        ci_cost.collect(tmp_path / "clone", tmp_path / "processes.tsv", tmp_path / "time.txt",
+                        tmp_path / "ci.log", 40.0, "test")
+    assert found["tests"] == "12"
+
+
+def test_short_time_out_is_marked(tmp_path):
+    trim = tmp_path / "clone" / "build" / "signoff" / "slow_ebb" / "spec" / "trim" / "tt"
+    found = record(tmp_path, [(1, "ngspice", 400.0, 0.0, 400.0, trim)])
+    lines = ci_cost.bench_lines(found, found, ci_cost.bench_minutes(ci_cost.PROJECT))
+    assert "| 400 s | 20 min | 3.0 (too little) |" in "\n".join(lines)
+
+
+def test_committed_page_matches_its_records():
+    folder = ci_cost.PROJECT / "doc"
+    text = ci_cost.table(folder / "ci" / "before.json", folder / "ci" / "after.json", ci_cost.PROJECT,
+                         folder / "ci" / "template.md")
+    assert (folder / "ci.md").read_text() == text

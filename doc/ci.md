@@ -70,8 +70,8 @@ of a run lived less than half a second.
 | core | drc | - | 1 | 7 s | 1 | 6 s | 4 s | - | - |
 | core | cells | core | 1 | 2 s | 1 | 1 s | 0 s | - | - |
 | core | faults | missing_plate_via | 1 | 1 s | 1 | 1 s | 1 s | - | - |
-| slow_ebb | cells | core | 1 | 1 s | 1 | 0 s | 0 s | - | - |
 | crossings | cells | core | 1 | 1 s | - | - | - | - | - |
+| slow_ebb | cells | core | 1 | 1 s | 1 | 0 s | 0 s | - | - |
 | slow_ebb | spec | switch | 2 | 0 s | 1 | 0 s | 0 s | 30 min | 1800.0 |
 | slow_ebb | faults | short_midrail_pfet | 1 | 0 s | - | - | - | 30 min | - |
 | slow_ebb | faults | kept_bit_swapped | - | - | 1 | 2 s | 8 s | 30 min | 236.8 |
