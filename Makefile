@@ -17,15 +17,20 @@ $(VENV)/stamp: requirements.txt
 trim-map:
 	$(PYTHON) scripts/trim_map.py
 
-# the drawn core, never committed
-layout: build/gds/core.gds
+# the drawn blocks, never committed
+BLOCKS := core comparator schmitt_nol bias range_latch
+
+layout: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/core.gds: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py $@
 
-# picture of the drawn core for the documents
-layout-png: build/gds/core.gds
-	$(LAYOUT_PYTHON) scripts/layout_png.py build/gds/core.gds --cell core --out doc/core_layout.png
+build/gds/%.gds: layout/%.py layout/parts.py
+	$(LAYOUT_PYTHON) layout/$*.py $@
+
+# pictures of the drawn blocks for the documents
+layout-png: layout
+	$(foreach b,$(BLOCKS),$(LAYOUT_PYTHON) scripts/layout_png.py build/gds/$(b).gds --cell $(b) --out doc/$(b)_layout.png $(if $(filter core,$(b)),,--width 600) &&) true
 
 # Fit of the drawn bank from a scan of every bank value at the three corners, then the trim
 # map. The scan runs through a configuration written here, which adds its deck to the core's.
@@ -45,12 +50,12 @@ bank-weights: layout
 	$(PYTHON) scripts/share_fit.py $(foreach c,tt ss_cold ff_hot,$(c)=build/share/runs/spec/share/$(c))
 	$(PYTHON) scripts/trim_map.py
 
-# model parameters fitted at the three corners, for the logic bench
+# model parameters fitted at the three corners in both ranges, for the logic bench (the
+# calibrate rows run both ranges by themselves)
 model-params: layout
 	signoff sim $(CONFIG) calibrate -j 3 --out build/model_params
-	signoff sim $(CONFIG) calibrate -j 3 --at range_1k=1 --out build/model_params_1k
 	$(foreach c,tt ss_cold ff_hot,cp build/model_params/spec/calibrate/$(c)/osc_params.txt tb/params/$(c).txt;)
-	$(foreach c,tt ss_cold ff_hot,cp build/model_params_1k/spec/calibrate/$(c)_range_1k_1.0/osc_params_1k.txt tb/params/$(c)_1k.txt;)
+	$(foreach c,tt ss_cold ff_hot,cp build/model_params/spec/calibrate/$(c)_range_1k_1/osc_params_1k.txt tb/params/$(c)_1k.txt;)
 
 # logic bench and reset test of the calibration logic in Icarus
 logic:

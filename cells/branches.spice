@@ -183,11 +183,15 @@ XFPRE nf pf vdd cd_pullup
 
 * threshold network, 5 plates each (0.96 pF), referenced to vdd like Cd
 * Bottom plates carry c1f and c2f, so the top plates of a Cc column share one vdd spine.
-XCF1A vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF1B vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF1C vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF1D vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCF1E vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+* The Cc1 plates of both branches are 9.62 um against 9.65 for Cc2, which puts both thresholds
+* about 2.7 mV below the midpoint. This centres the duty, because the rising branch's RC runs
+* about 0.5% slower than the falling one's and the comparator decides a little later on a
+* rising input, and it leaves the period alone, because one half gains what the other loses.
+XCF1A vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCF1B vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCF1C vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCF1D vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCF1E vdd c1f sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
 XCF2A vdd c2f sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCF2B vdd c2f sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCF2C vdd c2f sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
@@ -268,11 +272,11 @@ XMRHOLD rtop prb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 XRPRE nr prb vss cd_pulldown
 
 * threshold network, referenced to vss, bottom plates on c1r and c2r
-XCR1A vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR1B vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR1C vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR1D vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-XCR1E vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+XCR1A vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCR1B vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCR1C vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCR1D vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCR1E vss c1r sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
 XCR2A vss c2r sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCR2B vss c2r sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
 XCR2C vss c2r sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65

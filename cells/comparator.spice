@@ -30,8 +30,13 @@ Xinp stage inp tail tail sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd
 Xinn mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xinp
 
 * mirror load
-Xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long to lower the mirror noise, which dominated at L=4, and to stretch t_d
-Xload stage mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches Xdiode
+* Each device is two W=0.5 L=16 fingers, the W/L of one W=0.5 L=8 device at four times its
+* area, drawn as a stack of four ABBA so that both centroids coincide. A doubled W/L would
+* drop the stage node's balance point and slow the second stage.
+Xdiode1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long to lower the mirror noise, which dominated at L=4
+Xdiode2 mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second finger of the diode
+Xload1 stage mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches Xdiode1
+Xload2 stage mirror vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches Xdiode2
 
 * stage load in the 1 kHz range
 * At an eighth of the current the delay is only about 4 us, and the input noise up to
@@ -41,15 +46,17 @@ Xstage_range stage_load rng stage vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.
 Xstage_cap stage_load vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 53 fF
 
 * second stage
-Xgain out stage vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a little weaker than the load
-Xsource1 source vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units, 80 nA
+Xgain out stage vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.75 of a mirror device's W/L and about as long, so that it tracks the mirror
+Xsource1 source vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 units, 120 nA, what Xgain draws with the stage node at the mirror voltage
 Xsource2 source vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsource3 source vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsource4 source vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsource_range out rng source vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the four units in the 1 kHz range
+Xsource5 source vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsource6 source vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsource_range out rng source vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the six units in the 1 kHz range
 
 * second stage in the 1 kHz range
-Xhalf half vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shape of the bias reference device, about half a unit (8 to 10 nA)
+Xhalf half vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 13 nA, what Xgain draws at the mirror voltage of the 1 kHz range
 Xhalf_range out rngb half vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closed in the 1 kHz range only
 
 * enable

@@ -25,10 +25,4 @@ XMQN rng rngb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMFN rng openb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback gate, on while closed
 XMFP rng open x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMFN
 
-* estimated wire loads
-* Without them a 1 kHz run at ss_cold flipped the latch in a single 2.6 ns timestep at a
-* comparator decision, a second solution of the bistable that Newton accepted.
-Cwire_x x vss 5f
-Cwire_rngb rngb vss 10f
-
 .ends range_latch

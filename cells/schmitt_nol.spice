@@ -19,13 +19,37 @@ Xsharp_p sharp in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0
 * The gap between phases is the time the ramp node needs to reach the
 * thresholds of the second Schmitt trigger. We use poly rather than a starved
 * gate so the gap follows the resistor corner instead of the transistor one.
-Xdelay1 sharp delay1 vss sky130_fd_pr__res_high_po w=0.35 l=250  $ seven pieces, 1.6 Mohm, about 100 ns gap at tt
-Xdelay2 delay1 delay2 vss sky130_fd_pr__res_high_po w=0.35 l=250
-Xdelay3 delay2 delay3 vss sky130_fd_pr__res_high_po w=0.35 l=250
-Xdelay4 delay3 delay4 vss sky130_fd_pr__res_high_po w=0.35 l=250
-Xdelay5 delay4 delay5 vss sky130_fd_pr__res_high_po w=0.35 l=250
-Xdelay6 delay5 delay6 vss sky130_fd_pr__res_high_po w=0.35 l=250
-Xdelay7 delay6 ramp vss sky130_fd_pr__res_high_po w=0.35 l=250
+Xdelay1 sharp delay1 vss sky130_fd_pr__res_high_po w=0.35 l=45.8  $ 31 pieces under the logic row, 1.44 Mohm with heads, about 95 ns gap at tt including the capacitance of the 30 turns
+Xdelay2 delay1 delay2 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay3 delay2 delay3 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay4 delay3 delay4 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay5 delay4 delay5 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay6 delay5 delay6 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay7 delay6 delay7 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay8 delay7 delay8 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay9 delay8 delay9 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay10 delay9 delay10 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay11 delay10 delay11 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay12 delay11 delay12 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay13 delay12 delay13 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay14 delay13 delay14 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay15 delay14 delay15 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay16 delay15 delay16 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay17 delay16 delay17 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay18 delay17 delay18 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay19 delay18 delay19 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay20 delay19 delay20 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay21 delay20 delay21 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay22 delay21 delay22 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay23 delay22 delay23 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay24 delay23 delay24 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay25 delay24 delay25 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay26 delay25 delay26 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay27 delay26 delay27 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay28 delay27 delay28 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay29 delay28 delay29 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay30 delay29 delay30 vss sky130_fd_pr__res_high_po w=0.35 l=45.8
+Xdelay31 delay30 ramp vss sky130_fd_pr__res_high_po w=0.35 l=45.8
 
 * ramp Schmitt trigger
 Xramp_n_outer ramp_n_mid ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate area adds to the ramp load
@@ -75,12 +99,5 @@ Xnand_c_p1 nand_c sharp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 
 Xnand_c_p2 nand_c en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xclk_n clk_out nand_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xclk_p clk_out nand_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* estimated wire loads
-Cwire_pf pf vss 20f
-Cwire_pfb pfb vss 20f
-Cwire_pr pr vss 20f
-Cwire_prb prb vss 20f
-Cwire_clk_out clk_out vss 20f
 
 .ends schmitt_nol

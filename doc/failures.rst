@@ -443,3 +443,108 @@ the simulated cycles and were not traced further.
 - Under KLU the 10 kHz transients moved by a few ppm: function at ss_cold 0.2173 to 0.2175%,
   drift at ff_hot 404.14 to 404.19 ppm/C, supply at tt 0.0388 to 0.0386%, power 1.2429 to
   1.2430 uW, and trimmed_frequency by up to 0.0002 points.
+
+Drawing the comparator, Schmitt trigger, bias and range latch
+-------------------------------------------------------------
+
+Each block was drawn by its own script in ``layout/`` and checked alone by its configuration
+(``signoff/comparator.toml``, ``schmitt_nol.toml``, ``bias.toml``, ``range_latch.toml``).
+These failures came up on the way. Figures are from those configurations' benches on the
+extracted blocks unless a schematic run is named.
+
+- Tap contacts off the grid. The first tap bars placed licons from the bar's end at a pitch
+  that did not divide its length, and Magic flagged contacts off the 5 nm grid. The shared
+  tap bar now steps licons at 0.34 um and mcons at 0.36 um from the middle, and every bar
+  length is a multiple of 10 nm.
+- Dummies counted as devices. LVS reported two extra lvt pfets in the comparator until the
+  dummies at the ends of the input pair had gate, source and drain on one net (tail), which
+  netgen leaves out of the comparison.
+- Gate bars over mixed lengths. A poly bar joining an L=9 and an L=0.5 gate reached half the
+  longer length past the short gate and broke poly spacing to the next device. Gates of
+  different length now get a bar each.
+- The 1 kHz stage capacitor first sat 0.9 um from a met3 track, inside the 1.2 um that the
+  kit asks between a MIM plate's met3 and other met3.
+- The comparator's first extracted decision delay was 0.48 us at tt in the 10 kHz range
+  against 0.41 us for the schematic, because the stage node's met2 ran the whole block. The
+  stage and mirror tracks now run only over the lower row (0.41 us).
+- Interdigitating the mirror. Two W=0.5 L=8 devices cannot be split into fingers, so the
+  first drawing placed them side by side. Drawn ABBA as four W=0.5 L=8 fingers, each device
+  had twice its W/L, and the delay grew from 0.82 to 1.31% of the half-period at tt in the
+  10 kHz range: the stronger load sets the stage node lower at balance, and the second
+  stage, sized a little weaker than the load, then needs a longer swing. The fingers are now
+  W=0.5 L=16, which keeps each device's W/L at four times its area. In one row they made
+  the block 111 um long (1,827 um2), so they are drawn as a stack of four single-finger
+  diffusions (diode, load, load, diode) beside the pair, and the block is back at
+  1,072.6 um2. A first gate pad drawn with the shared gate bar reached half the gate length
+  (8 um) sideways into the pair and shorted inp to inn; the pad is now drawn on the gate
+  itself. The delays came out at 0.80, 0.82 and 0.77% in the 10 kHz range and 1.15, 1.31 and
+  1.01% in the 1 kHz range at tt, ss_cold and ff_hot (row ``comparator_delay``, at most
+  1.5%).
+- Schmitt trigger strip against the logic. The res_high_po strip first overlapped the logic
+  row's n-well and implant spacing; it now keeps the rules' distance, and a met1 notch
+  between two tracks was filled with 0.32 um wide tracks.
+- Non-overlap gap too long. Drawn with the schematic's seven pieces of 250 um, the gap was
+  117.7 ns at tt, 167.3 ns at ss_cold and 86.2 ns at ff_hot (98.6 ns on the schematic at tt),
+  because the line's heads add resistance and its wiring adds capacitance on the ramp node.
+  The pieces were shortened to 215 um, which gave 94.8 ns at tt.
+- Folding the delay line. Folded into 31 pieces side by side below the logic, at the same
+  total resistance, the gap rose again to 101.5 ns at tt, because the 30 li turns and the
+  extra heads raised the line's internal node capacitance from 3.9 to 16.6 fF. The pieces
+  are now 45.8 um (1.44 Mohm with heads), which gives 95.8 and 93.7 ns at tt, 135.5 and
+  116.9 ns at ss_cold and 71.7 and 76.0 ns at ff_hot (row ``phase_gap``, at least 50 ns).
+- Bias current lower with XMN2 in units. XMN2 (W=32) was drawn as eight W=4 units around
+  XMN1. In the kit's binned models eight W=4 devices carry about 5% less than one W=32, so
+  the schematic now lists the eight units, and the resistor, drawn as 94 pieces of W=0.35
+  side by side, was cut to 68.525 um a piece so that each piece's heads (about 0.96 kohm)
+  are included and the unit current stays at 21.04 nA at tt (14.34 nA at ss_cold, 28.85 nA at
+  ff_hot). LVS compares the total resistor length, so the schematic lists every piece.
+- Range latch. With its 5 and 10 fF wire estimates gone, the latch holds through a burst of
+  phase edges at every corner on the extracted layout (row ``latch_hold``: rng and rngb stay
+  48.2% of the supply from mid-rail at ss_cold, against at least 25%), and in every 1 kHz run of the whole circuit
+  (rows ``range_change`` and every 1 kHz row of ``signoff/slow_ebb.toml`` and
+  ``signoff/long/``).
+
+A string node at 1,277 V in a half-period run
+---------------------------------------------
+
+One run of the model fit's half-period deck at ss_cold in the 1 kHz range, with the folded
+Schmitt trigger and the first drawing of the comparator's mirror, fitted a rising-branch Rd
+of 3.7 Mohm and missed trimmed_frequency_1k by 13%. Its rising halves after the first period
+were 32 to 48 us long. The waveforms showed the falling branch's string, precharged with both
+ends held at vdd, jump in one 15 ns time step from 1.5 V to 1,277 V and climb to 16 kV, and
+the comparator inputs were pulled up past the supply. The same deck with the Schmitt trigger
+as a schematic, or with the extraction as it was but a tighter reltol, the sparse solver or
+an rshunt, ran normally, and so did the same bench with the final comparator. The cause is
+the res_xhigh_po body as ngspice builds it: a behavioural resistor whose value falls with the
+voltage across it and reaches zero at about 1.7 kV across a 205.8 um piece, so the equations
+of a string also have a solution at kilovolts, and a Newton step can land on it. No circuit
+change can remove that solution. Every deck's figures are checked against their limits, so a
+run that lands there fails its row instead of passing.
+
+Duty 0.4 points below 50%
+-------------------------
+
+With every block extracted, the period bench gave a duty of 49.60% at tt in the 10 kHz range
+(49.69% at 1 kHz, 49.51% at ff_hot) and 48.85% in the worst of 30 mismatch samples. One
+settled period at tt was split on its waveforms: the low (rising) half ran 0.805 us longer,
+0.298 us of it in the RC time to the threshold (the rising branch's Cd carries 21 fF more,
+about 15 fF of it wiring, and its pfet bypass drops a little more than the nfet stack),
+0.463 us in the comparator's decision and 0.044 us in the Schmitt trigger. The comparator
+tripped 1.71 mV above its inn input, because Xgain, sized a little weaker than the load,
+drew 1.5 times the second stage's 80 nA source at the mirror voltage, and its class A output
+rose on 80 nA only. The comparator's own bench had measured the falling decision only
+(0.77 to 1.30% of the half-period); the rising one was 1.45 to 1.76%, over the row's 1.5%.
+
+Three changes to Xgain alone were tried on the schematic, where the rising decision was 1.24
+to 1.47% and the extraction adds about 0.2 to 0.3 points: W=0.5 L=16, the mirror's own
+density, which trips at the balance but doubles the gate on the stage node (the longer
+decision 1.52 to 1.60%); W=0.42 L=13.44, the same W/L on a narrower gate (1.34 to 1.48%,
+too close to the bound to survive the extraction); and W=0.5 L=12 (1.46 to 1.58%). The second stage now has six source units (120 nA, what Xgain draws at the mirror
+voltage) and the 1 kHz half unit is L=3 (about 13 nA) instead of L=4, which gave 1.10 to
+1.44% extracted for the longer of the two decisions (row ``comparator_delay``, which now
+takes both directions). The 10 kHz power rose from 1.246 to 1.282 uW at tt. The rest of the
+skew is the RC part, which the threshold networks now take up: the Cc1 plates are 9.62 um
+against 9.65 um for Cc2 in both branches, so both thresholds sit about 2.7 mV below the
+midpoint, which lengthens the falling half and shortens the rising one by the same time.
+The range lines in the comparator were also moved two tracks away from out, which cut its
+coupling onto rng from 1.48 to 0.66 fF.

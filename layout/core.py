@@ -9,27 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "poly_res": (66, 13), "urpm": (79, 20), "rpm": (86, 20),
-}
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
-
-
-def square(cell, layer, x, y, size):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*LABELS[layer])).insert(db.DText(text, x, y))
+from parts import LAYERS, label, mcon, rect, square, via1 as via
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space):
@@ -153,17 +133,6 @@ def li_bar(cell, x1, x2, y):
 
 def m1_bar(cell, x1, x2, y):
     rect(cell, "met1", min(x1, x2) - 0.16, y - 0.16, max(x1, x2) + 0.16, y + 0.16)
-
-
-def mcon(cell, x, y):
-    square(cell, "mcon", x, y, 0.17)
-    square(cell, "met1", x, y, 0.32)
-
-
-def via(cell, x, y):
-    square(cell, "met1", x, y, 0.32)
-    square(cell, "via", x, y, 0.15)
-    square(cell, "met2", x, y, 0.32)
 
 
 def stack(cell, x, y):
@@ -500,6 +469,7 @@ PITCH = 12.0
 COLUMNS = 34
 ROWS = 8
 PLATE = 9.65     # 16-unit plate
+CC1 = 9.62       # Cc1 plate, see the threshold networks in the branch schematic
 BIG = 10.5       # big bank plate, grown to the right and up in its site
 UNIT = 2.5
 HALF = 1.74
@@ -956,7 +926,8 @@ def assignment():
             sites[column, 1] = (rail, node, "tall")
     for kind, rail, suffix in (("f", "vdd", "f"), ("r", "vss", "r")):
         for place, group in threshold_sites(kind).items():
-            sites[place] = (rail, None, "plate") if group == "spare" else (f"c{group[2]}{suffix}", rail, "plate")
+            size = "cc1" if group == "cc1" else "plate"
+            sites[place] = (rail, None, "plate") if group == "spare" else (f"c{group[2]}{suffix}", rail, size)
     return sites
 
 
@@ -970,8 +941,8 @@ def check_counts(sites):
             assert counts.get((f"{prefix}{bit}", size)) == plates, (prefix, bit, counts.get((f"{prefix}{bit}", size)))
     assert counts[("vdd", "plate")] == FIXED_PLATES and counts[("vss", "plate")] == FIXED_PLATES
     assert counts[("vdd", "tall")] == len(TALL["F"]) and counts[("vss", "tall")] == len(TALL["R"])
-    for net in ("c1f", "c2f", "c1r", "c2r"):
-        assert counts[(net, "plate")] == CC_PLATES, net
+    for net, size in (("c1f", "cc1"), ("c2f", "plate"), ("c1r", "cc1"), ("c2r", "plate")):
+        assert counts[(net, size)] == CC_PLATES, net
 
 
 
@@ -1001,7 +972,7 @@ def capm_box(column, row, size, lift=0.0):
     x0, y0 = site_origin(column, row, lift)
     if size == "tall":
         return x0 + 1.175, y0 + 1.405, x0 + 1.175 + TALL_WIDTH, y0 + 1.405 + TALL_HEIGHT
-    side = {"plate": PLATE, "big": BIG, "unit": UNIT, "half": HALF, "eight": EIGHT}[size]
+    side = {"plate": PLATE, "cc1": CC1, "big": BIG, "unit": UNIT, "half": HALF, "eight": EIGHT}[size]
     return x0 + 1.175, y0 + 1.405, x0 + 1.175 + side, y0 + 1.405 + side
 
 

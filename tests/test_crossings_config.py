@@ -34,7 +34,7 @@ def test_configurations_simulate_like_the_project(name):
     assert "include" not in own
     assert own["spice"] == project["spice"]
     assert own["library"] == project["library"]
-    assert own["cell"] == project["cell"]
+    assert own.get("cell") == project.get("cell")
 
 
 def test_long_configurations_hold_the_same_corners():

@@ -3,7 +3,8 @@
 slow-ebb is a 10 kHz wake-up timer IP for SKY130, with a 1 kHz range for lower power. It is
 a reference-free relaxation oscillator of the capacitive-discharging kind: in each
 half-period a precharged Cd moves through Rd toward a threshold of VDD/2 made by charge
-sharing between two equal capacitors, so the period is 2 Rd Cd ln 2 with no supply term. At
+sharing between two nearly equal capacitors, so the period is 2 Rd Cd ln 2 with no supply
+term. At
 power-up it is trimmed against the host's 1 MHz reference, with no bandgap beside it. At the
 temperature of the calibration it then holds 0.75% from 1.62 to 1.98 V. Over -40 to 85 C
 the frequency moves with the resistors' temperature coefficients, by up to about 1.1% after
@@ -20,8 +21,10 @@ one calibration at 27 C with the kit's models (1.3% in the 1 kHz range, see the 
    │   core   │──────────>│  comparator  │──────>│ schmitt_nol  │──┴──> clk_out
    │ branches │<──────────┴──────────────┘       │ Schmitt,     │
    │ + banks  │<─── pf pfb pr prb ───────────────│ 2-phase gen. │
-   └──────────┘                                  └──────────────┘
-        ^
+   └──────────┘                ^                 └──────────────┘
+     ^     ^                   │ rng
+     │     └─── rng, rngb ─────┴──── range_latch <── range_1k (open while en or ready is low)
+     │                                    │ range_q
    bank[9:0] <── trim map <── slow_ebb_cal (rtl/): ref_clk, cal, done, trim[5:0]
 ```
 
@@ -166,9 +169,49 @@ strip below the bus bar.
 
 `signoff/core.toml` checks the core alone: zero errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match in netgen, the extraction, the bank bench on the core (row
-`core_step`), and a planted layout fault that LVS catches. The whole-circuit benches of
-`signoff/slow_ebb.toml` simulate Magic's capacitance-only extraction of the core with the
-comparator, Schmitt trigger and bias as schematics.
+`core_step`), and a planted layout fault that LVS catches.
+
+## The other drawn blocks
+
+The comparator, the Schmitt trigger with its phase generator, the bias and the range latch
+are drawn the same way, each by its own short script in `layout/`, with the shapes that
+two or more of them draw alike (a MOS row, a contact column, a tap bar, a resistor piece, a
+MIM plate) in `layout/parts.py`. Every whole-circuit bench simulates all five blocks as Magic
+extracts them from their drawings, capacitance only, so every analog figure in this README
+and in the datasheet comes from the extracted layouts. The analog top `slow_ebb_osc` keeps
+only estimated loads on the four wires between the blocks (vbp, the comparator output,
+ready and the latched range).
+
+| Block | Size | Area | Matching and placement |
+|---|---|---|---|
+| core | 832.19 by 238.29 um | 198,303 um2 | see above |
+| comparator | 69.06 by 16.39 um | 1,131.5 um2 | lvt input pair as ABBA twice in W=2.5 fingers with a dummy at each end, in its own well on tail; mirror as a stack of four single fingers (diode, load, load, diode); the tail and second-stage W=2 L=2 units (and the 1 kHz half unit) in one row, so the range switches take whole units; the 1 kHz stage MIM beside its switch |
+| schmitt_nol | 53.09 by 28.64 um | 1,520.1 um2 | the two phase decoders drawn by one function, alike; the delay line as 31 res_high_po pieces side by side with a dummy at each edge, under the logic |
+| bias | 86.83 by 89.79 um | 7,796 um2 | XMN1 in the middle of the eight XMN2 units with dummies; XMP1 and XMP2 on a shared source with dummies; the resistor as 94 res_high_po pieces side by side with dummies; the start-up devices in diffusions of their own across a substrate tap column from the mirror, so their junction leakage goes to the tap and not to the resistor node; MIMs apart |
+| range_latch | 11.96 by 7.62 um | 91.2 um2 | compact; the storage nodes x and rngb stay on short wires inside the channel between the vdd and vss rails, so a phase wire of the top level passes no closer than the rails |
+| logic (slow_ebb_cal) | die 119 by 119 um | 5,801 um2 of cells | OpenROAD flow, `flow/` |
+
+![Comparator layout](doc/comparator_layout.png)
+
+![Schmitt trigger and phase generator layout](doc/schmitt_nol_layout.png)
+
+![Bias layout](doc/bias_layout.png)
+
+![Range latch layout](doc/range_latch_layout.png)
+
+Each block has its own configuration (`signoff/comparator.toml`, `schmitt_nol.toml`,
+`bias.toml`, `range_latch.toml`) with the three corners, zero DRC errors, an LVS match and
+one row of our own on a short bench of that block alone:
+
+| Block | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| comparator | comparator_delay, the longer of the falling and the rising decision at the threshold slope, in percent of the half-period | 1.5% | 1.442% | ff_hot, 1 kHz range |
+| schmitt_nol | phase_gap, the shorter of the two non-overlap gaps | at least 50 ns | 71.7 ns | ff_hot |
+| bias | bias_settle, unit current within 5% of its final value after a 10 us supply ramp | 15 us | 10.68 us | ss_cold |
+| range_latch | latch_hold, distance of rng and rngb from mid-rail through a burst of phase edges | at least 25% of vdd | 48.17% | ss_cold |
+
+The comparator's configuration also plants a layout fault, the mirror's gate pad dropped to
+the stage track (`tests/faults/comparator_mirror_gate.patch`), which LVS catches.
 
 ## Results
 
@@ -341,7 +384,7 @@ reason, and `signoff/long/crossings_1k.toml` with its open reach row.
 Two commands do all set-up on a fresh machine, one for the main job and one for the tests:
 
 ```
-make sim      # draws the core, then runs the whole circuit at tt with the extracted core: the trim search through the trim map
+make sim      # draws the blocks, then runs the whole circuit at tt with every block extracted: the trim search through the trim map
 make check    # the Python tests (pytest in a local virtual environment)
 ```
 
@@ -352,10 +395,10 @@ test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the
 three corners in both ranges for the logic bench (`tb/params/`), and `make plots` runs the drift, supply
 and bank benches of both ranges at the three corners one at a time and redraws the datasheet
 curves from them (about 38 minutes). `make crossings` runs the shortest benches at
-the crossings of the corners (see `doc/crossings.md`), `make layout-png` redraws the picture
-of the core, and `make bank-weights` scans every bank value of the extracted core at the
+the crossings of the corners (see `doc/crossings.md`), `make layout-png` redraws the pictures
+of the drawn blocks, and `make bank-weights` scans every bank value of the extracted core at the
 three corners, refits the bank and regenerates the trim map. `.ci/run` is what CI runs: the tests, the
-drawn core, every configuration in `signoff/` whole and the list of open items.
+drawn blocks, every configuration in `signoff/` whole and the list of open items.
 
 ## Ports
 
@@ -389,16 +432,16 @@ high.
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE block a file: branches, trim_bank, comparator, schmitt_nol, bias, range_latch, core and the analog top slow_ebb_osc |
-| layout/ | `core.py`, the klayout.db script of the drawn core |
+| layout/ | One klayout.db script a drawn block (`core.py`, `comparator.py`, `schmitt_nol.py`, `bias.py`, `range_latch.py`) and `parts.py`, the shapes they draw alike |
 | benches/ | ngspice decks and the command benches (trim search, also at the crossings, drift, calibrate, agreement) |
 | model/ | Real-number SystemVerilog model of the analog top |
 | rtl/ | Calibration logic and its generated trim map include |
 | tb/ | Logic bench, reset test and the harnesses of the calibrate and agreement benches, with fitted model parameters |
 | flow/ | The OpenROAD flow of the logic and its report |
 | scripts/ | Measurement code, the model fit, the kit's Rd replica, the trim map generator and the bank fit, the deck post-processing, the crossings runner, the pictures and the cost of a CI run |
-| signoff/ | The configurations (`slow_ebb.toml`, `core.toml`, and in `long/` the rows that `make long` runs, the crossings among them), the locked limits copy and the open items |
+| signoff/ | The configurations (`slow_ebb.toml`, one for each drawn block, and in `long/` the rows that `make long` runs, the crossings among them), the locked limits copy and the open items |
 | tests/ | pytest, with its inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | Datasheet and its curves, design review table, design failure notes, crossings record, the cost of CI (`ci.md`, with its records in `ci/`) and the core picture |
+| doc/ | Datasheet and its curves, design review table, design failure notes, crossings record, the cost of CI (`ci.md`, with its records in `ci/`) and the pictures of the drawn blocks |
 
 The trim map in `benches/trim_map.spice` and its include `rtl/slow_ebb_trim_map.svh` are
 generated by `scripts/trim_map.py` (`make trim-map`) from the bank's fit in

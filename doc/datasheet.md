@@ -14,8 +14,12 @@ over -40 to 85 C must therefore calibrate again as the temperature changes (see 
 calibration: temperature).
 
 In each half-period a capacitor Cd, precharged to one rail, moves through a resistor Rd
-toward a threshold of VDD/2. The threshold is made by sharing charge between two equal
-capacitors, one precharged to each rail, so the half-period is Rd Cd ln 2 and VDD drops out.
+toward a threshold of VDD/2. The threshold is made by sharing charge between two nearly
+equal capacitors, one precharged to each rail, so the half-period is Rd Cd ln 2 and VDD
+drops out. The first capacitor is 0.6% smaller than the second in both branches, which puts
+both thresholds about 2.7 mV low, lengthens the falling half and shortens the rising one by
+the same amount, and so centres the duty that the rising branch's slightly slower RC and
+the comparator's slightly later rising decision would otherwise skew.
 Two mirror-image branches take turns, one falling toward ground and one rising toward VDD,
 and one comparator serves both. Its offset therefore lengthens one half as much as it
 shortens the other, and the period keeps only the comparator's delay. Rd is res_xhigh_po in
@@ -208,9 +212,20 @@ kit's Rd needs codes -0.90 to 63.87 there (`make long`), so a part from such a w
 end at code 0 or 63 about 0.8% off in the 1 kHz range. The locked corners and the other four crossings
 need 2.92 to 58.74.
 
-The logic occupies 5,801 um2 of cells (818 cells) on sky130_fd_sc_hd in a die of 119 by
-119 um, and the drawn core 198,303 um2 (832.19 by 238.29 um), about half of it the two 1 kHz
-Rd extensions. The 1 kHz range added 148 cells and 752 um2 to the logic (670 cells and
+Every analog block is drawn, and every analog figure on this sheet comes from the blocks as
+Magic extracts them from their layouts, capacitance only. The areas are the bounding boxes of
+the drawn cells and, for the logic, the cells placed by the OpenROAD flow.
+
+| Block | Size | Area |
+|---|---|---|
+| core (both branches, both banks and their switches) | 832.19 by 238.29 um | 198,303 um2 |
+| comparator | 69.06 by 16.39 um | 1,131.5 um2 |
+| Schmitt trigger and phase generator | 53.09 by 28.64 um | 1,520.1 um2 |
+| bias | 86.83 by 89.79 um | 7,796 um2 |
+| range latch | 11.96 by 7.62 um | 91.2 um2 |
+| calibration logic | die of 119 by 119 um | 5,801 um2 of cells (818 cells) |
+
+About half of the core is the two 1 kHz Rd extensions. The logic is on sky130_fd_sc_hd. The 1 kHz range added 148 cells and 752 um2 to the logic (670 cells and
 5,049 um2 before), most of it the second trim map and its multiplexer and the rest the
 divide-by-ten. The setup slack of the logic is set by the 10 ns bound that its constraints
 put on the asynchronous and quasi-static inputs (cal, osc_clk, en, ready and range_q) up to
