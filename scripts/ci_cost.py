@@ -3,7 +3,7 @@
 
 watch samples /proc while a run goes on and logs each process's CPU and run folder; collect
 turns that log, the signoff report folders and the run's total time into one record; table
-writes doc/ci.md from the records of two runs.
+writes doc/ci.md from the records of two runs, with earlier runs in its summary.
 """
 
 import argparse
@@ -227,9 +227,9 @@ def multiple(value, reference):
     return f"{value / reference:.1f}"
 
 
-def summary_lines(before, after):
+def summary_lines(records):
     lines = ["| Run | Wall | CPU | CPU in reference runs | Tests | Verdicts |", "|---|---|---|---|---|---|"]
-    for record in (before, after):
+    for record in records:
         verdict = ", ".join(f"{name} {word}" for word, name in record["verdicts"])
         lines.append(f"| {record['label']} | {seconds(record['wall_s'])} s | {seconds(record['cpu_s'])} s | "
                      f"{multiple(record['cpu_s'], record['reference_cpu_s'])} "
@@ -323,11 +323,11 @@ def read_record(path):
     return record
 
 
-def table(before_path, after_path, project, template):
+def table(before_path, after_path, project, template, earlier=()):
     before, after = read_record(before_path), read_record(after_path)
     minutes = bench_minutes(project)
     parts = {
-        "summary": summary_lines(before, after),
+        "summary": summary_lines([read_record(path) for path in earlier] + [before, after]),
         "benches": bench_lines(before, after, minutes),
         "runs": run_lines(before, after),
         "figures": figure_lines(before, after),
@@ -360,6 +360,8 @@ def main(argv=None):
     tabling = commands.add_parser("table")
     tabling.add_argument("before")
     tabling.add_argument("after")
+    tabling.add_argument("--earlier", action="append", default=[],
+                         help="a record shown only in the summary, before the two compared")
     tabling.add_argument("--template", default=str(PROJECT / "doc" / "ci" / "template.md"))
     tabling.add_argument("--out", default=str(PROJECT / "doc" / "ci.md"))
     arguments = parser.parse_args(argv)
@@ -368,7 +370,8 @@ def main(argv=None):
         if arguments.command == "watch":
             watch(arguments.root, arguments.log, arguments.pid)
         elif arguments.command == "table":
-            Path(arguments.out).write_text(table(arguments.before, arguments.after, PROJECT, arguments.template))
+            Path(arguments.out).write_text(table(arguments.before, arguments.after, PROJECT, arguments.template,
+                                                 arguments.earlier))
         else:
             record = collect(arguments.root, arguments.processes, arguments.time, arguments.log,
                              arguments.reference, arguments.label)
