@@ -29,12 +29,14 @@ tran 50n $&stop 0 $&largest_step uic
 wrdata startup_slow_ramp.txt v(clk_out)
 
 * range_1k flips while running, which must wait for the next enable; en then drops for 20 us,
-* and the run ends once the other range has run two cycles
+* and the run ends once the other range has run two cycles. The flip comes after the third
+* cycle, because at slow transistors, 85 C and 1.62 V the second cycle after enable still
+* runs 0.5% long, and the cycle before the flip is the reference of the held ones.
 let ramp_top = vdd_set
 let period = 100u * tscale
 let other = 100u * (11 - tscale)
-let flip = 2.3 * period
-let off = 5.2 * period
+let flip = 3.3 * period
+let off = 6.2 * period
 let on = off + 20u
 let stop = on + 2.8 * other
 let largest_step = 200n * max(tscale, 11 - tscale)

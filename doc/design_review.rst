@@ -7,7 +7,8 @@ core and the calibration. The table keeps every case that was found, what was
 done about it, and the test or run that now covers it. Where the part is not built yet,
 the rule is written into its description and the case stands in ``signoff/pending``.
 Figures quoted here are from runs of ``signoff sim`` at the named corner, or from the
-clean-clone CI run where it is named, with the core extracted once it was drawn.
+clean-clone CI run where it is named, with the core extracted once it was drawn and all five
+leaf blocks extracted once every block was drawn.
 
 First review
 ------------
@@ -407,9 +408,11 @@ This review read the changed branch, comparator and range latch cells, the core'
 around the extensions and the array, the configurations and the open list, and ran a
 clean-clone CI of the landed design on another 8-core machine of the same kind, the start-up
 and range-change waveforms at ss_cold and ff_hot, and the fixed ngspice reference run idle
-and beside a loaded CI. Its other findings are carried into the drawing of every block (the
-range latch's estimated wire loads, the duty's centring), the temperature trim (a bank code
-latch) and the margin goals, and stand in ``signoff/pending`` where a part is not built.
+and beside a loaded CI. K2 and K5 were carried into the drawing of every block and are built
+now; K3 waits for the bank code latch of the temperature trim and stands in
+``signoff/pending``; K4 is not a repair and K6 states the open rows. The figures of K2 to K6
+are from the clean-clone CI run of the drawn blocks (eab2126, ``doc/ci.md``) and from one
+``make long`` run on the same clone, with all five leaf blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -437,3 +440,81 @@ latch) and the margin goals, and stand in ``signoff/pending`` where a part is no
        4,425 s of CPU (110 reference runs) against 1,567 s and 9,831 s (245) before, every
        figure the same or explained in ``doc/failures.rst`` ("Figures that moved with the
        shorter runs"), and every time-out at least four times its bench's longest run.
+   * - K2
+     - The range latch held only with estimated wire capacitors of 5 and 10 fF on its storage
+       nodes; without them a 1 kHz run at ss_cold flipped it in one time step at a comparator
+       decision.
+     - high
+     - The latch is drawn compact, its storage nodes x and rngb on short wires inside its
+       channel between the rails, and the estimates are gone. The comparator's range lines
+       now run two quiet tracks away from its output, which cut out's coupling onto rng from
+       1.48 to 0.66 fF. One run of the period bench at ss_cold in the 1 kHz range, in a
+       working copy during the drawing, was reported with a 130.7 us period, the range
+       latch back in the 10 kHz range; its waveforms were not kept, and no run of the final
+       netlists repeated it.
+     - Row ``latch_hold`` (``signoff/range_latch.toml``): through a burst of 2 fF-coupled
+       1 ns edges and a flip of its input, rng and rngb stay 48.17% of the supply from
+       mid-rail at ss_cold (at least 25%). Every 1 kHz run of the whole circuit with
+       extracted capacitance only: period, jitter, power and calibrate at the three corners
+       in CI, and ``signoff/long/slow_ebb_1k.toml`` (start-up, range change, supply, drift,
+       trim search) in ``make long``.
+   * - K3
+     - The bank changes its code under a running half-period during calibration.
+     - medium
+     - The bank code latch of the temperature trim.
+     - Not built; ``temperature_trim`` in ``signoff/pending``.
+   * - K4
+     - The 10 kHz range pays for the idle extension's swing once a period.
+     - low
+     - Not a repair. With every block drawn and the comparator's second stage at 120 nA the
+       10 kHz power is 1.282 uW at tt (1.5 uW).
+     - Row ``power``.
+   * - K5
+     - Thin margins: duty_mismatch 48.57%, jitter_hot_low_supply 271 ppm, trim_step
+       0.994%, switch_off_1k 3.51 pA; the duty 0.3 to 0.45 points below 50% at every corner.
+     - medium
+     - The duty's skew was split on one settled period at tt (``doc/failures.rst``, "Duty
+       0.4 points below 50%"): 0.30 us of RC time in the rising branch, 0.46 us of
+       comparator decision and 0.04 us of Schmitt trigger. The comparator's second stage
+       now has six source units and the 1 kHz half unit is L=3, so its two decisions are
+       close in time, and the Cc1 plates of both branches are 9.62 um against 9.65 um,
+       which moves both thresholds about 2.7 mV low and takes up the rest. The duty is now
+       49.96 to 50.00% in the 10 kHz range and 49.90 to 50.02% in the 1 kHz range, and
+       48.99 to 50.82% over the 30 mismatch samples at tt. jitter_hot_low_supply is 262 ppm,
+       trim_step 0.9945% and switch_off_1k 3.51 pA, unchanged in kind. The supply row moved
+       the other way, from 0.105% to 0.413% at ff_hot (0.5%): a run with the earlier
+       second stage gave 0.258%, so about half of the rise comes with the extraction of the
+       blocks and half with the faster second stage; its cause was not traced further.
+     - Rows ``duty``, ``duty_1k``, ``duty_mismatch``, ``comparator_delay`` (both
+       decisions, 1.44% at ff_hot in the 1 kHz range against 1.5%), ``supply``,
+       ``jitter_hot_low_supply``, ``trim_step`` and ``switch_off_1k``.
+   * - K6
+     - The open rows are true.
+     - low
+     - No repair: raw drift 396 to 409 ppm/C (ngspice's xhigh body without its
+       coefficient), the crossings' search on ngspice's Rd, and the 1 kHz crossings' reach.
+     - ``signoff/pending``, rows ``drift``, ``search_error`` and ``trim_reach_1k`` of
+       ``make long``.
+
+What the drawing of the leaf blocks changed
+-------------------------------------------
+
+Drawing the comparator, the Schmitt trigger, the bias and the range latch changed these parts
+of the design. ``doc/failures.rst`` ("Drawing the comparator, Schmitt trigger, bias and range
+latch", "Duty 0.4 points below 50%") has the runs behind each.
+
+- Comparator: the mirror devices are two W=0.5 L=16 fingers each (the W/L of the former
+  single L=8 device), drawn as a stack of four for a common centroid; the second stage has
+  six source units instead of four and the 1 kHz half unit is L=3 instead of L=4, so the
+  rising and falling decisions take about the same time; its range lines run away from its
+  output. Row ``comparator_delay`` now takes the longer of the two decisions.
+- Schmitt trigger: the delay line is 31 pieces of 45.8 um side by side instead of seven of
+  250 um, which keeps the non-overlap gap near 95 ns at tt with the drawn wiring on the ramp.
+- Bias: XMN2 is eight W=4 units around XMN1, and the resistor is 94 pieces of 68.525 um,
+  which keeps the unit current at 21.04 nA at tt with each piece's heads.
+- Range latch: the estimated 5 and 10 fF wire loads are gone (K2).
+- Core: the Cc1 plates of both branches are 9.62 um against 9.65 um for Cc2, which centres
+  the duty (K5).
+- The analog top keeps only the estimated loads of the four wires between blocks, and every
+  whole-circuit row is judged with all five blocks extracted. The model is refitted from the
+  extracted blocks (``make model-params``).

@@ -548,3 +548,12 @@ against 9.65 um for Cc2 in both branches, so both thresholds sit about 2.7 mV be
 midpoint, which lengthens the falling half and shortens the rising one by the same time.
 The range lines in the comparator were also moved two tracks away from out, which cut its
 coupling onto rng from 1.48 to 0.66 fF.
+
+Range change judged against an unsettled cycle
+----------------------------------------------
+
+``make crossings`` with every block extracted gave range_change 1 at slow transistors with
+high passives, 85 C and 1.62 V. The held cycles were all 100.68 us, and the latch did not
+move, but the bench compared them with the cycle just before the flip, the second after
+enable, which still ran 101.23 us (0.55% long, against a 0.1% bound). The flip now comes
+after the third cycle and en drops a cycle later, so the reference is a settled cycle.

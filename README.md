@@ -123,13 +123,13 @@ top does, and holds one parameter set for each range (`+osc_params` and `+osc_pa
 each fitted in the same way from the whole circuit in its range, so in the 1 kHz range the
 extension's string capacitance is inside the time constant. The files for the logic bench are
 `tb/params/<corner>.txt` and `tb/params/<corner>_1k.txt` (`make model-params`). Their main
-terms, falling branch, as the calibrate bench of the CI run fitted them on the extracted core:
+terms, falling branch, as the calibrate bench of the CI run fitted them with every block extracted:
 
 | Corner | Rd, 10 kHz | Cpar, 10 kHz | Loop delay, 10 kHz | Rd, 1 kHz | Cpar, 1 kHz | Loop delay, 1 kHz |
 |---|---|---|---|---|---|---|
-| tt | 7.054 Mohm | 133 fF | 0.78 us | 59.65 Mohm | 1451 fF | 7.21 us |
-| ss_cold | 7.748 Mohm | 218 fF | 0.95 us | 64.70 Mohm | 1833 fF | 9.71 us |
-| ff_hot | 6.265 Mohm | 69 fF | 0.65 us | 53.76 Mohm | 1079 fF | 5.59 us |
+| tt | 7.083 Mohm | 135 fF | 0.88 us | 59.90 Mohm | 1453 fF | 8.12 us |
+| ss_cold | 7.780 Mohm | 220 fF | 1.08 us | 64.97 Mohm | 1834 fF | 11.15 us |
+| ff_hot | 6.291 Mohm | 71 fF | 0.75 us | 53.98 Mohm | 1080 fF | 6.24 us |
 
 Cpar is the fixed capacitance that the fit adds to the bank's Cd, most of it the string's
 share in the 1 kHz range. The bank weights are the same in both ranges.
@@ -218,40 +218,40 @@ the stage track (`tests/faults/comparator_mirror_gate.patch`), which LVS catches
 The figures below come from the clean-clone CI run of each configuration on this machine and,
 for the rows that CI leaves out, from one `make long` run on a clean clone of the same design.
 Every row runs at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). The core is always the
-extracted layout (Magic, capacitance only), and where a row also depends on the comparator,
-Schmitt trigger, bias or range latch, those blocks are schematics, which signoff prints as
-"met on the schematic". Calibration rows come from the model with its parameters fitted at
-the same corner. The worst corner is named.
+-40 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). Every whole-circuit row
+simulates all five leaf blocks as Magic extracts them from their drawings (capacitance only),
+with the analog top's estimated loads on the wires between them. Rows on one gate or switch
+simulate that device alone. Calibration rows come from the model with its parameters fitted
+at the same corner. The worst corner is named.
 
 ### 10 kHz range
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, trim search at tt | 0.75% | 0.125% | tt | core extracted | met |
-| function, trim search at every corner | 0.75% | 0.366% | ff_hot | core extracted | met |
-| trim_step, bank bench | 1.0% | 0.9945% | ss_cold | core extracted | met |
+| function_tt, trim search at tt | 0.75% | 0.085% | tt | extracted | met |
+| function, trim search at every corner | 0.75% | 0.153% | ff_hot | extracted | met |
+| trim_step, bank bench | 1.0% | 0.9945% | ss_cold | extracted | met |
 | core_step, bank bench on the core alone (own row, `signoff/core.toml`) | 1.0% | 0.9945% | ss_cold | core extracted | met |
-| drift, raw ngspice | 250 ppm/C | 404 ppm/C | ff_hot | core extracted | open, tool |
-| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 88.84 ppm/C | ss_cold | core extracted | met |
-| supply, 1.62 to 1.98 V | 0.5% | 0.105% | ff_hot | core extracted | met |
-| mismatch, 30 samples at tt | 0.003 | 0.00046 | tt | core extracted | met |
-| duty, every corner (own row) | 48 to 52% | 49.56% | ff_hot | core extracted | met |
-| duty_mismatch, 30 samples at tt (own row) | 48 to 52% | 48.57% | tt, sample 15 | core extracted | met |
-| jitter, estimate from .noise | 300 ppm | 222 ppm | ss_cold | core extracted | met |
-| jitter_hot_low_supply, at 1.62 V and 85 C (own row) | 300 ppm | 271 ppm | ss, 1.62 V, 85 C | core extracted | met |
-| startup, periods from enable | 2 | 0.22 | tt | core extracted | met |
-| startup_ramp, 10 us and 100 us ramps with en high (own row) | 2 | 0.81 | tt | core extracted | met |
-| bias_startup | 50 us | 11.6 us | ss_cold | bias schematic | met |
-| power at tt | 1.5 uW | 1.243 uW | tt | core extracted | met |
-| trim_reach, code for the kit's Rd (own row) | 0 to 63 | 2.72 and 59.73 | ss_cold, ff_hot | core extracted | met |
-| switch_on, mid-rail gates (own row) | 1 Mohm | 477 kohm | ss_cold | gate schematic | met |
-| switch_off, every switch on a threshold or Cd node and the bypass (own row) | 40 pA | 3.51 pA | ff_hot | switch schematic | met |
-| range_change, range_1k raised while running (own row) | 0 faults | 0 | every corner | core extracted | met |
-| drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 404, 222 | | core extracted | stretch, missed |
-| trimmed_frequency, calibration on the model | 0.75% | 0.43% | ff_hot | model | met |
-| calibration_time, cal rise to done | 20 ms | 12.1 ms | ff_hot | model | met |
-| agreement, model against the whole circuit at code 32 | 1% | 0.015% | tt | model, core extracted | met |
+| drift, raw ngspice | 250 ppm/C | 409 ppm/C | ff_hot | extracted | open, tool |
+| drift_kit, kit xhigh coefficients restored (own row) | 250 ppm/C | 89.71 ppm/C | ss_cold | extracted | met |
+| supply, 1.62 to 1.98 V | 0.5% | 0.413% | ff_hot | extracted | met |
+| mismatch, 30 samples at tt | 0.003 | 0.00063 | tt | extracted | met |
+| duty, every corner (own row) | 48 to 52% | 49.96% | ff_hot | extracted | met |
+| duty_mismatch, 30 samples at tt (own row) | 48 to 52% | 48.99% | tt, sample 21 | extracted | met |
+| jitter, estimate from .noise | 300 ppm | 208 ppm | tt | extracted | met |
+| jitter_hot_low_supply, at 1.62 V and 85 C (own row) | 300 ppm | 262 ppm | ss, 1.62 V, 85 C | extracted | met |
+| startup, periods from enable | 2 | 0.22 | tt | extracted | met |
+| startup_ramp, 10 us and 100 us ramps with en high (own row) | 2 | 0.87 | tt | extracted | met |
+| bias_startup | 50 us | 11.9 us | ss_cold | bias extracted | met |
+| power at tt | 1.5 uW | 1.282 uW | tt | extracted | met |
+| trim_reach, code for the kit's Rd (own row) | 0 to 63 | 2.43 and 59.49 | ss_cold, ff_hot | extracted | met |
+| switch_on, mid-rail gates (own row) | 1 Mohm | 477 kohm | ss_cold | gate alone | met |
+| switch_off, every switch on a threshold or Cd node and the bypass (own row) | 40 pA | 3.51 pA | ff_hot | switches alone | met |
+| range_change, range_1k raised while running (own row) | 0 faults | 0 | every corner | extracted | met |
+| drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 409, 208 | | extracted | stretch, missed |
+| trimmed_frequency, calibration on the model | 0.75% | 0.23% | ff_hot | model | met |
+| calibration_time, cal rise to done | 20 ms | 13.3 ms | ss_cold | model | met |
+| agreement, model against the whole circuit at code 32 | 1% | 0.015% | tt | model, extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus | met |
 | flow_routed, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 6.14 ns, 0.094 ns | slow and fast | routed logic | met |
 
@@ -297,18 +297,22 @@ prints the drift under the kit's older ngspice library, which gives res_xhigh_po
 coefficient (141 to 151 ppm/C, see the datasheet). The calibration logic adds 3.0 nW of
 leakage at tt to the power row (OpenSTA on the routed netlist with the typical library).
 The 10 kHz power rose from 1.127 to 1.243 uW with the extension, which swings once a period
-in that range (`doc/failures.rst`, "The extension swings in the 10 kHz range").
+in that range (`doc/failures.rst`, "The extension swings in the 10 kHz range"), and to
+1.282 uW when the comparator's second stage went from four to six source units (`doc/failures.rst`,
+"Duty 0.4 points below 50%"). The four block configurations (`comparator`, `schmitt_nol`,
+`bias`, `range_latch`) end in SIGNOFF PASS like the core's.
 
-Six planted faults are caught: the mid-rail pfet at minimum length (`switch_off`, 3089 pA),
-the comparator tail at half its units, which moves the model's loop delay and noise and fails
-`jitter_hot_low_supply` (339 ppm), the two top bank bits swapped in the core's port list,
-which the model's bit weights are fitted from and which fails `trimmed_frequency` (6.6% at
-tt), the bit decision of the logic swapped (`logic_bench`), and range_1k and its inverse
-swapped at the core, so the 1 kHz range runs with the bypass of the 10 kHz range, which fails
-`power_1k` (0.647 uW), and the logic's divide-by-ten left out, so the 1 kHz search counts
-ten times 1600, clears every bit and fails `logic_bench` (14 failed checks, code 0 where the
-best is 30 at tt). That last fault used to run the three 1 kHz calibrations on transistors
-and the model, and the logic bench catches it in seconds.
+Eight planted faults are caught. In `signoff/slow_ebb.toml`: the mid-rail pfet at minimum
+length (`switch_off`, 3089 pA); the comparator drawn with 8 of its 16 tail units working,
+which raises the jitter and fails `jitter_hot_low_supply` (333 ppm; it patches the drawing,
+since the whole circuit simulates the extracted comparator); the two top bank bits swapped
+in the core's port list, which the model's bit weights are fitted from and which fails
+`trimmed_frequency` (6.4% at tt); the bit decision of the logic swapped (`logic_bench`);
+range_1k and its inverse swapped at the core, so the 1 kHz range runs with the bypass of the
+10 kHz range, which fails `power_1k` (0.654 uW); and the logic's divide-by-ten left out, so
+the 1 kHz search counts ten times 1600, clears every bit and fails `logic_bench` (14 failed
+checks). In the block configurations: a missing plate via in the core and the comparator's
+mirror gate on the stage net, both caught by LVS.
 
 The drift bench used to give 97.69 or 98.59 ppm/C at ss_cold for the same content, because
 parallel decks rewrote ngspice's start-up file under each other. The file is now replaced in

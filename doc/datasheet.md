@@ -1,14 +1,14 @@
 # slow-ebb datasheet
 
 slow-ebb is a 10 kHz wake-up timer for SKY130 that needs no bandgap and no crystal, with a
-1 kHz range for lower power (0.17 uW instead of 1.24 uW at tt). A
+1 kHz range for lower power (0.18 uW instead of 1.28 uW at tt). A
 relaxation oscillator of the capacitive-discharging kind runs from the supply, and a small
 block of calibration logic trims it against the host's 1 MHz reference. After that the
 reference can stop. Either range is calibrated the same way. At the temperature of the
 calibration the clock stays within 0.75% of 10 kHz or 1 kHz from 1.62 to 1.98 V at the code
 it was given. When the temperature moves, the frequency moves with it. After one calibration
-at 27 C the drift bench (extracted core) shifts it by up to 1.10% at -40 C with the kit's
-resistor models (1.28% in the 1 kHz range), and by up to 1.47% at 85 C with the older
+at 27 C the drift bench (every block extracted) shifts it by up to 1.11% at -40 C with the
+kit's resistor models (@DRIFT1K@% in the 1 kHz range), and by up to 1.51% at 85 C with the older
 library's coefficient for res_xhigh_po. A host that needs 0.75%
 over -40 to 85 C must therefore calibrate again as the temperature changes (see After a
 calibration: temperature).
@@ -78,8 +78,8 @@ and the logic.
 The logic is held in reset while en or ready is low, with trim at 32 and done low. This
 holds also when the supply ramps with en tied high, because ready stays low until the bias
 has settled. ready rises 13 to 22 us after en (the calibrate bench's fit at the three
-corners), and the oscillator starts at once with a full falling half, at code 32, between 7.95 and
-12.56 kHz over the three corners (trim bench, extracted core).
+corners), and the oscillator starts at once with a full falling half, at code 32, between 7.94 and
+12.53 kHz over the three corners (trim bench, every block extracted).
 
 A calibration then goes as follows:
 
@@ -140,31 +140,32 @@ To choose a range, the host goes through these steps:
 Every figure below comes from the clean-clone CI run of `signoff run signoff/slow_ebb.toml`
 (`.ci/run`) at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, high passives) and ff_hot (ff, 1.98 V, 85 C, low passives). Each is the worst over the
-corners that the row runs at. "Extracted" means the core as Magic extracts it from the drawn
-layout, with capacitance only, and the comparator, Schmitt trigger and bias as schematics.
+corners that the row runs at. "Extracted" means all five leaf blocks (core, comparator,
+Schmitt trigger, bias and range latch) as Magic extracts them from their drawn layouts, with
+capacitance only. "Alone" means one gate or switch simulated by itself.
 "Model" means the real-number model with its parameters fitted at the same corner, running
 with the calibration logic in Icarus.
 
 | Figure | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| Frequency error after calibration, code held | 0.75% | 0.43% | ff_hot | model | calibrate |
-| Calibration time, cal rise to done | 20 ms | 12.1 ms | ff_hot | model | calibrate |
+| Frequency error after calibration, code held | 0.75% | 0.23% | ff_hot | model | calibrate |
+| Calibration time, cal rise to done | 20 ms | 13.3 ms | ss_cold | model | calibrate |
 | Model against the whole circuit at code 32 | 1% | 0.015% | tt | model, extracted | agreement |
-| Frequency error at the code of a search on transistors | 0.75% | 0.37% | ff_hot | extracted | trim |
+| Frequency error at the code of a search on transistors | 0.75% | 0.15% | ff_hot | extracted | trim |
 | Largest step of Cd between adjacent codes | 1% | 0.9945% | ss_cold | extracted | bank |
-| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.105% | ff_hot | extracted | supply |
-| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 88.8 ppm/C | ss_cold | extracted | drift |
-| Box drift as ngspice simulates it | 250 ppm/C | 404 ppm/C | ff_hot | extracted | drift |
-| Period sigma over mean, 30 mismatch samples | 0.003 | 0.00046 | tt | extracted | period |
-| Duty of clk_out | 48 to 52% | 49.56% | ff_hot | extracted | period |
-| Duty of clk_out, 30 mismatch samples | 48 to 52% | 48.57% | tt | extracted | period |
-| Cycle-to-cycle jitter, estimate from .noise | 300 ppm | 222 ppm | ss_cold | extracted | jitter |
-| Jitter estimate at 1.62 V and 85 C | 300 ppm | 271 ppm | ss, 1.62 V, 85 C | extracted | jitter |
+| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.413% | ff_hot | extracted | supply |
+| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 89.7 ppm/C | ss_cold | extracted | drift |
+| Box drift as ngspice simulates it | 250 ppm/C | 409 ppm/C | ff_hot | extracted | drift |
+| Period sigma over mean, 30 mismatch samples | 0.003 | 0.00063 | tt | extracted | period |
+| Duty of clk_out | 48 to 52% | 49.96% | ff_hot | extracted | period |
+| Duty of clk_out, 30 mismatch samples | 48 to 52% | 48.99% | tt | extracted | period |
+| Cycle-to-cycle jitter, estimate from .noise | 300 ppm | 208 ppm | tt | extracted | jitter |
+| Jitter estimate at 1.62 V and 85 C | 300 ppm | 262 ppm | ss, 1.62 V, 85 C | extracted | jitter |
 | Periods from enable to clean oscillation | 2 | 0.22 | tt | extracted | startup |
-| Periods after a 10 us or 100 us supply ramp, en tied high | 2 | 0.81 | tt | extracted | startup |
-| Bias settling to 5% | 50 us | 11.6 us | ss_cold | schematic | bias |
-| Supply power, oscillating, ref_clk stopped | 1.5 uW | 1.243 uW | tt | extracted | power |
-| Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | schematic | switch |
+| Periods after a 10 us or 100 us supply ramp, en tied high | 2 | 0.87 | tt | extracted | startup |
+| Bias settling to 5% | 50 us | 11.9 us | ss_cold | extracted | bias |
+| Supply power, oscillating, ref_clk stopped | 1.5 uW | 1.282 uW | tt | extracted | power |
+| Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | alone | switch |
 | A change of range_1k while running: wrong, short or stuck halves | 0 | 0 | every corner | extracted | startup |
 | Leakage of the calibration logic | | 3.0 nW | tt | routed netlist | flow |
 | Failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | RTL | logic |
@@ -175,12 +176,12 @@ from `make long` on the same design, which CI leaves out to stay within half of 
 
 | Figure, 1 kHz range | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| Cycle-to-cycle jitter, estimate from .noise | 300 ppm | 209 ppm | ff_hot | extracted | jitter |
-| Duty of clk_out | 48 to 52% | 49.63% | ff_hot | extracted | period |
-| Supply power, oscillating, ref_clk stopped | 0.25 uW | 0.1726 uW | tt | extracted | power |
-| Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | schematic | switch |
-| Frequency error after calibration, code held | 0.75% | 0.48% | ss_cold | model | calibrate |
-| Calibration time, cal rise to done | 200 ms | 123.1 ms | tt | model | calibrate |
+| Cycle-to-cycle jitter, estimate from .noise | 300 ppm | 199.5 ppm | ff_hot | extracted | jitter |
+| Duty of clk_out | 48 to 52% | 49.90% | ff_hot | extracted | period |
+| Supply power, oscillating, ref_clk stopped | 0.25 uW | 0.178 uW | tt | extracted | power |
+| Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | alone | switch |
+| Frequency error after calibration, code held | 0.75% | 0.48% | tt | model | calibrate |
+| Calibration time, cal rise to done | 200 ms | 123.4 ms | tt | model | calibrate |
 | Model against the whole circuit at code 32 | 1% | 0.014% | tt | model, extracted | agreement (`make long`) |
 | Frequency error at the code of a search on transistors | 0.75% | 0.34% | ss_cold | extracted | trim (`make long`) |
 | Code the kit's Rd needs at the corners, 0 to 63 | 0 to 63 | 3.00 and 58.71 | ss_cold, ff_hot | extracted | trim (`make long`) |
@@ -255,9 +256,9 @@ the older library's coefficient, against a grey band of 0.75%.
 ## After a calibration: temperature
 
 The calibration sets the code at one temperature, and the code then stays where it was set.
-At that temperature the frequency is within 0.43% of 10 kHz on the model (calibrate bench)
-and within 0.37% at the code of a search on transistors (trim bench, extracted core), both
-from the CI run. Away from it the frequency follows the temperature curve.
+At that temperature the frequency is within 0.23% of 10 kHz on the model (calibrate bench)
+and within 0.15% at the code of a search on transistors (trim bench, every block extracted),
+both from the CI run. Away from it the frequency follows the temperature curve.
 
 Rd is res_xhigh_po and res_high_po in series in the ratio 1 to 4.8, which cancels the first
 order as the kit's combined models give the coefficients (the models that signoff loads).
@@ -270,15 +271,14 @@ a positive coefficient, so the frequency falls as the die warms. Because ngspice
 body coefficients of the combined models, the drift bench scales every simulated period by
 the Rd of each model set, from the same runs.
 
-The table comes from the drift bench of the CI run, on the extracted core with the comparator,
-Schmitt trigger and bias as schematics. Each shift is taken against the frequency at 27 C
+The table comes from the drift bench of the CI run, with every block extracted. Each shift is taken against the frequency at 27 C
 with the code held.
 
 | Corner | Code held | Kit models: box drift | Shift at -40 C | Shift at 85 C | Older library: box drift | Shift at -40 C | Shift at 85 C |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 30 | 61.5 ppm/C | -0.77% | -0.49% | 147.7 ppm/C | +0.37% | -1.45% |
-| ss_cold process and passives, 1.62 V | 7 | 88.8 ppm/C | -1.10% | -0.27% | 140.6 ppm/C | +0.24% | -1.42% |
-| ff_hot process and passives, 1.98 V | 56 | 53.0 ppm/C | -0.54% | -0.66% | 150.8 ppm/C | +0.41% | -1.47% |
+| tt, 1.8 V | 30 | 61.0 ppm/C | -0.76% | -0.52% | 150.8 ppm/C | +0.38% | -1.49% |
+| ss_cold process and passives, 1.62 V | 7 | 89.7 ppm/C | -1.11% | -0.30% | 142.0 ppm/C | +0.22% | -1.44% |
+| ff_hot process and passives, 1.98 V | 56 | 56.1 ppm/C | -0.52% | -0.70% | 155.8 ppm/C | +0.44% | -1.51% |
 
 In the 1 kHz range the drift bench of `make plots` (the same bench with range_1k set, row
 `drift_kit_1k` of `make long`, extracted core) gives a little more drift with the kit's
