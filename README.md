@@ -259,34 +259,32 @@ at the same corner. The worst corner is named.
 
 All of these are rows of our own. The first six run in CI (`signoff/slow_ebb.toml`); the
 rest are in `signoff/long/slow_ebb_1k.toml` and `signoff/long/crossings_1k.toml`, which
-`make long` runs outside CI to keep CI within half of its former cost (see `doc/ci.md`). The
-trim search finds codes 30, 7 and 56 with the 1 kHz map at tt, ss_cold and ff_hot.
+`make long` runs outside CI to keep CI within its time (see `doc/ci.md`). The trim search
+finds codes 29, 6 and 56 with the 1 kHz map at tt, ss_cold and ff_hot.
 
 | Row | Limit | Worst | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| jitter_1k, estimate from .noise | 300 ppm | 209 ppm | ff_hot | core extracted | CI | met |
-| duty_1k | 48 to 52% | 49.63% | ff_hot | core extracted | CI | met |
-| power_1k at tt | 0.25 uW | 0.1726 uW | tt | core extracted | CI | met |
-| switch_off_1k, every switch on a threshold or Cd node and the bypass | 4 pA | 3.51 pA | ff_hot | switch schematic | CI | met |
-| trimmed_frequency_1k, calibration on the model | 0.75% | 0.48% | ss_cold | model | CI | met |
-| calibration_time_1k, cal rise to done | 200 ms | 123.1 ms | tt | model | CI | met |
-| function_1k, trim search at every corner | 0.75% | 0.336% | ss_cold | core extracted | `make long` | met |
-| agreement_1k, model against the whole circuit at code 32 | 1% | 0.014% | tt | model, core extracted | `make long` | met |
-| trim_reach_1k, code for the kit's Rd | 0 to 63 | 3.00 and 58.71 | ss_cold, ff_hot | core extracted | `make long` | met |
-| drift_kit_1k, kit xhigh coefficients restored | 250 ppm/C | 108.7 ppm/C | ss_cold | core extracted | `make long` | met |
-| supply_1k, 1.62 to 1.98 V | 0.5% | 0.088% | ss_cold | core extracted | `make long` | met |
-| startup_1k, periods from enable | 2 | 1.01 | tt | core extracted | `make long` | met |
-| startup_ramp_1k, 10 us and 100 us ramps with en high | 2 | 1.02 | tt | core extracted | `make long` | met |
-| range_change_1k, range_1k dropped while running | 0 faults | 0 | every corner | core extracted | `make long` | met |
-| trim_reach_1k at the crossings (`crossings_1k.toml`) | 0 to 63 | -0.90 and 63.87 | see Crossings | core extracted | `make long` | open |
+| jitter_1k, estimate from .noise | 300 ppm | 199.5 ppm | ff_hot | extracted | CI | met |
+| duty_1k | 48 to 52% | 49.90% | ff_hot | extracted | CI | met |
+| power_1k at tt | 0.25 uW | 0.178 uW | tt | extracted | CI | met |
+| switch_off_1k, every switch on a threshold or Cd node and the bypass | 4 pA | 3.51 pA | ff_hot | switches alone | CI | met |
+| trimmed_frequency_1k, calibration on the model | 0.75% | 0.48% | tt | model | CI | met |
+| calibration_time_1k, cal rise to done | 200 ms | 123.4 ms | tt | model | CI | met |
+| function_1k, trim search at every corner | 0.75% | 0.457% | tt | extracted | `make long` | met |
+| agreement_1k, model against the whole circuit at code 32 | 1% | 0.0097% | ff_hot | model, extracted | `make long` | met |
+| trim_reach_1k, code for the kit's Rd | 0 to 63 | 2.68 and 58.54 | ss_cold, ff_hot | extracted | `make long` | met |
+| drift_kit_1k, kit xhigh coefficients restored | 250 ppm/C | 113.8 ppm/C | ss_cold | extracted | `make long` | met |
+| supply_1k, 1.62 to 1.98 V | 0.5% | 0.060% | tt | extracted | `make long` | met |
+| startup_1k, periods from enable | 2 | 1.02 | tt | extracted | `make long` | met |
+| startup_ramp_1k, 10 us and 100 us ramps with en high | 2 | 0.99 | ss_cold | extracted | `make long` | met |
+| range_change_1k, range_1k dropped while running | 0 faults | 0 | every corner | extracted | `make long` | met |
+| trim_reach_1k at the crossings (`crossings_1k.toml`) | 0 to 63 | -1.08 and 63.59 | see Crossings | extracted | `make long` | open |
 | trim_step of the 1 kHz map, from the bank's fit | 1% | 0.9938% | every cap corner | bank fit of the extracted core | `tests/test_trim.py` | met |
 
 `signoff/long/slow_ebb_1k.toml` ended in SIGNOFF PASS and `signoff/long/crossings_1k.toml` in
 SIGNOFF OPEN, with its one failing row on the open list. In the 1 kHz range the calibration
-on the model ends on codes 30, 6 and 56 at tt, ss_cold and ff_hot. At ss_cold it keeps 6
-where the model's best is 7, because their counts lie 7.7 below and 6.6 above 1600 and a window reads
-the count in whole steps of ten reference cycles, the same resolution of one part in 1600 as
-in the 10 kHz range.
+on the model ends on codes 29, 6 and 56 at tt, ss_cold and ff_hot, the codes of the search
+on transistors.
 
 The core's checks in `signoff/core.toml` end in SIGNOFF PASS (DRC clean in KLayout and
 Magic, LVS match, area 198,303 um2). The raw drift row stays open because ngspice drops the
@@ -319,7 +317,7 @@ parallel decks rewrote ngspice's start-up file under each other. The file is now
 one step and a deck that ran without it fails, so the figure repeats.
 
 The frequency of both ranges against supply and temperature, from the drift and supply
-benches with the extracted core (`make plots`, the same benches as CI):
+benches with every block extracted (`make plots`, the same benches as CI):
 
 ![Frequency against temperature](doc/frequency_temperature.png)
 
@@ -333,45 +331,49 @@ Its corners are the process against the passives (ss transistors with low passiv
 ff transistors with high passives at 85 C, each at 1.62 and 1.98 V) and the locked corners
 with their supply or temperature moved to the other end. `signoff/long/crossings_1k.toml`
 runs the same search with range_1k set. The figures are from the `make long` run on a clean
-clone of this design.
+clone of this design, with every block extracted.
 
 | Crossing | 10 kHz: kit's code (trim_reach, 0 to 63) | Code found | Error of the search | 1 kHz: kit's code (trim_reach_1k) |
 |---|---|---|---|---|
-| ss, low passives, 1.62 V, -40 C | 62.52 | 63 | 2.45% (open, tool) | 63.87 (open) |
-| ss, low passives, 1.98 V, -40 C | 62.65 | 63 | 2.57% (open, tool) | 63.79 (open) |
-| ff, high passives, 1.62 V, 85 C | 0.51 | 0 | 1.99% (open, tool) | -0.89 (open) |
-| ff, high passives, 1.98 V, 85 C | 0.60 | 0 | 1.90% (open, tool) | -0.90 (open) |
-| ss_cold at 1.98 V | 2.80 | 6 | 0.29% | 2.93 |
-| ff_hot at 1.62 V | 59.61 | 57 | 0.26% | 58.74 |
-| ss_cold at 85 C | 3.38 | 1 | 0.40% | 4.19 |
-| ff_hot at -40 C | 60.04 | 63 | 0.05% | 58.69 |
+| ss, low passives, 1.62 V, -40 C | 62.26 | 63 | 2.20% (open, tool) | 63.59 (open) |
+| ss, low passives, 1.98 V, -40 C | 62.43 | 63 | 2.37% (open, tool) | 63.52 (open) |
+| ff, high passives, 1.62 V, 85 C | 0.02 | 0 | 2.44% (open, tool) | -1.07 (open) |
+| ff, high passives, 1.98 V, 85 C | 0.38 | 0 | 2.11% (open, tool) | -1.08 (open) |
+| ss_cold at 1.98 V | 2.54 | 6 | 0.05% | 2.61 |
+| ff_hot at 1.62 V | 59.03 | 57 | 0.26% | 58.55 |
+| ss_cold at 85 C | 2.98 | 0 | 0.19% | 3.95 |
+| ff_hot at -40 C | 59.88 | 63 | 0.09% | 58.53 |
 
 In the 10 kHz range every crossing lies inside the range with the kit's Rd, and the locked
-corners keep 2.72 and 3.27 codes from its ends. The map spans a Cd ratio of 1.7916 at tt
+corners keep 2.43 and 3.51 codes from its ends. Fast transistors with high passives at 85 C
+and 1.62 V need code 0.02, at the bottom end with almost nothing to spare. The map spans a Cd ratio of 1.7916 at tt
 (`benches/trim_map.spice`). At the four process-against-passives crossings the search on
 ngspice's Rd still ends at code 0 or 63, because ngspice drops the res_xhigh_po coefficient,
 which moves Rd by about 2.7% between 27 C and -40 C or 85 C. That row stays open with its tool
-reason in `signoff/pending`. In the 1 kHz range the same four crossings need about 0.9 codes
+reason in `signoff/pending`. In the 1 kHz range the same four crossings need up to 1.1 codes
 past either end: the map already spans the whole bank (1.771 at tt), because the string's
 share of the period is capacitance the bank cannot trim. The three attempts and why a bigger
 bank alone does not close it are in `doc/failures.rst` ("1 kHz trim reach at the crossings");
 the row stays open. The shortest benches of every block, in both ranges where a row has the
 range set, were also run at the same crossings outside CI (`make crossings`,
-`doc/crossings.md`, 17 minutes on 8 cores). Every row is met there but the 10 kHz function
-rows at the four process-against-passives crossings, for the reason above. The thinnest
-margins are the jitter estimate (281 ppm at ff with high passives, 1.62 V, 85 C; 263 ppm in
+`doc/crossings.md`, 33 minutes on 8 cores beside `make long`). Every row is met there but the
+10 kHz function rows at the four process-against-passives crossings, for the reason above.
+The thinnest margins are the supply row (0.413% at ff_hot with 1.62 V, the locked corner's
+own figure), the jitter estimate (262 ppm at ss with high passives, 1.62 V, 85 C; 251 ppm in
 the 1 kHz range at ff_hot with 1.62 V) and the bank step (0.9955% at ss_cold with 85 C).
 
 CI's cost is measured on a clean clone, as CI runs it, by `scripts/ci_cost.py`, and
 `doc/ci.md` holds the tables per bench and per run with the records they come from. The
-clean-clone CI run of this design (c95fb44, with only documents changed since; tests, the
-drawn core, both configurations whole and the list of open items) took 724 s of wall time and 4,425 s of CPU on 8 cores, 110 times the CPU of the
-reference run (`tools/speed-ref` of the shared tool set, 40.2 s here, the median of ten idle
-runs that ranged from 31.6 to 42.7 s). The run of the 1 kHz landing took 1,567 s and 9,831 s
-(244.5 reference runs) on the same machine, and it failed on a slower one when the trim and
-reach benches passed their time-outs (`doc/failures.rst`, "CI past its time-outs on a slower
-machine"). Every bench's time-out is now at least four times its longest run here. `make long`
-took 548 s of wall time and 3,475 s of CPU on a clean clone.
+clean-clone CI run of this design (c526815, with only documents changed since; the tests,
+the five drawn blocks, every configuration whole and the list of open items) took 847 s of
+wall time and 5,064 s of CPU on 8 cores, 126 times the CPU of the reference run
+(`tools/speed-ref` of the shared tool set, 40.2 s here, the median of ten idle runs that
+ranged from 31.6 to 42.7 s). A run of the same circuit one commit earlier (eab2126, with the
+range-change run one cycle shorter) took 983 s and 6,061 s, which is this machine's own
+spread. With only the core drawn, CI took 724 s and 4,425 s (110 reference runs), and before
+CI's cost was cut 1,567 s and 9,831 s (244.5). Every bench's time-out is at least six times
+its longest run here. `make long` took 1,826 s of wall time and 6,437 s of CPU on a clean clone, with `make
+crossings` and `make plots` running beside it.
 
 ## Using it
 
@@ -394,7 +396,7 @@ make check    # the Python tests (pytest in a local virtual environment)
 
 `make signoff` runs every configuration of CI whole, and `make long` the rows of our own that
 CI leaves out: the longest rows of the 1 kHz range and the crossings of both ranges
-(`signoff/long/`, about 9 minutes; see Results). `make logic` runs the logic bench and reset
+(`signoff/long/`, about 20 to 30 minutes; see Results). `make logic` runs the logic bench and reset
 test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the model at the
 three corners in both ranges for the logic bench (`tb/params/`), and `make plots` runs the drift, supply
 and bank benches of both ranges at the three corners one at a time and redraws the datasheet
@@ -450,7 +452,10 @@ high.
 The trim map in `benches/trim_map.spice` and its include `rtl/slow_ebb_trim_map.svh` are
 generated by `scripts/trim_map.py` (`make trim-map`) from the bank's fit in
 `scripts/bank_weights.py`, which `scripts/bank_fit.py` generates from scans of every bank
-value on the extracted core (`benches/bank_scan.sp`, `make bank-weights`). The model parameters in `tb/params/` are generated by
+value on the extracted core (`benches/bank_scan.sp`, `make bank-weights`). The 1 kHz map's
+share of the string in Cd comes from whole-oscillator periods of the same target, last run
+while the other blocks were schematics; the map was not regenerated after they were drawn,
+and the search rows above hold with it. The model parameters in `tb/params/` are generated by
 `scripts/model_fit.py` through `make model-params`. A test fails when the committed trim map or its
 include differs from the generator's output. The model parameters need simulations, so
 `tests/test_model_params.py` compares their bank weights and Cd0 with the fit of the drawn bank

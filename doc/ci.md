@@ -35,12 +35,12 @@ that machine's reference figure.
 |---|---|---|---|---|---|
 | before the cut, 2d22507 | 1,567 s | 9,831 s | 244.5 (40.2 s each) | 278 | core PASS, crossings OPEN, slow_ebb OPEN |
 | core drawn, c95fb44 | 724 s | 4,425 s | 110.1 (40.2 s each) | 303 | core PASS, slow_ebb OPEN |
-| every block drawn, eab2126 | 983 s | 6,061 s | 150.8 (40.2 s each) | 306 | bias PASS, comparator PASS, core PASS, range_latch PASS, schmitt_nol PASS, slow_ebb OPEN |
+| every block drawn, c526815 | 847 s | 5,064 s | 126.0 (40.2 s each) | 306 | bias PASS, comparator PASS, core PASS, range_latch PASS, schmitt_nol PASS, slow_ebb OPEN |
 
 The first run is the design as it landed before CI's cost was cut, the second the same
 design after the cut, with only the core drawn and the other blocks simulated as schematics,
 and the third the design with every block drawn and simulated as extracted. The tables below
-compare the second and the third. The third costs 1.37 of the second in CPU time.
+compare the second and the third. The third costs 1.14 of the second in CPU time.
 
 ## By bench
 
@@ -54,46 +54,46 @@ less than half a second.
 
 | Configuration | Part | Bench | Runs before | CPU before | Runs after | CPU after | Longest run after | Time-out | Time-out over longest run |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_ebb | spec | period | 36 | 1,125 s | 36 | 1,528 s | 70 s | 30 min | 25.7 |
-| slow_ebb | spec | drift | 3 | 561 s | 3 | 747 s | 187 s | 20 min | 6.4 |
-| slow_ebb | spec | startup | 3 | 528 s | 3 | 796 s | 285 s | 30 min | 6.3 |
-| slow_ebb | spec | supply | 3 | 361 s | 3 | 486 s | 219 s | 30 min | 8.2 |
-| slow_ebb | spec | calibrate | 6 | 327 s | 6 | 435 s | 95 s | 20 min | 12.7 |
-| slow_ebb | spec | trim | 3 | 289 s | 3 | 418 s | 216 s | 20 min | 5.6 |
-| slow_ebb | spec | agreement | 3 | 223 s | 3 | 279 s | 106 s | 20 min | 11.3 |
-| slow_ebb | spec | flow | 1 | 200 s | 1 | 224 s | 200 s | 30 min | 9.0 |
-| slow_ebb | spec | jitter | 8 | 197 s | 8 | 316 s | 49 s | 30 min | 36.9 |
-| slow_ebb | faults | top_bank_ports_swapped | 1 | 142 s | 1 | 176 s | 182 s | 20 min | 6.6 |
-| slow_ebb | faults | range_ports_swapped | 1 | 138 s | 1 | 172 s | 174 s | 30 min | 10.3 |
-| - | other | - | 1 | 46 s | 1 | 66 s | 982 s | - | - |
-| core | spec | bank | 3 | 44 s | 3 | 54 s | 19 s | 30 min | 95.2 |
-| slow_ebb | spec | bank | 3 | 42 s | 3 | 52 s | 19 s | 30 min | 93.8 |
-| slow_ebb | spec | power | 2 | 40 s | 2 | 55 s | 30 s | 30 min | 60.8 |
-| slow_ebb | faults | comparator_half_tail | 1 | 38 s | 1 | 59 s | 60 s | 30 min | 29.9 |
-| slow_ebb | spec | bias | 3 | 11 s | 3 | 20 s | 7 s | 30 min | 268.7 |
+| slow_ebb | spec | period | 36 | 1,125 s | 36 | 1,164 s | 54 s | 30 min | 33.4 |
+| slow_ebb | spec | drift | 3 | 561 s | 3 | 639 s | 151 s | 20 min | 8.0 |
+| slow_ebb | spec | startup | 3 | 528 s | 3 | 662 s | 234 s | 30 min | 7.7 |
+| slow_ebb | spec | supply | 3 | 361 s | 3 | 404 s | 189 s | 30 min | 9.5 |
+| slow_ebb | spec | calibrate | 6 | 327 s | 6 | 359 s | 80 s | 20 min | 15.0 |
+| slow_ebb | spec | trim | 3 | 289 s | 3 | 387 s | 185 s | 20 min | 6.5 |
+| slow_ebb | spec | agreement | 3 | 223 s | 3 | 231 s | 94 s | 20 min | 12.7 |
+| slow_ebb | spec | flow | 1 | 200 s | 1 | 220 s | 190 s | 30 min | 9.5 |
+| slow_ebb | spec | jitter | 8 | 197 s | 8 | 240 s | 41 s | 30 min | 43.9 |
+| slow_ebb | faults | top_bank_ports_swapped | 1 | 142 s | 1 | 168 s | 173 s | 20 min | 6.9 |
+| slow_ebb | faults | range_ports_swapped | 1 | 138 s | 1 | 156 s | 159 s | 30 min | 11.3 |
+| - | other | - | 1 | 46 s | 1 | 56 s | 848 s | - | - |
+| core | spec | bank | 3 | 44 s | 3 | 43 s | 15 s | 30 min | 121.6 |
+| slow_ebb | spec | bank | 3 | 42 s | 3 | 41 s | 15 s | 30 min | 120.0 |
+| slow_ebb | spec | power | 2 | 40 s | 2 | 45 s | 26 s | 30 min | 68.4 |
+| slow_ebb | faults | comparator_half_tail | 1 | 38 s | 1 | 55 s | 57 s | 30 min | 31.5 |
+| slow_ebb | spec | bias | 3 | 11 s | 3 | 15 s | 5 s | 30 min | 352.9 |
 | core | drc | - | 1 | 6 s | 1 | 6 s | 4 s | - | - |
-| slow_ebb | faults | kept_bit_swapped | 1 | 2 s | 1 | 5 s | 10 s | 30 min | 176.5 |
-| slow_ebb | spec | logic | 1 | 2 s | 1 | 2 s | 9 s | 30 min | 202.2 |
-| slow_ebb | faults | range_divider_left_out | 1 | 2 s | 1 | 3 s | 9 s | 30 min | 195.7 |
-| core | faults | missing_plate_via | 1 | 1 s | 1 | 1 s | 1 s | - | - |
+| slow_ebb | faults | kept_bit_swapped | 1 | 2 s | 1 | 5 s | 10 s | 30 min | 185.6 |
+| slow_ebb | spec | logic | 1 | 2 s | 1 | 2 s | 7 s | 30 min | 264.7 |
+| slow_ebb | faults | range_divider_left_out | 1 | 2 s | 1 | 3 s | 8 s | 30 min | 219.5 |
+| core | faults | missing_plate_via | 1 | 1 s | 1 | 1 s | 0 s | - | - |
 | core | cells | core | 1 | 1 s | 1 | 1 s | 2 s | - | - |
 | slow_ebb | cells | core | 1 | 0 s | 1 | 1 s | 1 s | - | - |
 | slow_ebb | spec | switch | 1 | 0 s | 1 | 0 s | 0 s | 30 min | 1800.0 |
 | bias | cells | bias | - | - | 1 | 0 s | 0 s | - | - |
-| bias | drc | - | - | - | 1 | 4 s | 3 s | - | - |
-| bias | spec | settle | - | - | 3 | 4 s | 2 s | 1 min | 37.5 |
-| comparator | drc | - | - | - | 1 | 3 s | 2 s | - | - |
+| bias | drc | - | - | - | 1 | 3 s | 3 s | - | - |
+| bias | spec | settle | - | - | 3 | 5 s | 2 s | 1 min | 37.5 |
+| comparator | cells | comparator | - | - | 1 | 0 s | 0 s | - | - |
+| comparator | drc | - | - | - | 1 | 4 s | 4 s | - | - |
 | comparator | faults | comparator_mirror_gate | - | - | 1 | 0 s | 0 s | - | - |
-| comparator | spec | comparator_delay | - | - | 6 | 8 s | 2 s | 2 min | 75.0 |
+| comparator | spec | comparator_delay | - | - | 6 | 13 s | 2 s | 2 min | 60.0 |
 | range_latch | cells | range_latch | - | - | 1 | 0 s | 0 s | - | - |
-| range_latch | drc | - | - | - | 1 | 5 s | 4 s | - | - |
-| range_latch | spec | latch_hold | - | - | 3 | 6 s | 2 s | 5 min | 142.9 |
+| range_latch | drc | - | - | - | 1 | 3 s | 2 s | - | - |
+| range_latch | spec | latch_hold | - | - | 3 | 5 s | 2 s | 5 min | 200.0 |
 | schmitt_nol | cells | schmitt_nol | - | - | 1 | 0 s | 0 s | - | - |
-| schmitt_nol | drc | - | - | - | 1 | 5 s | 4 s | - | - |
-| schmitt_nol | spec | schmitt_gap | - | - | 3 | 13 s | 4 s | 2 min | 29.3 |
+| schmitt_nol | drc | - | - | - | 1 | 4 s | 3 s | - | - |
+| schmitt_nol | spec | schmitt_gap | - | - | 3 | 12 s | 4 s | 2 min | 29.3 |
 | slow_ebb | cells | bias | - | - | 1 | 0 s | 0 s | - | - |
-| slow_ebb | cells | comparator | - | - | 1 | 0 s | 0 s | - | - |
-| slow_ebb | cells | schmitt_nol | - | - | 1 | 0 s | 0 s | - | - |
+| slow_ebb | cells | range_latch | - | - | 1 | 0 s | 0 s | - | - |
 | slow_ebb | faults | short_midrail_pfet | - | - | 1 | 0 s | 0 s | 30 min | 1800.0 |
 
 ## By run
@@ -106,91 +106,92 @@ out here and counted in the whole run.
 | Configuration | Part | Bench | Run | Wall before | CPU before | Wall after | CPU after |
 |---|---|---|---|---|---|---|---|
 | bias | cells | bias | - | - | - | 0 s | 0 s |
-| bias | drc | - | - | - | - | 3 s | 4 s |
-| bias | spec | settle | ff_hot | - | - | 1 s | 1 s |
-| bias | spec | settle | ss_cold | - | - | 1 s | 1 s |
-| bias | spec | settle | tt | - | - | 2 s | 2 s |
-| comparator | drc | - | - | - | - | 2 s | 3 s |
+| bias | drc | - | - | - | - | 3 s | 3 s |
+| bias | spec | settle | ff_hot | - | - | 2 s | 2 s |
+| bias | spec | settle | ss_cold | - | - | 2 s | 2 s |
+| bias | spec | settle | tt | - | - | 1 s | 1 s |
+| comparator | cells | comparator | - | - | - | 0 s | 0 s |
+| comparator | drc | - | - | - | - | 4 s | 4 s |
 | comparator | faults | comparator_mirror_gate | - | - | - | 0 s | 0 s |
-| comparator | spec | comparator_delay | ff_hot_range_1k_0 | - | - | 1 s | 1 s |
-| comparator | spec | comparator_delay | ff_hot_range_1k_1 | - | - | 1 s | 1 s |
+| comparator | spec | comparator_delay | ff_hot_range_1k_0 | - | - | 1 s | 2 s |
+| comparator | spec | comparator_delay | ff_hot_range_1k_1 | - | - | 1 s | 2 s |
 | comparator | spec | comparator_delay | ss_cold_range_1k_0 | - | - | 2 s | 2 s |
-| comparator | spec | comparator_delay | ss_cold_range_1k_1 | - | - | 1 s | 1 s |
+| comparator | spec | comparator_delay | ss_cold_range_1k_1 | - | - | 2 s | 2 s |
 | comparator | spec | comparator_delay | tt_range_1k_0 | - | - | 2 s | 2 s |
-| comparator | spec | comparator_delay | tt_range_1k_1 | - | - | 1 s | 1 s |
+| comparator | spec | comparator_delay | tt_range_1k_1 | - | - | 2 s | 2 s |
 | core | cells | core | - | 0 s | 1 s | 2 s | 1 s |
 | core | drc | - | - | 4 s | 6 s | 4 s | 6 s |
-| core | faults | missing_plate_via | - | 1 s | 1 s | 1 s | 1 s |
-| core | spec | bank | ff_hot | 15 s | 16 s | 18 s | 19 s |
-| core | spec | bank | ss_cold | 14 s | 15 s | 19 s | 19 s |
-| core | spec | bank | tt | 13 s | 14 s | 16 s | 16 s |
+| core | faults | missing_plate_via | - | 1 s | 1 s | 0 s | 1 s |
+| core | spec | bank | ff_hot | 15 s | 16 s | 15 s | 15 s |
+| core | spec | bank | ss_cold | 14 s | 15 s | 14 s | 14 s |
+| core | spec | bank | tt | 13 s | 14 s | 14 s | 14 s |
 | range_latch | cells | range_latch | - | - | - | 0 s | 0 s |
-| range_latch | drc | - | - | - | - | 4 s | 5 s |
+| range_latch | drc | - | - | - | - | 2 s | 3 s |
 | range_latch | spec | latch_hold | ff_hot | - | - | 2 s | 2 s |
 | range_latch | spec | latch_hold | ss_cold | - | - | 2 s | 2 s |
-| range_latch | spec | latch_hold | tt | - | - | 2 s | 2 s |
+| range_latch | spec | latch_hold | tt | - | - | 1 s | 1 s |
 | schmitt_nol | cells | schmitt_nol | - | - | - | 0 s | 0 s |
-| schmitt_nol | drc | - | - | - | - | 4 s | 5 s |
+| schmitt_nol | drc | - | - | - | - | 3 s | 4 s |
 | schmitt_nol | spec | schmitt_gap | ff_hot | - | - | 4 s | 4 s |
 | schmitt_nol | spec | schmitt_gap | ss_cold | - | - | 4 s | 4 s |
 | schmitt_nol | spec | schmitt_gap | tt | - | - | 4 s | 4 s |
 | slow_ebb | cells | bias | - | - | - | 0 s | 0 s |
-| slow_ebb | cells | comparator | - | - | - | 0 s | 0 s |
 | slow_ebb | cells | core | - | 0 s | 0 s | 1 s | 1 s |
-| slow_ebb | cells | schmitt_nol | - | - | - | 0 s | 0 s |
-| slow_ebb | faults | comparator_half_tail | - | 39 s | 38 s | 60 s | 59 s |
+| slow_ebb | cells | range_latch | - | - | - | 0 s | 0 s |
+| slow_ebb | faults | comparator_half_tail | - | 39 s | 38 s | 57 s | 55 s |
 | slow_ebb | faults | kept_bit_swapped | - | 8 s | 2 s | 10 s | 5 s |
-| slow_ebb | faults | range_divider_left_out | - | 7 s | 2 s | 9 s | 3 s |
-| slow_ebb | faults | range_ports_swapped | - | 140 s | 138 s | 174 s | 172 s |
+| slow_ebb | faults | range_divider_left_out | - | 7 s | 2 s | 8 s | 3 s |
+| slow_ebb | faults | range_ports_swapped | - | 140 s | 138 s | 159 s | 156 s |
 | slow_ebb | faults | short_midrail_pfet | - | - | - | 0 s | 0 s |
-| slow_ebb | faults | top_bank_ports_swapped | - | 147 s | 142 s | 182 s | 176 s |
-| slow_ebb | spec | agreement | ff_hot | 90 s | 88 s | 106 s | 105 s |
-| slow_ebb | spec | agreement | ss_cold | 66 s | 66 s | 88 s | 87 s |
-| slow_ebb | spec | agreement | tt | 72 s | 70 s | 88 s | 87 s |
-| slow_ebb | spec | bank | ff_hot | 14 s | 14 s | 19 s | 19 s |
-| slow_ebb | spec | bank | ss_cold | 14 s | 14 s | 16 s | 16 s |
-| slow_ebb | spec | bank | tt | 13 s | 13 s | 16 s | 16 s |
-| slow_ebb | spec | bias | ff_hot | 4 s | 4 s | 7 s | 7 s |
-| slow_ebb | spec | bias | ss_cold | 4 s | 4 s | 6 s | 6 s |
-| slow_ebb | spec | bias | tt | 3 s | 3 s | 6 s | 6 s |
-| slow_ebb | spec | calibrate | ff_hot | 67 s | 66 s | 71 s | 70 s |
-| slow_ebb | spec | calibrate | ff_hot_range_1k_1 | 65 s | 59 s | 95 s | 88 s |
-| slow_ebb | spec | calibrate | ss_cold | 54 s | 52 s | 62 s | 60 s |
-| slow_ebb | spec | calibrate | ss_cold_range_1k_1 | 49 s | 45 s | 85 s | 76 s |
-| slow_ebb | spec | calibrate | tt | 56 s | 54 s | 63 s | 62 s |
-| slow_ebb | spec | calibrate | tt_range_1k_1 | 55 s | 50 s | 86 s | 79 s |
-| slow_ebb | spec | drift | ff_hot | 138 s | 201 s | 187 s | 260 s |
-| slow_ebb | spec | drift | ss_cold | 108 s | 173 s | 165 s | 239 s |
-| slow_ebb | spec | drift | tt | 122 s | 187 s | 166 s | 248 s |
-| slow_ebb | spec | flow | tt | 178 s | 200 s | 200 s | 224 s |
-| slow_ebb | spec | jitter | ff_hot | 24 s | 24 s | 33 s | 33 s |
-| slow_ebb | spec | jitter | ff_hot_range_1k_1 | 25 s | 24 s | 36 s | 36 s |
-| slow_ebb | spec | jitter | ff_hot_temp_85_vdd_1.62 | 29 s | 25 s | 45 s | 42 s |
-| slow_ebb | spec | jitter | ss_cold | 24 s | 24 s | 39 s | 39 s |
-| slow_ebb | spec | jitter | ss_cold_range_1k_1 | 26 s | 26 s | 42 s | 42 s |
-| slow_ebb | spec | jitter | ss_cold_temp_85_vdd_1.62 | 23 s | 21 s | 44 s | 39 s |
-| slow_ebb | spec | jitter | tt | 26 s | 27 s | 49 s | 49 s |
-| slow_ebb | spec | jitter | tt_range_1k_1 | 25 s | 25 s | 38 s | 37 s |
-| slow_ebb | spec | logic | tt | 7 s | 2 s | 9 s | 2 s |
-| slow_ebb | spec | period | ff_hot | 36 s | 35 s | 51 s | 49 s |
-| slow_ebb | spec | period | ff_hot_range_1k_1 | 46 s | 46 s | 49 s | 48 s |
-| slow_ebb | spec | period | ss_cold | 28 s | 26 s | 35 s | 34 s |
-| slow_ebb | spec | period | ss_cold_range_1k_1 | 33 s | 33 s | 48 s | 47 s |
-| slow_ebb | spec | period | tt | 30 s | 27 s | 37 s | 37 s |
-| slow_ebb | spec | period | tt, samples | 58 s (30 runs, longest) | 922 s | 70 s (30 runs, longest) | 1,265 s |
-| slow_ebb | spec | period | tt_range_1k_1 | 38 s | 36 s | 48 s | 47 s |
-| slow_ebb | spec | power | tt | 20 s | 20 s | 26 s | 26 s |
-| slow_ebb | spec | power | tt_range_1k_1 | 20 s | 20 s | 30 s | 29 s |
-| slow_ebb | spec | startup | ff_hot | 179 s | 172 s | 267 s | 259 s |
-| slow_ebb | spec | startup | ss_cold | 187 s | 180 s | 269 s | 261 s |
-| slow_ebb | spec | startup | tt | 183 s | 175 s | 285 s | 276 s |
-| slow_ebb | spec | supply | ff_hot | 159 s | 120 s | 219 s | 170 s |
-| slow_ebb | spec | supply | ss_cold | 153 s | 118 s | 198 s | 151 s |
-| slow_ebb | spec | supply | tt | 163 s | 124 s | 216 s | 165 s |
-| slow_ebb | spec | switch | ss_cold | 0 s | 0 s | 0 s | 0 s |
-| slow_ebb | spec | trim | ff_hot | 134 s | 98 s | 216 s | 165 s |
-| slow_ebb | spec | trim | ss_cold | 92 s | 90 s | 159 s | 149 s |
-| slow_ebb | spec | trim | tt | 106 s | 100 s | 105 s | 104 s |
+| slow_ebb | faults | top_bank_ports_swapped | - | 147 s | 142 s | 173 s | 168 s |
+| slow_ebb | spec | agreement | ff_hot | 90 s | 88 s | 94 s | 93 s |
+| slow_ebb | spec | agreement | ss_cold | 66 s | 66 s | 66 s | 65 s |
+| slow_ebb | spec | agreement | tt | 72 s | 70 s | 75 s | 73 s |
+| slow_ebb | spec | bank | ff_hot | 14 s | 14 s | 15 s | 15 s |
+| slow_ebb | spec | bank | ss_cold | 14 s | 14 s | 13 s | 14 s |
+| slow_ebb | spec | bank | tt | 13 s | 13 s | 12 s | 13 s |
+| slow_ebb | spec | bias | ff_hot | 4 s | 4 s | 5 s | 5 s |
+| slow_ebb | spec | bias | ss_cold | 4 s | 4 s | 5 s | 5 s |
+| slow_ebb | spec | bias | tt | 3 s | 3 s | 5 s | 5 s |
+| slow_ebb | spec | calibrate | ff_hot | 67 s | 66 s | 65 s | 64 s |
+| slow_ebb | spec | calibrate | ff_hot_range_1k_1 | 65 s | 59 s | 80 s | 72 s |
+| slow_ebb | spec | calibrate | ss_cold | 54 s | 52 s | 48 s | 47 s |
+| slow_ebb | spec | calibrate | ss_cold_range_1k_1 | 49 s | 45 s | 72 s | 66 s |
+| slow_ebb | spec | calibrate | tt | 56 s | 54 s | 54 s | 52 s |
+| slow_ebb | spec | calibrate | tt_range_1k_1 | 55 s | 50 s | 65 s | 60 s |
+| slow_ebb | spec | drift | ff_hot | 138 s | 201 s | 151 s | 222 s |
+| slow_ebb | spec | drift | ss_cold | 108 s | 173 s | 133 s | 201 s |
+| slow_ebb | spec | drift | tt | 122 s | 187 s | 147 s | 215 s |
+| slow_ebb | spec | flow | tt | 178 s | 200 s | 190 s | 220 s |
+| slow_ebb | spec | jitter | ff_hot | 24 s | 24 s | 28 s | 27 s |
+| slow_ebb | spec | jitter | ff_hot_range_1k_1 | 25 s | 24 s | 29 s | 29 s |
+| slow_ebb | spec | jitter | ff_hot_temp_85_vdd_1.62 | 29 s | 25 s | 41 s | 39 s |
+| slow_ebb | spec | jitter | ss_cold | 24 s | 24 s | 25 s | 25 s |
+| slow_ebb | spec | jitter | ss_cold_range_1k_1 | 26 s | 26 s | 31 s | 30 s |
+| slow_ebb | spec | jitter | ss_cold_temp_85_vdd_1.62 | 23 s | 21 s | 40 s | 36 s |
+| slow_ebb | spec | jitter | tt | 26 s | 27 s | 25 s | 25 s |
+| slow_ebb | spec | jitter | tt_range_1k_1 | 25 s | 25 s | 30 s | 28 s |
+| slow_ebb | spec | logic | tt | 7 s | 2 s | 7 s | 2 s |
+| slow_ebb | spec | period | ff_hot | 36 s | 35 s | 40 s | 39 s |
+| slow_ebb | spec | period | ff_hot_range_1k_1 | 46 s | 46 s | 53 s | 53 s |
+| slow_ebb | spec | period | ss_cold | 28 s | 26 s | 36 s | 34 s |
+| slow_ebb | spec | period | ss_cold_range_1k_1 | 33 s | 33 s | 43 s | 42 s |
+| slow_ebb | spec | period | tt | 30 s | 27 s | 36 s | 35 s |
+| slow_ebb | spec | period | tt, samples | 58 s (30 runs, longest) | 922 s | 54 s (30 runs, longest) | 917 s |
+| slow_ebb | spec | period | tt_range_1k_1 | 38 s | 36 s | 44 s | 43 s |
+| slow_ebb | spec | power | tt | 20 s | 20 s | 20 s | 19 s |
+| slow_ebb | spec | power | tt_range_1k_1 | 20 s | 20 s | 26 s | 26 s |
+| slow_ebb | spec | startup | ff_hot | 179 s | 172 s | 234 s | 226 s |
+| slow_ebb | spec | startup | ss_cold | 187 s | 180 s | 226 s | 219 s |
+| slow_ebb | spec | startup | tt | 183 s | 175 s | 226 s | 217 s |
+| slow_ebb | spec | supply | ff_hot | 159 s | 120 s | 160 s | 125 s |
+| slow_ebb | spec | supply | ss_cold | 153 s | 118 s | 181 s | 134 s |
+| slow_ebb | spec | supply | tt | 163 s | 124 s | 189 s | 145 s |
+| slow_ebb | spec | switch | ff_hot | - | - | 0 s | 0 s |
+| slow_ebb | spec | switch | ss_cold | 0 s | 0 s | - | - |
+| slow_ebb | spec | trim | ff_hot | 134 s | 98 s | 185 s | 142 s |
+| slow_ebb | spec | trim | ss_cold | 92 s | 90 s | 167 s | 141 s |
+| slow_ebb | spec | trim | tt | 106 s | 100 s | 111 s | 104 s |
 
 ## Figures
 

@@ -8,7 +8,7 @@ reference can stop. Either range is calibrated the same way. At the temperature 
 calibration the clock stays within 0.75% of 10 kHz or 1 kHz from 1.62 to 1.98 V at the code
 it was given. When the temperature moves, the frequency moves with it. After one calibration
 at 27 C the drift bench (every block extracted) shifts it by up to 1.11% at -40 C with the
-kit's resistor models (@DRIFT1K@% in the 1 kHz range), and by up to 1.51% at 85 C with the older
+kit's resistor models (1.32% in the 1 kHz range), and by up to 1.51% at 85 C with the older
 library's coefficient for res_xhigh_po. A host that needs 0.75%
 over -40 to 85 C must therefore calibrate again as the temperature changes (see After a
 calibration: temperature).
@@ -172,7 +172,7 @@ with the calibration logic in Icarus.
 | Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 6.14 ns, 0.094 ns | slow and fast | routed layout | flow |
 
 The 1 kHz range has figures of its own. The first six come from the same CI run, the others
-from `make long` on the same design, which CI leaves out to stay within half of its former cost.
+from `make long` on the same design, which CI leaves out to stay within its time.
 
 | Figure, 1 kHz range | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -182,13 +182,13 @@ from `make long` on the same design, which CI leaves out to stay within half of 
 | Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | alone | switch |
 | Frequency error after calibration, code held | 0.75% | 0.48% | tt | model | calibrate |
 | Calibration time, cal rise to done | 200 ms | 123.4 ms | tt | model | calibrate |
-| Model against the whole circuit at code 32 | 1% | 0.014% | tt | model, extracted | agreement (`make long`) |
-| Frequency error at the code of a search on transistors | 0.75% | 0.34% | ss_cold | extracted | trim (`make long`) |
-| Code the kit's Rd needs at the corners, 0 to 63 | 0 to 63 | 3.00 and 58.71 | ss_cold, ff_hot | extracted | trim (`make long`) |
-| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 108.7 ppm/C | ss_cold | extracted | drift (`make long`) |
-| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.088% | ss_cold | extracted | supply (`make long`) |
-| Periods from enable to clean oscillation | 2 | 1.01 | tt | extracted | startup (`make long`) |
-| Periods after a 10 us or 100 us supply ramp, en tied high | 2 | 1.02 | tt | extracted | startup (`make long`) |
+| Model against the whole circuit at code 32 | 1% | 0.0097% | ff_hot | model, extracted | agreement (`make long`) |
+| Frequency error at the code of a search on transistors | 0.75% | 0.46% | tt | extracted | trim (`make long`) |
+| Code the kit's Rd needs at the corners, 0 to 63 | 0 to 63 | 2.68 and 58.54 | ss_cold, ff_hot | extracted | trim (`make long`) |
+| Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 113.8 ppm/C | ss_cold | extracted | drift (`make long`) |
+| Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.060% | tt | extracted | supply (`make long`) |
+| Periods from enable to clean oscillation | 2 | 1.02 | tt | extracted | startup (`make long`) |
+| Periods after a 10 us or 100 us supply ramp, en tied high | 2 | 0.99 | ss_cold | extracted | startup (`make long`) |
 | A change of range_1k while running: wrong, short or stuck halves | 0 | 0 | every corner | extracted | startup (`make long`) |
 | Largest step of Cd between adjacent codes of the 1 kHz map | 1% | 0.9938% | every cap corner | fit of the extracted bank | trim map |
 
@@ -199,19 +199,19 @@ drops the body coefficients of res_xhigh_po, so the simulated Rd keeps the uncan
 coefficient of res_high_po. The drift bench puts the kit's coefficients back, and the row
 `drift_kit` holds that figure. The kit's older library gives res_xhigh_po another coefficient
 and a different curve (see After a calibration: temperature). The stretch goals of 100 ppm/C
-and 100 ppm are missed (88.8 ppm/C with the kit's coefficients and 404 ppm/C raw, 222 ppm).
+and 100 ppm are missed (89.7 ppm/C with the kit's coefficients and 409 ppm/C raw, 208 ppm).
 
 In the 10 kHz range the trim range covers the whole spread of the kit, not only the corners above. At the
 crossings of process against passives (slow transistors with low passives at -40 C, fast
 transistors with high passives at 85 C, both at 1.62 and 1.98 V) and at the corners above with
-their supply or temperature moved to the other end, the kit's Rd needs codes 0.51 to 62.65
-in the 10 kHz range (`signoff/long/crossings.toml`, `make long`, extracted core). At the four
+their supply or temperature moved to the other end, the kit's Rd needs codes 0.02 to 62.43
+in the 10 kHz range (`signoff/long/crossings.toml`, `make long`, every block extracted). At the four
 crossings of process against passives the search on ngspice's Rd ends at code 0 or 63 and
-misses 10 kHz by 1.9 to 2.6%, because ngspice drops the res_xhigh_po coefficient, so that
+misses 10 kHz by 2.1 to 2.4%, because ngspice drops the res_xhigh_po coefficient, so that
 figure says nothing about a part. The 1 kHz range does not cover those four crossings: the
-kit's Rd needs codes -0.90 to 63.87 there (`make long`), so a part from such a wafer would
-end at code 0 or 63 about 0.8% off in the 1 kHz range. The locked corners and the other four crossings
-need 2.92 to 58.74.
+kit's Rd needs codes -1.08 to 63.59 there (`make long`), so a part from such a wafer would
+end at code 0 or 63 up to about 1% off in the 1 kHz range. The locked corners and the other
+four crossings need 2.61 to 58.55.
 
 Every analog block is drawn, and every analog figure on this sheet comes from the blocks as
 Magic extracts them from their layouts, capacitance only. The areas are the bounding boxes of
@@ -244,8 +244,8 @@ spare at 1 MHz.
 ![Core layout](core_layout.png)
 
 The curves are drawn by `scripts/datasheet_plots.py` (`make plots`), which first runs the
-drift and supply benches of both ranges and the bank bench at the three corners, with the
-extracted core (`signoff/slow_ebb.toml` for the 10 kHz range and the 1 kHz configuration of
+drift and supply benches of both ranges and the bank bench at the three corners, with every
+block extracted (`signoff/slow_ebb.toml` for the 10 kHz range and the 1 kHz configuration of
 `make long` for the other). Those are the benches of the CI run, and the 10 kHz figures are
 the same as in the table above. Each corner holds the code that a one-step estimate gives at
 its own temperature, so the three curves of a range do not meet at the nominal frequency.
@@ -280,15 +280,15 @@ with the code held.
 | ss_cold process and passives, 1.62 V | 7 | 89.7 ppm/C | -1.11% | -0.30% | 142.0 ppm/C | +0.22% | -1.44% |
 | ff_hot process and passives, 1.98 V | 56 | 56.1 ppm/C | -0.52% | -0.70% | 155.8 ppm/C | +0.44% | -1.51% |
 
-In the 1 kHz range the drift bench of `make plots` (the same bench with range_1k set, row
-`drift_kit_1k` of `make long`, extracted core) gives a little more drift with the kit's
+In the 1 kHz range the drift bench of `make long` (the same bench with range_1k set, row
+`drift_kit_1k`, every block extracted) gives a little more drift with the kit's
 models and a little less with the older library's:
 
 | Corner, 1 kHz range | Code held | Kit models: box drift | Shift at -40 C | Shift at 85 C | Older library: box drift | Shift at -40 C | Shift at 85 C |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 30 | 74.2 ppm/C | -0.92% | -0.46% | 139.1 ppm/C | +0.22% | -1.44% |
-| ss_cold process and passives, 1.62 V | 7 | 108.7 ppm/C | -1.28% | -0.23% | 131.6 ppm/C | +0.08% | -1.40% |
-| ff_hot process and passives, 1.98 V | 56 | 51.4 ppm/C | -0.64% | -0.60% | 141.9 ppm/C | +0.31% | -1.41% |
+| tt, 1.8 V | 30 | 75.7 ppm/C | -0.94% | -0.43% | 138.0 ppm/C | +0.20% | -1.41% |
+| ss_cold process and passives, 1.62 V | 6 | 113.8 ppm/C | -1.32% | -0.19% | 126.7 ppm/C | +0.04% | -1.36% |
+| ff_hot process and passives, 1.98 V | 56 | 50.7 ppm/C | -0.63% | -0.61% | 143.3 ppm/C | +0.32% | -1.41% |
 
 The extension is the same two materials in the same ratio as the 10 kHz string, so the two
 ranges move alike. With the kit's models the 1 kHz range falls 0.1 to 0.2% further at -40 C;
