@@ -135,22 +135,28 @@ def mcon(cell, x, y):
     square(cell, "met1", x, y, 0.32)
 
 
+# lower metal, cut and upper metal of each via, with the pad and cut sizes
+VIAS = {1: ("met1", "via", "met2", 0.32, 0.15), 2: ("met2", "via2", "met3", 0.5, 0.2),
+        3: ("met3", "via3", "met4", 0.5, 0.2)}
+
+
+def via(cell, x, y, level):
+    lower, cut, upper, pad, size = VIAS[level]
+    square(cell, lower, x, y, pad)
+    square(cell, cut, x, y, size)
+    square(cell, upper, x, y, pad)
+
+
 def via1(cell, x, y):
-    square(cell, "met1", x, y, 0.32)
-    square(cell, "via", x, y, 0.15)
-    square(cell, "met2", x, y, 0.32)
+    via(cell, x, y, 1)
 
 
 def via2(cell, x, y):
-    square(cell, "met2", x, y, 0.5)
-    square(cell, "via2", x, y, 0.2)
-    square(cell, "met3", x, y, 0.5)
+    via(cell, x, y, 2)
 
 
 def via3(cell, x, y):
-    square(cell, "met3", x, y, 0.5)
-    square(cell, "via3", x, y, 0.2)
-    square(cell, "met4", x, y, 0.5)
+    via(cell, x, y, 3)
 
 
 def li_to_met2(cell, x, y):
