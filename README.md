@@ -400,7 +400,7 @@ CI leaves out: the longest rows of the 1 kHz range and the crossings of both ran
 test, `make flow` the OpenROAD flow of the logic, `make model-params` refits the model at the
 three corners in both ranges for the logic bench (`tb/params/`), and `make plots` runs the drift, supply
 and bank benches of both ranges at the three corners one at a time and redraws the datasheet
-curves from them (about 38 minutes). `make crossings` runs the shortest benches at
+curves from them (about 50 minutes beside `make long` and `make crossings`). `make crossings` runs the shortest benches at
 the crossings of the corners (see `doc/crossings.md`), `make layout-png` redraws the pictures
 of the drawn blocks, and `make bank-weights` scans every bank value of the extracted core at the
 three corners, refits the bank and regenerates the trim map. `.ci/run` is what CI runs: the tests, the
