@@ -452,18 +452,17 @@ Each block was drawn by its own script in ``layout/`` and checked alone by its c
 These failures came up on the way. Figures are from those configurations' benches on the
 extracted blocks unless a schematic run is named.
 
-- Tap contacts off the grid. The first tap bars placed licons from the bar's end at a pitch
-  that did not divide its length, and Magic flagged contacts off the 5 nm grid. The shared
-  tap bar now steps licons at 0.34 um and mcons at 0.36 um from the middle, and every bar
-  length is a multiple of 10 nm.
-- Dummies counted as devices. LVS reported two extra lvt pfets in the comparator until the
+- Tap contacts off the grid. Magic flagged tap contacts off the 5 nm grid. The shared tap
+  bar now centres its licons (0.34 um pitch) and mcons (0.36 um) on the bar, and every bar
+  length is a multiple of 10 nm, so every contact lands on the grid.
+- Dummies counted as devices. LVS reported extra lvt pfets in the comparator until the
   dummies at the ends of the input pair had gate, source and drain on one net (tail), which
   netgen leaves out of the comparison.
 - Gate bars over mixed lengths. A poly bar joining an L=9 and an L=0.5 gate reached half the
   longer length past the short gate and broke poly spacing to the next device. Gates of
   different length now get a bar each.
-- The 1 kHz stage capacitor first sat 0.9 um from a met3 track, inside the 1.2 um that the
-  kit asks between a MIM plate's met3 and other met3.
+- The 1 kHz stage capacitor first sat closer to a met3 shape than the 1.2 um that the kit
+  asks between a MIM plate's met3 and other met3 (capm.2b).
 - The comparator's first extracted decision delay was 0.48 us at tt in the 10 kHz range
   against 0.41 us for the schematic, because the stage node's met2 ran the whole block. The
   stage and mirror tracks now run only over the lower row (0.41 us).
