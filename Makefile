@@ -22,9 +22,6 @@ BLOCKS := core comparator schmitt_nol bias range_latch
 
 layout: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/core.gds: layout/core.py
-	$(LAYOUT_PYTHON) layout/core.py $@
-
 build/gds/%.gds: layout/%.py layout/parts.py
 	$(LAYOUT_PYTHON) layout/$*.py $@
 

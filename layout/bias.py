@@ -3,10 +3,8 @@
 
 import sys
 
-import klayout.db as db
-
-from parts import (gate_bar, label, mcon, mim, mos, rect, res_implants, res_piece, snap,
-                   tap_bar, via1, via2, via3, wire, write)
+from parts import (gate_bar, label, mcon, mim, mos, new_cell, rect, res_implants, res_piece,
+                   snap, tap_bar, via1, via2, via3, wire, write)
 
 # heights (um): rails, rows and one met1 track for each net in the channel
 VSS_RAIL = (0.0, 0.48)
@@ -34,13 +32,8 @@ STACK_IN = 2.0
 
 
 def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("bias")
+    layout, cell = new_cell("bias")
     lands = {net: [] for net in TRACKS}
-
-    def middle(dev):
-        return (dev.bottom + dev.top) / 2
 
     def rise(x, y, net):
         """li up from an nfet's contact or gate pad to its track."""
@@ -66,7 +59,7 @@ def build(path):
         dev = mos(cell, "n", x, N_BOTTOM, w, lengths)
         for cx, net in zip(dev.contacts, contacts):
             if net:
-                rise(cx, middle(dev), net)
+                rise(cx, dev.middle, net)
         for i, net in enumerate(gates):
             if net:
                 side = -1 if net == "vss" else 1
@@ -78,7 +71,7 @@ def build(path):
         dev = mos(cell, "p", x, P_TOP - w, w, lengths, well=False)
         for cx, net in zip(dev.contacts, contacts):
             if net:
-                drop(cx, middle(dev), net)
+                drop(cx, dev.middle, net)
         for i, net in enumerate(gates):
             side = 1 if net == "vdd" else -1
             y = gate_bar(cell, dev, side, pads=[dev.gates[i]], which=[i])

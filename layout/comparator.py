@@ -3,10 +3,8 @@
 
 import sys
 
-import klayout.db as db
-
-from parts import (GATE_BAR, gate_bar, label, li_to_met2, mcon, mim, mos, rect, square,
-                   tap_bar, via1, via2, via3, wire, write)
+from parts import (GATE_BAR, gate_bar, label, li_to_met2, mcon, mim, mos, new_cell, rect,
+                   square, tap_bar, to_rail, via1, via2, via3, wire, write)
 
 # contact columns of the small devices 0.9 um apart, so that a gate pad's met1 clears the drops
 # of the columns beside it
@@ -43,9 +41,7 @@ PAIR_FINGERS = "aabbbbaaaabbbbaa"
 
 
 def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("comparator")
+    layout, cell = new_cell("comparator")
     lands = {net: [] for net in TRACKS}
 
     def drop(net, x, y):
@@ -55,21 +51,14 @@ def build(path):
         via1(cell, x, TRACKS[net])
         lands[net].append(x)
 
-    def middle(dev):
-        return (dev.bottom + dev.top) / 2
-
-    def to_rail(x, dev, rail):
-        y = rail[0] if rail[0] > dev.top else rail[1]
-        rect(cell, "li", x - 0.085, min(middle(dev), y), x + 0.085, max(middle(dev), y))
-
     def column_drops(dev, nets, y=None):
         for x, net in zip(dev.contacts, nets):
             if net == "vdd":
-                to_rail(x, dev, VDD_RAIL)
+                to_rail(cell, x, dev, VDD_RAIL)
             elif net == "vss":
-                to_rail(x, dev, VSS_RAIL)
+                to_rail(cell, x, dev, VSS_RAIL)
             elif net:
-                drop(net, x, middle(dev) if y is None else y)
+                drop(net, x, dev.middle if y is None else y)
 
     def gate_drops(dev, nets, side):
         for i, net in enumerate(nets):
@@ -129,7 +118,7 @@ def build(path):
 
     # Stage capacitor beside its switch, under the small pfets where no drop comes down. The
     # top plate reaches the switch's drain through a via stack, the bottom plate the vss rail.
-    load_x, load_y = stage.contacts[0], middle(stage)
+    load_x, load_y = stage.contacts[0], stage.middle
     li_to_met2(cell, load_x, load_y)
     via2(cell, load_x, load_y)
     via3(cell, load_x, load_y)
@@ -157,7 +146,7 @@ def build(path):
     tap_right = pair.contacts[-1] + 0.145 + 0.5
     for x1 in (tap_left, tap_right):
         tap_bar(cell, "n", x1, pair.bottom, x1 + 0.34, pair.top, metal=False)
-    y = middle(pair)
+    y = pair.middle
     rect(cell, "li", tap_left, y - 0.085, pair.contacts[0], y + 0.085)
     rect(cell, "li", pair.contacts[-1], y - 0.085, tap_right + 0.34, y + 0.085)
     rect(cell, "nwell", tap_left - 0.18, pair.bottom - 0.18, tap_right + 0.52, pair.top + 0.18)
@@ -199,10 +188,10 @@ def build(path):
     rect(cell, "poly", top.gates[0] - 8.0, bottom.top, top.gates[0] + 8.0, y + GATE_BAR / 2)
     # one nsdm over the stack, because the fingers' own implants leave gaps under nsdm spacing
     rect(cell, "nsdm", drain - 0.27, bottom.bottom - 0.125, source + 0.27, top.top + 0.125)
-    to_rail(source, top, VSS_RAIL)
+    to_rail(cell, source, top, VSS_RAIL)
     for dev in (bottom, top):
-        drop("mirror", drain, middle(dev))
-    rect(cell, "li", drain - 0.085, middle(fingers[1]), drain + 0.085, middle(fingers[2]))
+        drop("mirror", drain, dev.middle)
+    rect(cell, "li", drain - 0.085, fingers[1].middle, drain + 0.085, fingers[2].middle)
     rect(cell, "li", drain - 0.665, TRACKS["stage"] - 0.125, drain, TRACKS["stage"] + 0.125)
     drop("stage", drain - 0.55, TRACKS["stage"])
     square(cell, "licon", pad, y, 0.17)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from parts import LAYERS, label, mcon, rect, square, via1 as via
+from parts import LAYERS, label, mcon, new_cell, rect, square, via1 as via
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space):
@@ -1187,9 +1187,7 @@ def draw_lines(cell, lines, spans):
 
 
 def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("core")
+    layout, cell = new_cell("core")
     sites = assignment()
     check_counts(sites)
     lifts = plate_lifts(sites)

@@ -37,7 +37,10 @@ HEAD = 2.08
 HEAD_LI = 2.16
 RES_LICON = (0.19, 2.0)
 
-Mos = namedtuple("Mos", "kind gates contacts bottom top lengths w")
+class Mos(namedtuple("Mos", "kind gates contacts bottom top lengths w")):
+    @property
+    def middle(self):
+        return (self.bottom + self.top) / 2
 
 
 def rect(cell, layer, x1, y1, x2, y2):
@@ -250,6 +253,19 @@ def mim(cell, x, y, w, l):
         rect(cell, "via3", x + 0.14, cy + dy, x + 0.34, cy + dy + 0.2)
     rect(cell, "met4", x + 0.075, cy - 0.365, x + 0.405, cy + 0.365)
     return x + 0.24, cy
+
+
+def new_cell(name):
+    """A layout in nanometre units with its top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+def to_rail(cell, x, dev, rail):
+    """li from a contact column's middle to the near edge of a rail given as (bottom, top)."""
+    y = rail[0] if rail[0] > dev.top else rail[1]
+    rect(cell, "li", x - 0.085, min(dev.middle, y), x + 0.085, max(dev.middle, y))
 
 
 def write(layout, path):

@@ -13,9 +13,7 @@ a rail away from them.
 
 import sys
 
-import klayout.db as db
-
-from parts import gate_bar, label, li_to_met2, mcon, mos, rect, tap_bar, wire
+from parts import gate_bar, label, li_to_met2, mcon, mos, new_cell, rect, tap_bar, to_rail, wire
 
 # contact columns 0.9 um apart: a gate pad's li then clears the contact columns beside it
 SPAN = 0.45
@@ -42,13 +40,8 @@ def down_to(cell, x, top, y):
 
 
 def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("range_latch")
+    layout, cell = new_cell("range_latch")
     lands = {net: [] for net in TRACKS}
-
-    def middle(dev):
-        return (dev.bottom + dev.top) / 2
 
     def shared_gates(p, n, nets):
         """Each pfet gate and the nfet gate below it meet on their net's track."""
@@ -59,15 +52,11 @@ def build(path):
             mcon(cell, p.gates[i], TRACKS[net])
 
     def land(net, x, dev):
-        down_to(cell, x, middle(dev), TRACKS[net])
+        down_to(cell, x, dev.middle, TRACKS[net])
         lands[net].append(x)
 
-    def to_rail(x, dev, rail):
-        y = rail[0] if rail[0] > dev.top else rail[1]
-        rect(cell, "li", x - 0.085, min(middle(dev), y), x + 0.085, max(middle(dev), y))
-
     def join(x, pfet, nfet):
-        rect(cell, "li", x - 0.085, middle(nfet), x + 0.085, middle(pfet))
+        rect(cell, "li", x - 0.085, nfet.middle, x + 0.085, pfet.middle)
 
     # group 1: open = nand(en, ready) on contacts 0 to 2, openb = not(open) on contacts 2 and 3,
     # all L=0.5 against leakage
@@ -75,9 +64,9 @@ def build(path):
     p1 = mos(cell, "p", x0, P_BOTTOM, 0.42, 0.5, fingers=3, well=False, span=SPAN)
     n1 = mos(cell, "n", x0, N_BOTTOM, 0.42, 0.5, fingers=3, span=SPAN)
     shared_gates(p1, n1, ("en", "ready", "open"))
-    to_rail(p1.contacts[0], p1, VDD_RAIL)
-    to_rail(p1.contacts[2], p1, VDD_RAIL)
-    to_rail(n1.contacts[2], n1, VSS_RAIL)
+    to_rail(cell, p1.contacts[0], p1, VDD_RAIL)
+    to_rail(cell, p1.contacts[2], p1, VDD_RAIL)
+    to_rail(cell, n1.contacts[2], n1, VSS_RAIL)
     land("open", p1.contacts[1], p1)
     land("open", n1.contacts[0], n1)
     join(p1.contacts[3], p1, n1)
@@ -90,8 +79,8 @@ def build(path):
     p2 = mos(cell, "p", x2, P_BOTTOM, 0.84, 0.25, fingers=2, well=False, span=SPAN)
     n2 = mos(cell, "n", x2, N_BOTTOM, 0.42, 0.15, fingers=2, span=SPAN)
     shared_gates(p2, n2, ("x", "rngb"))
-    to_rail(p2.contacts[1], p2, VDD_RAIL)
-    to_rail(n2.contacts[1], n2, VSS_RAIL)
+    to_rail(cell, p2.contacts[1], p2, VDD_RAIL)
+    to_rail(cell, n2.contacts[1], n2, VSS_RAIL)
     for i, net in ((0, "rngb"), (2, "rng")):
         x = p2.contacts[i]
         join(x, p2, n2)

@@ -4,10 +4,8 @@ met1 tracks in the channel, and the delay line folded into res_high_po pieces un
 
 import sys
 
-import klayout.db as db
-
-from parts import (HEAD, HEAD_LI, gate_bar, label, li_to_met2, mcon, mos, rect, res_implants,
-                   res_piece, tap_bar, via1, wire, write)
+from parts import (HEAD, HEAD_LI, gate_bar, label, li_to_met2, mcon, mos, new_cell, rect,
+                   res_implants, res_piece, tap_bar, via1, wire, write)
 
 SPAN = 0.45
 GAP = 1.1
@@ -56,8 +54,8 @@ class Row:
         """li from a contact column into the channel, down or up to the net's track."""
         x = dev.contacts[i]
         y = track(index)
-        middle = (dev.bottom + dev.top) / 2
-        rect(self.cell, "li", x - 0.085, min(middle, y - 0.085), x + 0.085, max(middle, y + 0.085))
+        rect(self.cell, "li", x - 0.085, min(dev.middle, y - 0.085), x + 0.085,
+             max(dev.middle, y + 0.085))
         self.land(net, index, x)
 
     def gate(self, dev, i, net, index):
@@ -68,16 +66,14 @@ class Row:
     def join(self, nfet, pfet, i, net=None, index=None):
         """li from an nfet contact straight up to the pfet contact above it."""
         x = nfet.contacts[i]
-        rect(self.cell, "li", x - 0.085, (nfet.bottom + nfet.top) / 2, x + 0.085,
-             (pfet.bottom + pfet.top) / 2)
+        rect(self.cell, "li", x - 0.085, nfet.middle, x + 0.085, pfet.middle)
         if net is not None:
             self.land(net, index, x)
 
     def rail(self, dev, i):
         x = dev.contacts[i]
-        middle = (dev.bottom + dev.top) / 2
         y = VSS_RAIL[1] if dev.kind == "n" else VDD_RAIL[0]
-        rect(self.cell, "li", x - 0.085, min(middle, y), x + 0.085, max(middle, y))
+        rect(self.cell, "li", x - 0.085, min(dev.middle, y), x + 0.085, max(dev.middle, y))
 
     def jog(self, net, x, low, high):
         """li across the channel from one track of a net to another."""
@@ -196,9 +192,7 @@ def phase(row, x, a, b, out, outb, nand, mid):
 
 
 def build(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("schmitt_nol")
+    layout, cell = new_cell("schmitt_nol")
     row = Row(cell)
 
     # input Schmitt trigger (in_b on the pass track, in on two tracks around it) and the
