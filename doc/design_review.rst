@@ -496,6 +496,26 @@ are from the clean-clone CI run of the drawn blocks (eab2126, ``doc/ci.md``) and
      - ``signoff/pending``, rows ``drift``, ``search_error`` and ``trim_reach_1k`` of
        ``make long``.
 
+Calibration error in the datasheet
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A part can land anywhere between two codes, further off than the 0.23% and 0.43%
+       quoted.
+     - medium
+     - Bound stated, half the largest step plus one count in 1600 (0.56%), recalibration
+       after 6 C.
+     - Row ``trim_step``.
+
 What the drawing of the leaf blocks changed
 -------------------------------------------
 

@@ -4,10 +4,10 @@ slow-ebb is a 10 kHz wake-up timer IP for SKY130, with a 1 kHz range for lower p
 a reference-free relaxation oscillator of the capacitive-discharging kind: in each
 half-period a precharged Cd moves through Rd toward a threshold of VDD/2 made by charge
 sharing between two nearly equal capacitors, so the period is 2 Rd Cd ln 2 with no supply
-term. At
-power-up it is trimmed against the host's 1 MHz reference, with no bandgap beside it. At the
-temperature of the calibration it then holds 0.75% from 1.62 to 1.98 V. Over -40 to 85 C
-the frequency moves with the resistors' temperature coefficients, by up to about 1.1% after
+term. At power-up it is trimmed against the host's 1 MHz reference, with no bandgap beside
+it, to within 0.56% (half the largest trim step plus one count of the reference). From 1.62
+to 1.98 V the supply then moves it by at most 0.413% (0.060% in the 1 kHz range). Over -40
+to 85 C the frequency moves with the resistors' temperature coefficients, by up to about 1.1% after
 one calibration at 27 C with the kit's models (1.3% in the 1 kHz range, see the datasheet). The datasheet, for an integrator, is
 [doc/datasheet.md](doc/datasheet.md).
 
@@ -249,7 +249,7 @@ at the same corner. The worst corner is named.
 | switch_off, every switch on a threshold or Cd node and the bypass (own row) | 40 pA | 3.51 pA | ff_hot | switches alone | met |
 | range_change, range_1k raised while running (own row) | 0 faults | 0 | every corner | extracted | met |
 | drift_stretch, jitter_stretch | 100 ppm/C, 100 ppm | 409, 208 | | extracted | stretch, missed |
-| trimmed_frequency, calibration on the model | 0.75% | 0.23% | ff_hot | model | met |
+| trimmed_frequency, calibration on the model at the three corners (on any part a calibration leaves at most 0.56%, half the bank bench's largest step plus one count in 1600) | 0.75% | 0.23% | ff_hot | model | met |
 | calibration_time, cal rise to done | 20 ms | 13.3 ms | ss_cold | model | met |
 | agreement, model against the whole circuit at code 32 | 1% | 0.015% | tt | model, extracted | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus | met |
@@ -268,7 +268,7 @@ finds codes 29, 6 and 56 with the 1 kHz map at tt, ss_cold and ff_hot.
 | duty_1k | 48 to 52% | 49.90% | ff_hot | extracted | CI | met |
 | power_1k at tt | 0.25 uW | 0.178 uW | tt | extracted | CI | met |
 | switch_off_1k, every switch on a threshold or Cd node and the bypass | 4 pA | 3.51 pA | ff_hot | switches alone | CI | met |
-| trimmed_frequency_1k, calibration on the model | 0.75% | 0.48% | tt | model | CI | met |
+| trimmed_frequency_1k, calibration on the model at the three corners (on any part a calibration leaves at most 0.56%, half the 1 kHz map's largest step plus one count in 1600) | 0.75% | 0.48% | tt | model | CI | met |
 | calibration_time_1k, cal rise to done | 200 ms | 123.4 ms | tt | model | CI | met |
 | function_1k, trim search at every corner | 0.75% | 0.457% | tt | extracted | `make long` | met |
 | agreement_1k, model against the whole circuit at code 32 | 1% | 0.0097% | ff_hot | model, extracted | `make long` | met |

@@ -4,9 +4,11 @@ slow-ebb is a 10 kHz wake-up timer for SKY130 that needs no bandgap and no cryst
 1 kHz range for lower power (0.18 uW instead of 1.28 uW at tt). A
 relaxation oscillator of the capacitive-discharging kind runs from the supply, and a small
 block of calibration logic trims it against the host's 1 MHz reference. After that the
-reference can stop. Either range is calibrated the same way. At the temperature of the
-calibration the clock stays within 0.75% of 10 kHz or 1 kHz from 1.62 to 1.98 V at the code
-it was given. When the temperature moves, the frequency moves with it. After one calibration
+reference can stop. Either range is calibrated the same way. A calibration leaves the clock
+within 0.56% of 10 kHz or 1 kHz, which is half the largest trim step plus one count of the
+reference, and the code is then held. From 1.62 to 1.98 V the supply moves the frequency by
+at most 0.413% in the 10 kHz range and 0.060% in the 1 kHz range. When the temperature
+moves, the frequency moves with it. After one calibration
 at 27 C the drift bench (every block extracted) shifts it by up to 1.11% at -40 C with the
 kit's resistor models (1.32% in the 1 kHz range), and by up to 1.51% at 85 C with the older
 library's coefficient for res_xhigh_po. A host that needs 0.75%
@@ -148,10 +150,11 @@ with the calibration logic in Icarus.
 
 | Figure | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| Frequency error after calibration, code held | 0.75% | 0.23% | ff_hot | model | calibrate |
+| Frequency error after calibration at the three corners, code held | 0.75% | 0.23% | ff_hot | model | calibrate |
+| Largest error a calibration can leave, half the largest step plus one count in 1600 | 0.75% | 0.56% | ss_cold | extracted | bank |
 | Calibration time, cal rise to done | 20 ms | 13.3 ms | ss_cold | model | calibrate |
 | Model against the whole circuit at code 32 | 1% | 0.015% | tt | model, extracted | agreement |
-| Frequency error at the code of a search on transistors | 0.75% | 0.15% | ff_hot | extracted | trim |
+| Frequency error at the code of a search on transistors at the three corners | 0.75% | 0.15% | ff_hot | extracted | trim |
 | Largest step of Cd between adjacent codes | 1% | 0.9945% | ss_cold | extracted | bank |
 | Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.413% | ff_hot | extracted | supply |
 | Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 89.7 ppm/C | ss_cold | extracted | drift |
@@ -171,8 +174,10 @@ with the calibration logic in Icarus.
 | Failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | RTL | logic |
 | Routing violations, setup and hold slack of the logic | 0, 0 ns, 0 ns | 0, 6.14 ns, 0.094 ns | slow and fast | routed layout | flow |
 
-The 1 kHz range has figures of its own. The first six come from the same CI run, the others
-from `make long` on the same design, which CI leaves out to stay within its time.
+The 1 kHz range has figures of its own. Rows whose bench is marked `make long` come from
+`make long` on the same design, which CI leaves out to stay within its time. The two rows on
+the steps of the 1 kHz map come from the fit of the extracted bank, and the others from the
+same CI run.
 
 | Figure, 1 kHz range | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -180,10 +185,11 @@ from `make long` on the same design, which CI leaves out to stay within its time
 | Duty of clk_out | 48 to 52% | 49.90% | ff_hot | extracted | period |
 | Supply power, oscillating, ref_clk stopped | 0.25 uW | 0.178 uW | tt | extracted | power |
 | Off current of a switch on a threshold or Cd node, or of the bypass | 4 pA | 3.51 pA | ff_hot | alone | switch |
-| Frequency error after calibration, code held | 0.75% | 0.48% | tt | model | calibrate |
+| Frequency error after calibration at the three corners, code held | 0.75% | 0.48% | tt | model | calibrate |
+| Largest error a calibration can leave, half the largest step plus one count in 1600 | 0.75% | 0.56% | every cap corner | fit of the extracted bank | trim map |
 | Calibration time, cal rise to done | 200 ms | 123.4 ms | tt | model | calibrate |
 | Model against the whole circuit at code 32 | 1% | 0.0097% | ff_hot | model, extracted | agreement (`make long`) |
-| Frequency error at the code of a search on transistors | 0.75% | 0.46% | tt | extracted | trim (`make long`) |
+| Frequency error at the code of a search on transistors at the three corners | 0.75% | 0.46% | tt | extracted | trim (`make long`) |
 | Code the kit's Rd needs at the corners, 0 to 63 | 0 to 63 | 2.68 and 58.54 | ss_cold, ff_hot | extracted | trim (`make long`) |
 | Box drift, -40 to 85 C, kit resistor coefficients | 250 ppm/C | 113.8 ppm/C | ss_cold | extracted | drift (`make long`) |
 | Frequency change, 1.62 to 1.98 V, code held | 0.5% | 0.060% | tt | extracted | supply (`make long`) |
@@ -256,9 +262,16 @@ the older library's coefficient, against a grey band of 0.75%.
 ## After a calibration: temperature
 
 The calibration sets the code at one temperature, and the code then stays where it was set.
-At that temperature the frequency is within 0.23% of 10 kHz on the model (calibrate bench)
-and within 0.15% at the code of a search on transistors (trim bench, every block extracted),
-both from the CI run. Away from it the frequency follows the temperature curve.
+On a part, 10 kHz can fall anywhere between two adjacent codes, and the search keeps the code
+whose count lies nearer 1600. At the temperature and supply of the calibration the frequency
+is therefore off 10 kHz by at most half the largest step between adjacent codes plus one
+count in 1600. The bank bench's largest step is 0.9945% (ss_cold, every block extracted), so
+that bound is 0.56%. In the 1 kHz range the largest step of its map is 0.9938% (fit of the
+extracted bank), and the bound is 0.56% as well. The three corners of the CI run landed
+closer than that. The calibrate bench left 0.23% on the model (0.48% in the 1 kHz range),
+and the search on transistors ended within 0.15% (trim bench, every block extracted). Away
+from the temperature of the calibration the frequency follows the
+temperature curve.
 
 Rd is res_xhigh_po and res_high_po in series in the ratio 1 to 4.8, which cancels the first
 order as the kit's combined models give the coefficients (the models that signoff loads).
@@ -301,23 +314,29 @@ scale with Cd, mainly the comparator delay.
 
 With the kit's models the curve is flat near room temperature and bends down at both ends,
 and the cold end moves most. With the older library's coefficient the frequency rises by 0.2
-to 0.4% toward -40 C and falls by up to 1.47% toward 85 C. The two model sets lie 0.8 to 1.3%
+to 0.4% toward -40 C and falls by up to 1.51% toward 85 C. The two model sets lie 0.8 to 1.3%
 apart at the ends of the range. Until silicon shows which set holds, a later temperature trim
 must cover both curves.
 
-On top of the shift comes the error left by the calibration, up to 0.43%, which leaves 0.32%
-for the shift. The steepest stretch between the bench's temperatures moves the frequency by
-0.88% in 30 C (older library, ff_hot, 55 to 85 C), which reaches 0.32% after about 11 C when
-interpolated linearly. With the kit's models alone the steepest is 0.69% (ss_cold, -40 to
--10 C), about 14 C. A host that must stay within 0.75% should therefore calibrate again
-whenever the temperature has moved by about 10 C since the last calibration. In the 1 kHz
-range the calibration leaves up to 0.48% (calibrate bench), which leaves 0.27%, and the
-steepest stretch is 0.90% in 30 C (older library, ss_cold, 55 to 85 C) or 0.76% with the kit's
-models (ss_cold, -40 to -10 C), so there the host should calibrate again after about 9 C. A host that can
-accept 2% may calibrate once near 27 C, because neither set shifts by more than 1.47% from
-there. A calibration at one end of the range and use at the other can move the frequency by
-up to 1.88% (older library, ff_hot), 2.3% with the calibration error. Supply moves the
-frequency by at most 0.105% over the whole range, so it needs no recalibration.
+On top of the shift comes the error left by the calibration, up to 0.56%, which leaves 0.19%
+for the shift. The drift bench also gives the shift at -10 and 55 C (a run of it at the three
+corners with `signoff sim`, every block extracted, which repeats the tables above to the
+digit). Its steepest stretch moves the frequency by 0.91% in 30 C (older library, ff_hot, 55
+to 85 C), which reaches 0.19% after about 6 C when interpolated linearly. With the kit's
+models alone the steepest is 0.70% (ss_cold, -40 to -10 C), about 8 C. A host that must stay
+within 0.75% should therefore calibrate again whenever the temperature has moved by about
+6 C since the last calibration. In the 1 kHz range the calibration also leaves up to 0.56%,
+which leaves 0.19%, and the steepest stretch is 0.89% in 30 C (older library, tt, 55 to
+85 C) or 0.79% with the kit's models (ss_cold, -40 to -10 C), so there too the host should
+calibrate again after about 6 C. A host that can accept 2.1% may calibrate once near 27 C,
+because neither set shifts the frequency by more than 1.51% from there and the calibration
+adds up to 0.56%. A calibration at one end of the range and use at the other can move the
+frequency by up to 1.97% (older library, ff_hot), about 2.5% with the calibration error.
+These intervals hold at the supply of the calibration. From 1.62 to 1.98 V the supply moves
+the frequency by up to 0.413% in the 10 kHz range (ff_hot, supply bench of the CI run), enough
+to take a part from the 0.56% bound past 0.75%, and by up to 0.060% in the 1 kHz range (tt,
+`make long`). A host whose supply moves should therefore also calibrate again at the new
+supply.
 
 ## Special cases
 
