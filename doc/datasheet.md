@@ -270,8 +270,7 @@ that bound is 0.56%. In the 1 kHz range the largest step of its map is 0.9938% (
 extracted bank), and the bound is 0.56% as well. The three corners of the CI run landed
 closer than that. The calibrate bench left 0.23% on the model (0.48% in the 1 kHz range),
 and the search on transistors ended within 0.15% (trim bench, every block extracted). Away
-from the temperature of the calibration the frequency follows the
-temperature curve.
+from the temperature of the calibration the frequency follows the temperature curve.
 
 Rd is res_xhigh_po and res_high_po in series in the ratio 1 to 4.8, which cancels the first
 order as the kit's combined models give the coefficients (the models that signoff loads).
