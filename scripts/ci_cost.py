@@ -3,7 +3,7 @@
 
 watch samples /proc while a run goes on and logs each process's CPU and run folder; collect
 turns that log, the signoff report folders and the run's total time into one record; table
-writes doc/ci.md from the records of two runs, with earlier runs in its summary.
+writes doc/ci.md from the records of two runs, with earlier and later runs in its summary.
 """
 
 import argparse
@@ -323,11 +323,12 @@ def read_record(path):
     return record
 
 
-def table(before_path, after_path, project, template, earlier=()):
+def table(before_path, after_path, project, template, earlier=(), later=()):
     before, after = read_record(before_path), read_record(after_path)
     minutes = bench_minutes(project)
     parts = {
-        "summary": summary_lines([read_record(path) for path in earlier] + [before, after]),
+        "summary": summary_lines([read_record(path) for path in earlier] + [before, after]
+                                 + [read_record(path) for path in later]),
         "benches": bench_lines(before, after, minutes),
         "runs": run_lines(before, after),
         "figures": figure_lines(before, after),
@@ -362,6 +363,8 @@ def main(argv=None):
     tabling.add_argument("after")
     tabling.add_argument("--earlier", action="append", default=[],
                          help="a record shown only in the summary, before the two compared")
+    tabling.add_argument("--later", action="append", default=[],
+                         help="a record shown only in the summary, after the two compared")
     tabling.add_argument("--template", default=str(PROJECT / "doc" / "ci" / "template.md"))
     tabling.add_argument("--out", default=str(PROJECT / "doc" / "ci.md"))
     arguments = parser.parse_args(argv)
@@ -371,7 +374,7 @@ def main(argv=None):
             watch(arguments.root, arguments.log, arguments.pid)
         elif arguments.command == "table":
             Path(arguments.out).write_text(table(arguments.before, arguments.after, PROJECT, arguments.template,
-                                                 arguments.earlier))
+                                                 arguments.earlier, arguments.later))
         else:
             record = collect(arguments.root, arguments.processes, arguments.time, arguments.log,
                              arguments.reference, arguments.label)

@@ -102,6 +102,19 @@ def test_table_of_two_records(tmp_path):
     assert "| slow_ebb | mismatch_duty | 2 samples | 48.6 to 49.6 | 48.6 to 49.6 |" in text
 
 
+def test_summary_keeps_earlier_and_later_runs_in_order(tmp_path):
+    folder = tmp_path / "clone" / "build" / "signoff" / "slow_ebb" / "spec" / "trim" / "tt"
+    base = record(tmp_path, [(1, "ngspice", 1.0, 1.0, 2.0, folder)])
+    for label in ("early", "before", "after", "late"):
+        (tmp_path / f"{label}.json").write_text(json.dumps(dict(base, label=label)))
+    template = tmp_path / "template.md"
+    template.write_text("{summary}\n{cpu_ratio}\n{benches}\n{runs}\n{figures}\n")
+    text = ci_cost.table(tmp_path / "before.json", tmp_path / "after.json", ci_cost.PROJECT, template,
+                         [tmp_path / "early.json"], [tmp_path / "late.json"])
+    labels = [line.split(" | ")[0].lstrip("| ") for line in text.splitlines()[2:6]]
+    assert labels == ["early", "before", "after", "late"]
+
+
 def test_table_needs_every_marker(tmp_path):
     (tmp_path / "record.json").write_text(json.dumps(record(tmp_path, [(1, "ngspice", 1.0, 1.0, 2.0, tmp_path)])))
     template = tmp_path / "template.md"
