@@ -162,5 +162,6 @@ def test_short_time_out_is_marked(tmp_path):
 def test_committed_page_matches_its_records():
     folder = ci_cost.PROJECT / "doc"
     text = ci_cost.table(folder / "ci" / "core_drawn.json", folder / "ci" / "all_drawn.json", ci_cost.PROJECT,
-                         folder / "ci" / "template.md", [folder / "ci" / "first.json"])
+                         folder / "ci" / "template.md", [folder / "ci" / "first.json"],
+                         [folder / "ci" / "documents_only.json"])
     assert (folder / "ci.md").read_text() == text

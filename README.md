@@ -6,7 +6,8 @@ half-period a precharged Cd moves through Rd toward a threshold of VDD/2 made by
 sharing between two nearly equal capacitors, so the period is 2 Rd Cd ln 2 with no supply
 term. At power-up it is trimmed against the host's 1 MHz reference, with no bandgap beside
 it, to within 0.56% (half the largest trim step plus one count of the reference). From 1.62
-to 1.98 V the supply then moves it by at most 0.413% (0.060% in the 1 kHz range). Over -40
+to 1.98 V the supply then moves it by at most 0.413% (0.060% in the 1 kHz range). Both
+figures come from the bank and supply benches with every block extracted (see Results). Over -40
 to 85 C the frequency moves with the resistors' temperature coefficients, by up to about 1.1% after
 one calibration at 27 C with the kit's models (1.3% in the 1 kHz range, see the datasheet). The datasheet, for an integrator, is
 [doc/datasheet.md](doc/datasheet.md).
@@ -370,14 +371,16 @@ wall time and 5,064 s of CPU on 8 cores, 126 times the CPU of the reference run
 (`tools/speed-ref` of the shared tool set, 40.2 s here, the median of ten idle runs that
 ranged from 31.6 to 42.7 s). A run of the same circuit one commit earlier (eab2126, with the
 range-change run one cycle shorter) took 983 s and 6,061 s, which is this machine's own
-spread. Three later clean-clone runs, after documents and refactors of the layout scripts that
+spread. Four later clean-clone runs, after documents and refactors of the layout scripts that
 leave every GDS the same, gave the same figures row for row. The one of 47ee05d passed in
 1,387 s and 8,278 s, with the reference run at 57.8, 50.6 and 46.9 s just after it (143 to
 176 reference runs). The one of 48fc86e, with the shared tool set beside the clone, passed
 in 1,202 s and 7,213 s, with the reference run at 35.7, 41.9 and 34.7 s just after it (172 to
-208 reference runs), so this machine's speed also moves within a run. The one of e0a7e90,
-after changes to the documents only, passed in 822 s and 4,980 s, with the
-reference run at 32.1, 40.5 and 34.5 s just after it (123 to 155 reference runs). With only the core drawn, CI took 724 s and 4,425 s (110 reference runs), and before
+208 reference runs), so this machine's speed also moves within a run. Two more, of e0a7e90
+and 9ebe740, after changes to the documents and to the CI cost script only, passed in 822 s
+and 4,980 s and in 832 s and 5,004 s. The reference run gave 32.1 to 40.5 s and 31.9 to
+33.7 s just after them (123 to 157 reference runs), and the second is recorded in
+`doc/ci.md`. With only the core drawn, CI took 724 s and 4,425 s (110 reference runs), and before
 CI's cost was cut 1,567 s and 9,831 s (244.5). Every bench's time-out is at least six times
 its longest run here. `make long` took 1,826 s of wall time and 6,437 s of CPU on a clean clone, with `make
 crossings` and `make plots` running beside it.

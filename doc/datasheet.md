@@ -5,14 +5,14 @@ slow-ebb is a 10 kHz wake-up timer for SKY130 that needs no bandgap and no cryst
 relaxation oscillator of the capacitive-discharging kind runs from the supply, and a small
 block of calibration logic trims it against the host's 1 MHz reference. After that the
 reference can stop. Either range is calibrated the same way. A calibration leaves the clock
-within 0.56% of 10 kHz or 1 kHz, and the code is then held. From 1.62 to 1.98 V the supply moves the frequency by
-at most 0.413% in the 10 kHz range and 0.060% in the 1 kHz range. When the temperature
-moves, the frequency moves with it. After one calibration
-at 27 C the drift bench (every block extracted) shifts it by up to 1.11% at -40 C with the
-kit's resistor models (1.32% in the 1 kHz range), and by up to 1.51% at 85 C with the older
-library's coefficient for res_xhigh_po. A host that needs 0.75%
-over -40 to 85 C must therefore calibrate again as the temperature changes (see After a
-calibration: temperature).
+within 0.56% of 10 kHz or 1 kHz, and the code is then held. From 1.62 to 1.98 V the supply
+moves the frequency by at most 0.413% in the 10 kHz range and 0.060% in the 1 kHz range
+(bank and supply benches, every block extracted, see Figures). When the temperature moves,
+the frequency moves with it. After one calibration at 27 C the drift bench (every block
+extracted) shifts it by up to 1.11% at -40 C with the kit's resistor models (1.32% in the
+1 kHz range), and by up to 1.51% at 85 C with the older library's coefficient for
+res_xhigh_po. A host that needs 0.75% over -40 to 85 C must therefore calibrate again as the
+temperature changes (see After a calibration: temperature).
 
 In each half-period a capacitor Cd, precharged to one rail, moves through a resistor Rd
 toward a threshold of VDD/2. The threshold is made by sharing charge between two nearly
